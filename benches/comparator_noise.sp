@@ -65,11 +65,10 @@ voln xlat.outn 0 0
 .option method=gear reltol=1e-4
 
 .control
-save v(clkc) v(xtran.dp) v(xtran.dn) v(xtran.outp) v(xtran.outn)
 tran 2p 3n
 
 let missing = -1e30
-foreach name tclk tlatp tlatn tdecp tdecn
+foreach name tclk tlatp tlatn
   let $name = missing
 end
 let lo = 0.1*supply
@@ -79,10 +78,8 @@ let half = 0.5*supply
 meas tran tclk when v(clkc)=half rise=1
 meas tran tlatp when v(xtran.outp)=lo rise=1
 meas tran tlatn when v(xtran.outn)=lo rise=1
-meas tran tdecp when v(xtran.outp)=half rise=1
-meas tran tdecn when v(xtran.outn)=half rise=1
-let dout = v(xtran.outp) - v(xtran.outn)
-let dpre = v(xtran.dn) - v(xtran.dp)
+let dout = abs(v(xtran.outp) - v(xtran.outn))
+let dpre = abs(v(xtran.dn) - v(xtran.dp))
 let cpre = (v(xtran.dp) + v(xtran.dn))/2
 let tdec = missing
 meas tran tdec when dout=half rise=1
@@ -99,38 +96,79 @@ if failed > 0
   quit
 end
 
+* The preamplifier gain peaks just before the latch input pair conducts and
+* pulls its outputs into triode, so that instant ends the integration window.
 let tlat = tlatp lt tlatn ? tlatp : tlatn
-let tint = tlat - tclk
-let tregen = tdec - tlat
-let tmid = tclk + tint/2
-let vmid = missing
-let vtrip = missing
-let dtrip = missing
-meas tran vmid find cpre at=$&tmid
-meas tran vtrip find cpre at=$&tlat
-meas tran dtrip find dpre at=$&tlat
-foreach name vmid vtrip dtrip
+let dpeak = missing
+let tpeak = missing
+meas tran dpeak max dpre from=$&tclk to=$&tlat
+let dnear = 0.99*dpeak
+meas tran tpeak when dpre=$&dnear rise=1 from=$&tclk
+foreach name dpeak tpeak
   if $name <= missing
     echo error: measurement $name failed
     quit
   end
 end
-let gain = dtrip/vstep
+let tint = tpeak - tclk
+let tregen = tdec - tpeak
+let vtrip = missing
+meas tran vtrip find cpre at=$&tpeak
+foreach name vtrip
+  if $name <= missing
+    echo error: measurement $name failed
+    quit
+  end
+end
+let gain = dpeak/vstep
 if gain le 1
   echo error: preamplifier gain $&gain is not above 1
   quit
 end
 
 * BIAS THE NOISE COPIES
+* The outputs start from the supply, so the mid-integration bias is taken half
+* way between the supply and the trip level rather than at a time.
+let vmid = (supply + vtrip)/2
 alter vholdpre dc = $&vmid
 alter vdplat dc = $&vtrip
 alter vdnlat dc = $&vtrip
-alter volp dc = $&lo
-alter voln dc = $&lo
+
+* Vectors live in their own plot, so the window and gain go to variables.
+set tint = "$&tint"
+set tregen = "$&tregen"
+set gain = "$&gain"
 
 * PREAMPLIFIER DENSITY
+* Index 40 of 20 points a decade from 1 MHz is 100 MHz, above the flicker
+* corner and below the poles of the biased copies.
 noise v(xpre.dp, xpre.dn) vinpre dec 20 1e6 1e10
-let spre = missing
-meas noise spre find inoise_spectrum at=1e8
-destroy
+setplot noise1
+let fwhite = frequency[40]
+if abs(fwhite/1e8 - 1) gt 1e-6
+  echo error: noise frequency grid is not as expected
+  quit
+end
+let spre = inoise_spectrum[40]^2
+print inoise_spectrum[20] inoise_spectrum[40] inoise_spectrum[60]
+
+* LATCH DENSITY
+noise v(xlat.xp, xlat.xn) vdplat dec 20 1e6 1e10
+setplot noise3
+let slat = inoise_spectrum[40]^2
+print inoise_spectrum[20] inoise_spectrum[40] inoise_spectrum[60]
+
+* INTEGRATION
+let vpre = noise1.spre/(2*$tint)
+let vlat = slat/(2*$tregen)/($gain^2)
+let noise_uv = 1e6*sqrt(vpre + vlat)
+let preamp_uv = 1e6*sqrt(vpre)
+let latch_uv = 1e6*sqrt(vlat)
+echo note: noise_uv is an estimate from .noise because ngspice has no periodic noise analysis and its devices are silent in transient
+if noise_uv gt 0
+  print noise_uv preamp_uv latch_uv
+  echo window: tint $tint s  tregen $tregen s  preamplifier gain $gain
+else
+  echo error: noise is zero or not a number
+end
 .endc

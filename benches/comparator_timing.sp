@@ -111,22 +111,22 @@ if failed = 0
   let rdy_p = trdy3 - tclk3
   let rdy_n = trdy4 - tclk4
   let rdy_ns = 1e9*(rdy_p gt rdy_n ? rdy_p : rdy_n)
-  let kick = vector(8)
-  let kick[0] = abs(kp3max)
-  let kick[1] = abs(kp3min)
-  let kick[2] = abs(kp4max)
-  let kick[3] = abs(kp4min)
-  let kick[4] = abs(kn3max)
-  let kick[5] = abs(kn3min)
-  let kick[6] = abs(kn4max)
-  let kick[7] = abs(kn4min)
-  let kickback_mv = 1e3*vecmax(kick)
-  let kickd = vector(4)
-  let kickd[0] = abs(kd3max)
-  let kickd[1] = abs(kd3min)
-  let kickd[2] = abs(kd4max)
-  let kickd[3] = abs(kd4min)
-  let kickback_diff_mv = 1e3*vecmax(kickd)
+  let kick_each = vector(8)
+  let kick_each[0] = abs(kp3max)
+  let kick_each[1] = abs(kp3min)
+  let kick_each[2] = abs(kp4max)
+  let kick_each[3] = abs(kp4min)
+  let kick_each[4] = abs(kn3max)
+  let kick_each[5] = abs(kn3min)
+  let kick_each[6] = abs(kn4max)
+  let kick_each[7] = abs(kn4min)
+  let kickback_mv = 1e3*vecmax(kick_each)
+  let kick_diff_each = vector(4)
+  let kick_diff_each[0] = abs(kd3max)
+  let kick_diff_each[1] = abs(kd3min)
+  let kick_diff_each[2] = abs(kd4max)
+  let kick_diff_each[3] = abs(kd4min)
+  let kickback_diff_mv = 1e3*vecmax(kick_diff_each)
   let supply_current_ua = -1e6*ivdd
   if dec_to_rdy_ns <= 0
     echo error: RDY rises before DEC has settled

@@ -5,6 +5,7 @@
 .include ../ip/bootstrap.spice
 .include ../ip/dac_half.spice
 .option method=gear reltol=1e-4
+.option rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -59,7 +60,7 @@ xdut vin top c9 c8 low low low low low low low low low track trackb topon toponb
 ccomp top 0 20f
 
 .control
-save v(top) v(c8) v(xdut.gate) v(xdut.xboot.vdd2) v(vin)
+save v(top) v(c8) v(xdut.gate) v(vin)
 tran 20p 125n
 meas tran vtop_512 avg v(top) from=113n to=115n
 meas tran vtop_768 avg v(top) from=124n to=125n
@@ -77,6 +78,5 @@ set wr_singlescale
 set wr_vecnames
 linearize
 wrdata dac_tau.dat v(top) v(c8)
-wrdata dbg.dat v(xdut.gate) v(xdut.xboot.vdd2) v(vin)
 .endc
 .end

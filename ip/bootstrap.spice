@@ -1,8 +1,6 @@
 * CLOCKED DOUBLER AND BOOTSTRAP
-* The bootstrap capacitor is charged to VDD2 (about 2 VDD) from a
-* cross-coupled doubler while TRACK is low, so the switches see about 1.6 VDD
-* of gate drive during tracking. Every device that touches VDD2, the boosted
-* gate or the pump nodes is HV.
+* The bootstrap capacitor is charged to VDD2 (about 2 VDD) while TRACK is
+* low, so the switches see about 1.6 VDD of gate drive during tracking.
 .subckt bootstrap VIN GATE TRACK TRACKB CLKD VDD VSS
 
 * PUMP CLOCK PHASES
@@ -34,7 +32,7 @@ xmcb_n ckb nbi VSS VSS sg13_lv_nmos w=4u l=0.13u
 * pump node while the node is lifted and drops to VSS otherwise.
 xcpa pa cka cap_cmim w=23u l=23u $ 0.8 pF, equal to the bootstrap capacitor for start-up within the reset time
 xcpb pb ckb cap_cmim w=23u l=23u
-xmra pa rga VDD pa sg13_lv_pmos w=6u l=0.13u $ pairs stay within VDD, refills 0.8 pF in 0.5 ns at slow
+xmra pa rga VDD pa sg13_lv_pmos w=6u l=0.13u $ LV for start-up at slow, an HV refill leaves VGS at 1.39 V
 xmrb pb rgb VDD pb sg13_lv_pmos w=6u l=0.13u
 xmga_p rga ckb pa pa sg13_hv_pmos w=1u l=0.45u
 xmga_n rga ckb VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -46,7 +44,7 @@ xmpb vdd2 pa pb vdd2 sg13_hv_pmos w=16u l=0.45u
 * BOOTSTRAP CAPACITOR
 xcb bt bb cap_cmim w=23u l=23u $ 0.8 pF, four times the gate load for VGS near 0.8 VDD2
 xmchg vdd2 GATE bt bt sg13_hv_pmos w=4u l=0.45u $ charges bt to VDD2 while the gate is low
-xmbb bb TRACKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ weak, bb only needs to reach VSS during hold
+xmbb bb TRACKB VSS VSS sg13_hv_nmos w=2u l=0.45u $ HV because bb is kicked above 1.32 V at fast
 
 * GATE CONTROL
 * Turning on: xmx pulls x low, xmon connects bt to the gate, and xmin then

@@ -3,6 +3,10 @@
 .include refcap.spice
 .include comparator.spice
 .include dac_half.spice
+.include bootstrap.spice
+.include sampler.spice
+.include cdac.spice
+.include dac_driver.spice
 
 .subckt una_sarcode VDDA VDDD VSS VREFP VREFN INP INN CLK RST_N TRIM1 TRIM0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE SAMPLE DEC
@@ -28,26 +32,29 @@ xdacn INN topn coden9 coden8 coden7 coden6 coden5 coden4 coden3 coden2 coden1 co
 xcmp topn topp clkc dec_cmp rdy_cmp VDDA VSS comparator
 
 * LOGIC
-* sar_logic runs in Verilator through d_cosim. The clock-to-output delay of
-* the kit's sg13g2_dfrbp_1 (Liberty, 0.1 ns input slew, 4 fF load: 0.23 ns
-* typical at 1.2 V, 0.34 ns slow at 1.08 V, 0.16 ns fast at 1.32 V) is placed
-* on every input bridge alike, so the order of DEC and RDY at the logic is kept
-* and every output moves that much after its clock.
+* sar_logic runs in Verilator through d_cosim. Its outputs move by the
+* clock-to-output delay of the kit's sg13g2_dfrbp_1 (Liberty, 0.1 ns input
+* slew, 4 fF load): 0.23 ns typical at 1.2 V, 0.34 ns slow at 1.08 V and
+* 0.16 ns fast at 1.32 V. The input bridges add 1 ps alike, so the order of
+* DEC and RDY at the logic is kept.
 .param logic_delay = {vdd < 1.14 ? 0.34n : (vdd > 1.26 ? 0.16n : 0.23n)}
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay={logic_delay} fall_delay={logic_delay}
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p input_load=1e-15
-.model logic_model d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so"
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=40p t_fall=40p input_load=1e-15
+.model logic_model d_cosim simulation="$ROOT/build/cosim/sar_logic_cosim.so" delay={logic_delay}
 
 * Input pins are received by kit buffers, as at a standard-cell macro edge.
 xrstin rst_n_buf RST_N VDDD VSS sg13g2_buf_1
 xtrim1 trim1_buf TRIM1 VDDD VSS sg13g2_buf_1
 xtrim0 trim0_buf TRIM0 VDDD VSS sg13g2_buf_1
+
 abridge_in [clkl rst_n_buf trim1_buf trim0_buf dec_cmp rdy_cmp] [d_clk d_rst_n d_trim1 d_trim0 d_dec d_rdy] logic_in
-alogic [d_clk d_rst_n d_trim1 d_trim0 d_dec d_rdy]
-+ [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_cmp_en d_track d_top d_drv_en
-+ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+ d_done d_sample d_dec_out] logic_model
+
+* d_cosim takes each vector's most significant bit first.
+alogic [d_rdy d_dec d_trim1 d_trim0 d_rst_n d_clk]
++ [d_dec_out d_sample d_done d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_drv_en d_top d_track d_cmp_en d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
++ logic_model
+
 abridge_out [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 + d_cmp_en d_track d_top d_drv_en
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0

@@ -72,8 +72,8 @@ def redundancy(p):
 
 
 def reference_levels(p, s):
-    """Vref(k) = 2^(N-1) + sum over i = 2..k of s(i-1) p(i), eq. (1) of the yield paper."""
-    levels = [2 ** (N - 1)]
+    """Vref(k) = p(1) + sum over i = 2..k of s(i-1) p(i), eq. (1) of the yield paper with p(1) = 2^(N-1)."""
+    levels = [p_of(p, 1)]
     for k in range(2, len(p) + 1):
         levels.append(levels[-1] + s[k - 2] * p_of(p, k))
     return levels

@@ -1,0 +1,26 @@
+* whole ADC, 16 conversions of a -0.5 dBFS sine at 7/16 fs
+.include ../ip/una_sarcode.spice
+.include adc_board.inc
+
+.param trim1=0 trim0=1
+
+* 0.944 V peak differential is -0.5 dBFS of the 2 V full scale; 7 periods in
+* 16 conversions.
+.param fin=2.1875meg amplitude={0.944*vref/2}
+vinp inp_src 0 sin(0.5 {amplitude} {fin} 0 0 20)
+vinn inn_src 0 sin(0.5 {-amplitude} {fin} 0 0 20)
+
+.option method=gear reltol=1e-4 rshunt=1e12
+* The run starts from the board's settled reference and top-plate level, as
+* after power-up; no operating point is solved, because the bootstrap pump
+* nodes have none.
+.ic v(ref_board)={vref} v(ref_bond)={vref} v(vrefp)={vref} v(xadc.vcmt)={0.8*vref}
+.save v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(inp_src) v(inn_src) i(vdda) i(vddd)
+
+.control
+tran 20p 3260n uic
+set wr_singlescale
+set wr_vecnames
+wrdata adc.txt v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_src) v(inn_src) i(vdda) i(vddd)
+.endc
