@@ -52,6 +52,10 @@ let bbm_gap_ns = min(gap_make, gap_break)
 print gap_make gap_break bbm_gap_ns
 let clkc_delay_ns = (clkc_edge - clk_edge)*1e9
 print clkc_delay_ns
+meas tran drvenb_tracking find v(drvenb) at=15n
+meas tran drvenb_driving find v(drvenb) at=25n
+let enable_complement_error_v = max(abs(v(vdd)[0] - drvenb_tracking), abs(drvenb_driving))
+print enable_complement_error_v
 let clkgen_current_ua = -idd*1e6
 print clkgen_current_ua
 .endc

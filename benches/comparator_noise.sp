@@ -49,15 +49,18 @@ vopre xpre.outp 0 0
 vonpre xpre.outn 0 0
 
 * LATCH COPY
-* The latch inputs are driven at the voltage where the latch starts, and its
-* outputs are held at their starting level. The density is taken across the
-* internal nodes and referred to the latch input.
+* DP and DN are driven at the level where the latch starts to regenerate, and
+* both latch outputs are held at their common mode by sources whose currents are
+* sensed by noiseless controlled sources. The density is the output noise current
+* referred to DP through the latch input devices.
 vinlat inlat 0 {vcmt}
 xlat inlat inlat vdd declat rdylat vdd 0 comparator
 vdplat xlat.dp 0 dc {vdd} ac 1
 vdnlat xlat.dn 0 {vdd}
 volp xlat.outp 0 0
 voln xlat.outn 0 0
+hsensep sensep 0 volp 1
+hsensen sensen 0 voln 1
 
 .csparam supply={vdd}
 .csparam tedge={tedge}
@@ -96,12 +99,12 @@ if failed > 0
   quit
 end
 
-* The preamplifier gain peaks just before the latch input pair conducts and
-* pulls its outputs into triode, so that instant ends the integration window.
-let tlat = tlatp lt tlatn ? tlatp : tlatn
+* The preamplifier gain peaks once DP and DN have fallen far enough to release
+* the latch, and that instant ends the integration window.
+let lcm = (v(xtran.outp) + v(xtran.outn))/2
 let dpeak = missing
 let tpeak = missing
-meas tran dpeak max dpre from=$&tclk to=$&tlat
+meas tran dpeak max dpre from=$&tclk to=$&tdec
 let dnear = 0.99*dpeak
 meas tran tpeak when dpre=$&dnear rise=1 from=$&tclk
 foreach name dpeak tpeak
@@ -113,8 +116,10 @@ end
 let tint = tpeak - tclk
 let tregen = tdec - tpeak
 let vtrip = missing
+let vlatch = missing
 meas tran vtrip find cpre at=$&tpeak
-foreach name vtrip
+meas tran vlatch find lcm at=$&tpeak
+foreach name vtrip vlatch
   if $name <= missing
     echo error: measurement $name failed
     quit
@@ -133,6 +138,8 @@ let vmid = (supply + vtrip)/2
 alter vholdpre dc = $&vmid
 alter vdplat dc = $&vtrip
 alter vdnlat dc = $&vtrip
+alter volp dc = $&vlatch
+alter voln dc = $&vlatch
 
 * Vectors live in their own plot, so the window and gain go to variables.
 set tint = "$&tint"
@@ -153,7 +160,7 @@ let spre = inoise_spectrum[40]^2
 print inoise_spectrum[20] inoise_spectrum[40] inoise_spectrum[60]
 
 * LATCH DENSITY
-noise v(xlat.xp, xlat.xn) vdplat dec 20 1e6 1e10
+noise v(sensep, sensen) vdplat dec 20 1e6 1e10
 setplot noise3
 let slat = inoise_spectrum[40]^2
 print inoise_spectrum[20] inoise_spectrum[40] inoise_spectrum[60]

@@ -16,11 +16,12 @@ vinp inp_src 0 pwl(0 {0.5+vd0/2} 260n {0.5+vd0/2} 261n {0.5+vd1/2} 460n {0.5+vd1
 vinn inn_src 0 pwl(0 {0.5-vd0/2} 260n {0.5-vd0/2} 261n {0.5-vd1/2} 460n {0.5-vd1/2} 461n {0.5-vd2/2}
 + 660n {0.5-vd2/2} 661n {0.5-vd3/2} 860n {0.5-vd3/2} 861n {0.5-vd4/2})
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 * The run starts from the board's settled reference and top-plate level, as
 * after power-up; no operating point is solved, because the bootstrap pump
 * nodes have none.
 .ic v(ref_board)={vref} v(ref_bond)={vref} v(vrefp)={vref} v(xadc.vcmt)={0.8*vref}
++ v(xadc.topp)={0.8*vref} v(xadc.topn)={0.8*vref}
 .save v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_src) v(inn_src) i(vdda) i(vddd)
 

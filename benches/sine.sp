@@ -5,16 +5,20 @@
 .param trim1=0 trim0=1
 
 * 0.944 V peak differential is -0.5 dBFS of the 2 V full scale; 7 periods in
-* 16 conversions.
+* 16 conversions. The conversions are split into runs that each start from
+* reset, and run_shift moves the sine by the conversions before this run.
 .param fin=2.1875meg amplitude={0.944*vref/2}
-vinp inp_src 0 sin(0.5 {amplitude} {fin} 0 0 20)
-vinn inn_src 0 sin(0.5 {-amplitude} {fin} 0 0 20)
+.param run_shift=0
+.param phase={20 + 360*fin*run_shift}
+vinp inp_src 0 sin(0.5 {amplitude} {fin} 0 0 {phase})
+vinn inn_src 0 sin(0.5 {-amplitude} {fin} 0 0 {phase})
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 * The run starts from the board's settled reference and top-plate level, as
 * after power-up; no operating point is solved, because the bootstrap pump
 * nodes have none.
 .ic v(ref_board)={vref} v(ref_bond)={vref} v(vrefp)={vref} v(xadc.vcmt)={0.8*vref}
++ v(xadc.topp)={0.8*vref} v(xadc.topn)={0.8*vref}
 .save v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_src) v(inn_src) i(vdda) i(vddd)
 

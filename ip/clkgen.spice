@@ -7,7 +7,12 @@ xrx1 CLK clk_n VDD VSS clkgen_inv1
 xrx2 clk_n clk_i VDD VSS clkgen_inv2
 xlg1 clk_i clkl_n VDD VSS clkgen_inv1
 xlg2 clkl_n CLKL VDD VSS clkgen_inv1
-xdb1 clk_i clkd_n VDD VSS clkgen_inv1
+
+* PUMP CLOCK
+* The doublers pump only while TRACK is low (reset and hold). The gate opens
+* while CLK is low, and closes about 1 ns into the cycle that starts
+* tracking, which leaves a short last pulse.
+xdb1 clk_i track_n clkd_n VDD VSS clkgen_nand2
 xdb2 clkd_n CLKD VDD VSS clkgen_inv2
 
 * COMPARATOR CLOCK
@@ -34,9 +39,8 @@ xdr1 DRV_REQ drv_req_n VDD VSS clkgen_inv1
 xdr2 drv_req_n track_late drv_nor VDD VSS clkgen_nor2
 xdr3 drv_nor drv_n VDD VSS clkgen_inv2
 xdr4 drv_n DRVEN VDD VSS clkgen_inv8
-xdr5 drv_n DRVENB_pre VDD VSS clkgen_inv2
-xdr6 DRVENB_pre DRVENB_n VDD VSS clkgen_inv2
-xdr7 DRVENB_n DRVENB VDD VSS clkgen_inv8
+xdr5 drv_n drvenb_n VDD VSS clkgen_inv2
+xdr6 drvenb_n DRVENB VDD VSS clkgen_inv8
 
 xtd1 TRACK track_d1 VDD VSS clkgen_slow
 xtd2 track_d1 track_d2 VDD VSS clkgen_slow

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R1
+     - Slow corner, VIN = 1.0 V: a plain bootstrap leaves the HV switch with less gate drive than its threshold with 1 V of source-bulk bias.
+     - serious
+     - Bootstrap capacitor charged to about 2 VDD by a clocked doubler; HV devices on every node pair above 1.32 V.
+     - Rows switch_drive (gate drive at slow and slow_hot from the first frame after reset), switch_ron_c, lv_node_pairs and hv_node_pairs, all from benches/sampler_ron.sp. See the results table in the README.
+   * - R2
+     - VCMT of 0.5 V with a full-scale or shifted input puts a top plate near -0.1 V.
+     - serious
+     - VCMT = 0.8 VREFP, transmission-gate top switch, NMOS input pair.
+     - Row top_plate_high at fast from benches/dac_topplate.sp. The first schematic run gave 0.29 to 1.28 V at full scale with the common mode moved by 0.1 V.
+   * - R3
+     - Power-up and reset: the first conversion samples nothing, and a reset mid-frame shorts VREFP to the input.
+     - serious
+     - Reset holds the conversion state, release on a CLK edge, break-before-make in clkgen.
+     - The ladder counts the first conversion after reset. The logic testbench resets mid-frame (logic.failures). Rows break_before_make and drive_enable_complement from benches/clkgen_bbm.sp, with both requests switching together as at reset release.
+   * - R4
+     - DAC tau at ss, 1.08 V, 105 C grows past what a 13-step set can absorb.
+     - serious
+     - Corner slow_hot, DAC tau budget of 1.25 ns there.
+     - Row dac_tau_budget from benches/dac_tau.sp at every corner.
+   * - R5
+     - Comparator offset sigma of 5 mV misses the ladder on most dice.
+     - serious
+     - About 50 um2 per input device, preamplifier gain over the latch.
+     - A 12-seed run at tt gave about 0.66 mV sigma with 0.5 mV resolution. The 30-seed row is listed as open in signoff/pending.
+   * - R6
+     - DEC settles only 50 ps before RDY, so the register takes the wrong sum.
+     - serious
+     - RDY delayed inside the comparator to cover DEC's fan-out, select and setup with 30% margin.
+     - Rows ready_lead (0.25 ns at every corner) and ready_lead_slow (0.45 ns at the slow corners) from benches/comparator_timing.sp. The logic testbench checks alternating decisions for every set.
+   * - R7
+     - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
+     - serious
+     - The flow reports the logic's power; the sum is held to 100 uA as our own goal.
+     - The flow is not built yet and stands in signoff/pending.
+   * - R8
+     - q(M-1) = 0 in every set, so a three-sigma margin at every step admits no set.
+     - serious
+     - The margin applies where e(k) exceeds 0.5 LSB, and a step with q(k) = 0 needs e(k) of 0.1 LSB or less.
+     - tests/test_sets.py checks every set against this rule and the sum rule. See S5 for what the rule does at 1.4 ns.
+   * - R9
+     - The last ready takes CODE plus or minus p(M+1), which no set defines.
+     - minor
+     - p(M+1) stored as 0.
+     - Icarus reset and run test (logic.reset_unknowns = 0) for every set.
+   * - R10
+     - Drivers switched on half a cycle early.
+     - minor
+     - Drivers on at the rising edge of cycle 38-M.
+     - The logic testbench checks every phase edge.
+   * - R11
+     - A 15% limit on Ron variation cannot hold with the HV body effect.
+     - minor
+     - The sampler is budgeted by its HD3 at 7/16 fs, -70 dBc at slow.
+     - See S1.
+   * - S1
+     - Slow corner: signal-dependent sampling error near VIN = 0.9 V lowers SNDR, while the ladder (DC) and the typical sine pass.
+     - serious
+     - Sampler distortion bench at the slow corner; its error enters the model when the model is built.
+     - benches/sampler_hd3.sp is being brought up and is listed in signoff/pending with the model.
+   * - S2
+     - The code register's sum is captured by RDY while the step index changes at the CLK edge, which no zero-delay bench can show.
+     - serious
+     - The step index advances on RDY, after the capture, so the adders only change between captures.
+     - rtl/sar_logic.sv and the logic testbench. The flow's constraints on RDY and DEC are listed with the flow in signoff/pending.
+   * - S3
+     - A full-scale input step at the start of tracking kicks a top plate above 1.32 V.
+     - serious
+     - Top switch (0.8 VREFP from the divider) sized so its resistance stays at 0.8 times or less that of the tracking path.
+     - Row top_plate_high at fast, with input steps of full scale both ways. The first schematic run peaked at 0.996 V.
+   * - S4
+     - The trim procedure cannot read tau from decision thresholds on typical and fast dice, because almost no settling error is left.
+     - serious
+     - The tester advances decision 2's clock edge for the tau capture, and the model keeps noise and mismatch on.
+     - The model and trim procedure are not built yet; the case is in signoff/pending with them.
+   * - S5
+     - Set C derived at 1.4 ns under the rule of R8: the trailing unit steps carry up to x/(1 - x) LSB with x = exp(-3 ns / tau), which exceeds 0.1 LSB for tau above 1.251 ns, so no set exists.
+     - serious
+     - Set C is derived at 1.25 ns, the DAC budget at slow_hot.
+     - tests/test_sets.py records that 1.4 ns gives no set and that every committed set meets the rule.

@@ -1,0 +1,36 @@
+# Design failures
+
+Each entry names what failed, why, and what was changed. Entries are in the order they were met.
+
+## Clock and reference
+
+- **clkgen bench inputs at mid-rail.** The requests sat at 0.67 V and the break-before-make measures found no edge. The kit's sg13g2_inv_1 takes its output first (Y A VDD VSS), and the bench had the pins the other way round. The bench now follows the kit's port order.
+- **Break-before-make gap read as 92 uA of idle current.** The averaging window of the clkgen bench included the drive enable's rising edge, which charges 300 fF of enables. The window now lies wholly in the steady clocked part.
+- **Reference damping measured as step overshoot.** With a series damping resistor the first response to a load step is resistive, so the overshoot figure was 184% and meaningless. The bench now extracts the decoupling capacitance and its series resistance at the LC resonance and computes Q from them.
+- **Doubler clocked every cycle.** Pumping at 200 MHz through the whole frame cost about 40% of the whole-ADC simulation time and most of the bootstrap current. clkgen now gates the pump clock with TRACK, so the doublers run in reset and in the hold cycles only.
+
+## Comparator
+
+- **183 uA at 200 MHz.** The tail node carried about 500 fF of input-pair gate capacitance that was charged at every reset and dumped at every decision, and the preamplifier outputs fell to 0 V. A smaller tail with a stop device driven by the latch's decided output brought it to about 100 uA when clocked every cycle.
+- **Latch at mid-rail for 0.5 ns.** An oversized preamplifier current drove both preamplifier outputs to 0 V, so the latch lost its input and its cross-coupled NMOS were too weak. The tail current is now limited and the cross-coupled devices are larger.
+- **Latch internal nodes at -0.4 V.** They floated after reset and were pulled below ground through coupling as the preamplifier outputs fell. Their reset switches were removed.
+- **RDY only 0.19 ns after DEC at slow.** The ready delay was lengthened from two to four inverters.
+- **Integration gain collapsed at slow_hot.** With 1 mV at the input the preamplifier gain at the latch's trip point was about 1, because the latch input PMOS threshold uses the headroom above the tail and pushes the pair into triode. The noise estimate now ends its window at the preamplifier's gain peak (gain 4.5 to 7). The circuit is unchanged, and the decision time is still above its budget.
+
+## DAC half
+
+- **Doubler start-up with HV NMOS refill.** After 40 ns of reset the doubled supply reached only 1.38 V at slow_hot and the switch gate drive was 1.19 V, because the HV NMOS threshold (about 0.9 V at ss with 1.08 V of source bias) left 0.2 V of overdrive. The refill devices are now LV PMOS whose gates follow their own pump node, with non-overlapping pump phases, which gives 1.65 to 1.70 V in the first frame.
+- **HV refill PMOS and delayed refill phase.** Both were tried to keep the refill devices inside the LV voltage rule. The first left 1.39 V of gate drive at slow, and the second 1.27 V while overstressing its own delay inverters. Both were reverted; the overstress at the fast corner is still open.
+- **Bootstrap bottom-plate pull-down.** As an LV device it saw 1.49 V at fast, and as a 0.6 um HV device it did not discharge the node within reset (1.28 V of gate drive at slow). A 2 um HV device does both.
+- **Operating point of the DAC half.** The pump nodes float at DC, so no operating point converged. The benches set rshunt to 1e12 ohm, and the whole-ADC benches start from the settled board reference without an operating point.
+- **Ron measured negative.** Ron was read 4.2 ns after tracking began, while the bottom plates were still settling from the previous code. The first level is now held for 10 ns.
+
+## Logic
+
+- **No set C at 1.4 ns.** Every set ends in unit steps, whose carried settling error is up to x/(1 - x) LSB with x = exp(-3 ns / tau). That stays within the 0.1 LSB allowed where the redundancy is zero only for tau of 1.251 ns or less, whatever the number of steps. Set C is therefore derived at 1.25 ns, the DAC budget at slow_hot.
+- **Set search did not finish.** A plain branch-and-bound search over 12-step sets ran for more than 600 s. The search now bisects the smallest margin over 40 fixed steps and tests feasibility at each, which takes 1 to 4 s a set.
+- **`sequence` as a block name.** It is a SystemVerilog keyword, and Icarus stopped on it. The block was renamed.
+
+## Whole ADC
+
+- **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
