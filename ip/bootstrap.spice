@@ -4,28 +4,52 @@
 .subckt bootstrap VIN GATE TRACK TRACKB CLKD VDD VSS
 
 * PUMP PHASES
-* Cross-coupled NANDs give phases that are never low together, and drive the
-* pump capacitors directly. Both pump nodes then never sit at VDD at once, so
-* VDD2 cannot share charge back into them between phases.
+* The cross-coupled NANDs drive the pump capacitors with phases that are
+* never low together, so VDD2 never shares charge back into a pump node.
+* Their clock inputs come through a delay line, so that each refill enable
+* (ra, rb) falls three gate delays before its pump node is lifted.
 xmck_p clkb CLKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmck_n clkb CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmna_p1 cka clkb VDD VDD sg13_lv_pmos w=1u l=0.13u $ lifts the pump node, 0.2 pF share in 2 ns at slow
+xmd1_p d1 clkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmd1_n d1 clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmd2_p d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmd2_n d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmd3_p d3 d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmd3_n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+xmna_p1 cka d2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ lifts the pump node, 0.27 pF share in 2 ns at slow
 xmna_p2 cka ckb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmna_n1 cka clkb nam VSS sg13_lv_nmos w=1u l=0.13u
+xmna_n1 cka d2 nam VSS sg13_lv_nmos w=1u l=0.13u
 xmna_n2 nam ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmnb_p1 ckb CLKD VDD VDD sg13_lv_pmos w=1u l=0.13u
+xmnb_p1 ckb d3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmnb_p2 ckb cka VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmnb_n1 ckb CLKD nbm VSS sg13_lv_nmos w=1u l=0.13u
+xmnb_n1 ckb d3 nbm VSS sg13_lv_nmos w=1u l=0.13u
 xmnb_n2 nbm cka VSS VSS sg13_lv_nmos w=1u l=0.13u
 
+* refill enables, high only while the clock and the own phase are both low
+xmra_p1 ram CLKD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xmra_p2 ra cka ram VDD sg13_lv_pmos w=0.6u l=0.13u
+xmra_n1 ra CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmra_n2 ra cka VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmrb_p1 rbm clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xmrb_p2 rb ckb rbm VDD sg13_lv_pmos w=0.6u l=0.13u
+xmrb_n1 rb clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmrb_n2 rb ckb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * DOUBLER
-* Cross-coupled: each pump node's refill and transfer switch are gated by the
-* other pump node, so the two never conduct together. The refill is HV NMOS
-* because its gate reaches 2 VDD.
+* The pump nodes are refilled by LV PMOS switches, because an HV NMOS refill
+* needs its 1 V threshold (at slow, with 1.08 V source bias) on top of VDD
+* and never reaches VDD within the reset cycles. Each refill gate follows its
+* own pump node and drops to VSS only while the refill enable is high. Each
+* transfer switch is gated by the other pump node.
 xcpa pa cka cap_cmim w=16u l=16u $ 0.4 pF, start-up within the reset cycles
 xcpb pb ckb cap_cmim w=16u l=16u
-xmra VDD pb pa VSS sg13_hv_nmos w=2u l=0.45u
-xmrb VDD pa pb VSS sg13_hv_nmos w=2u l=0.45u
+xmla pa rga VDD pa sg13_lv_pmos w=2u l=0.13u
+xmlb pb rgb VDD pb sg13_lv_pmos w=2u l=0.13u
+xmga_p rga ra pa pa sg13_hv_pmos w=1u l=0.45u
+xmga_n rga ra VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xmgb_p rgb rb pb pb sg13_hv_pmos w=1u l=0.45u
+xmgb_n rgb rb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmpa vdd2 pb pa vdd2 sg13_lv_pmos w=2u l=0.13u $ LV, every node pair stays within VDD
 xmpb vdd2 pa pb vdd2 sg13_lv_pmos w=2u l=0.13u
 

@@ -23,3 +23,16 @@ xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w={wd/2} l=0.13u
 xmo_p OUT pg VREFP VDD sg13_lv_pmos w={wp} l=0.13u $ 3.3 kohm um at slow_hot, width from the bit's R C
 xmo_n OUT ng VREFN VSS sg13_lv_nmos w={wn} l=0.13u $ 0.9 kohm um at slow_hot, matched to the PMOS
 .ends dac_driver
+
+* MINIMUM THREE-STATE DRIVER
+* For the four lowest bits and the termination unit, where the output pair is
+* minimum size anyway. The enable pair sits next to the output, so a disabled
+* driver leaves its data devices only the internal nodes to see.
+.subckt dac_driver_lsb CI OUT DRVEN DRVENB VREFP VREFN VDD VSS
+xmi_p cin CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmi_n cin CI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmd_p np cin VREFP VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked pair at twice the single width, R C 0.2 ns on bit 3
+xme_p OUT DRVENB np VDD sg13_lv_pmos w=0.6u l=0.13u
+xme_n OUT DRVEN nn VSS sg13_lv_nmos w=0.3u l=0.13u
+xmd_n nn cin VREFN VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends dac_driver_lsb

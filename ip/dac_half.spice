@@ -9,18 +9,18 @@ xcdac TOP b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt cdac
 
 * DRIVERS
 * Upper bits keep R C near 0.7 ns at slow_hot. Bits 3 to 0 and the
-* termination unit use minimum devices.
+* termination unit use the minimum three-state stage.
 xdrv9 C9 b9 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=16u wn=5u wd=1u
 xdrv8 C8 b8 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=8u wn=2.5u wd=0.5u
 xdrv7 C7 b7 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=4u wn=1.25u wd=0.3u
 xdrv6 C6 b6 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=2u wn=0.64u wd=0.3u
 xdrv5 C5 b5 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=1u wn=0.32u wd=0.3u
 xdrv4 C4 b4 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.5u wn=0.16u wd=0.3u
-xdrv3 C3 b3 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.3u wn=0.15u wd=0.3u
-xdrv2 C2 b2 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.3u wn=0.15u wd=0.3u
-xdrv1 C1 b1 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.3u wn=0.15u wd=0.3u
-xdrv0 C0 b0 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.3u wn=0.15u wd=0.3u
-xdrvt CT bt DRVEN DRVENB VREFP VREFN VDD VSS dac_driver wp=0.3u wn=0.15u wd=0.3u
+xdrv3 C3 b3 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
+xdrv2 C2 b2 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
+xdrv1 C1 b1 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
+xdrv0 C0 b0 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
+xdrvt CT bt DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 
 * ESTIMATED WIRE LOADS
 * Top plate at 2.5% of the array, the comparator input comes on top of it.

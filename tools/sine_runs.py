@@ -43,7 +43,7 @@ def deck(template, header, netlist, top, run, conversions):
     body = template.read_text().splitlines()[1:]
     body = [line for line in body if not re.match(r"(?i)\.include\s+\.\./ip/una_sarcode\.spice", line)]
     body = [re.sub(r"(?i)^\.include\s+(\S+)", lambda m: f".include {(template.parent / m[1]).resolve()}", line) for line in body]
-    stop = FIRST_FRAME + (conversions + 1) * FRAME + 5e-9
+    stop = FIRST_FRAME + conversions * FRAME + 5e-9
     text = "\n".join(body)
     if not re.search(r"(?im)^\.param run_shift=\S+$", text):
         raise RuntimeError(f"{template}: no '.param run_shift=' line to shift the sine by")

@@ -15,6 +15,11 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Latch at mid-rail for 0.5 ns.** An oversized preamplifier current drove both preamplifier outputs to 0 V, so the latch lost its input and its cross-coupled NMOS were too weak. The tail current is now limited and the cross-coupled devices are larger.
 - **Latch internal nodes at -0.4 V.** They floated after reset and were pulled below ground through coupling as the preamplifier outputs fell. Their reset switches were removed.
 - **RDY only 0.19 ns after DEC at slow.** The ready delay was lengthened from two to four inverters.
+- **Offset sigma of 4.7 mV after the speed pass.** The second design (a double-tail latch gated by the preamplifier outputs) met the ready timing, but its near-minimum latch devices regenerate only once the preamplifier outputs approach their threshold, where the preamplifier gain is 5 to 7, so the latch mismatch reached the input almost undivided. The first design had 0.66 mV with 12 seeds. The offset is listed as open in signoff/pending.
+- **Built-in offset toward one output.** Every decision at 0.05 mV came out high, because the two halves of the SR latch loaded the latch outputs unequally and the ready NOR's PMOS stack was asymmetric. Equal halves and a PMOS stack doubled in both input orders removed it.
+- **DEC 130 ps after the latch.** The path had four stages of 1 um devices. DEC is now the NAND SR latch's own output, with larger devices, which cut the delay to about 55 ps.
+- **Ready delay too short at fast.** With L = 0.35 um in the delay inverters the DEC-to-RDY lead fell to 0.225 ns at fast and 0.41 ns at slow; L = 0.42 um meets both.
+- **Offset search failed with mismatch.** DEC changed several times within about 0.1 mV near the trip point, and the first decisions after the operating point start from a charged tail. The search brackets from the first high to the last low decision and skips two warm-up decisions.
 - **Integration gain collapsed at slow_hot.** With 1 mV at the input the preamplifier gain at the latch's trip point was about 1, because the latch input PMOS threshold uses the headroom above the tail and pushes the pair into triode. The noise estimate now ends its window at the preamplifier's gain peak (gain 4.5 to 7). The circuit is unchanged, and the decision time is still above its budget.
 
 ## DAC half
@@ -32,5 +37,9 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **`sequence` as a block name.** It is a SystemVerilog keyword, and Icarus stopped on it. The block was renamed.
 
 ## Whole ADC
+
+- **Drive enable and its complement equal.** The first whole-ADC run saturated at code 0 or 1023 for every input away from mid-scale. DRVENB in clkgen came from an odd chain of three inverters after the inverted enable, so it equalled DRVEN. The zero bits' NMOS drivers then shorted the bottom plates to VREFN while tracking, which pulled 2 mA from the input, and floated those plates while converting. One inverter was removed, and the clkgen bench now checks DRVENB against the complement of DRVEN in both phases.
+- **VCMT and the top plates at power-up.** Starting from zero, the top plates took their charge from the VCMT decoupling, which fell to 0.55 V and was still 23 mV low at the first sampling instant. The whole-ADC benches start with the top plates at VCMT, as after power-up with the reference settled.
+- **Sine runs one conversion too long.** The split sine bench stopped each run after five conversions instead of four, because the stop time counted one frame more than the conversions. The stop time now ends 5 ns after the last DONE.
 
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
