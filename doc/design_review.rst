@@ -92,3 +92,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - Set C is derived at 1.25 ns, the DAC budget at slow_hot.
      - tests/test_sets.py records that 1.4 ns gives no set and that every committed set meets the rule.
+   * - S6
+     - Found in the first whole-ADC runs: the comparator's kickback lands on top plates whose impedance in the first 100 ps depends on the code, so the common-mode kick turns into a differential error that grows with the input (2 LSB at codes 64 and 960).
+     - serious
+     - 1 pF cap_cmim on each top plate; a comparator with less kickback is listed as open.
+     - The ladder at every corner (ladder.code_error_lsb), and row comparator_recovery from benches/comparator_recovery.sp, whose top plates float as in the DAC.

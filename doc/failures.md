@@ -39,6 +39,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 ## Whole ADC
 
 - **Drive enable and its complement equal.** The first whole-ADC run saturated at code 0 or 1023 for every input away from mid-scale. DRVENB in clkgen came from an odd chain of three inverters after the inverted enable, so it equalled DRVEN. The zero bits' NMOS drivers then shorted the bottom plates to VREFN while tracking, which pulled 2 mA from the input, and floated those plates while converting. One inverter was removed, and the clkgen bench now checks DRVENB against the complement of DRVEN in both phases.
+- **Code error growing with the input.** With both comparator designs the ladder read 62, 287, 512, 737 and 962 for 64, 288, 512, 736 and 960, so 2 LSB at the ends. The top-plate charge was right (the input read back from the top plates before each edge was within 0.15 LSB), but every clock edge kicked the two top plates apart by about 6.8 mV within 50 ps, always towards a high decision for a high input. Within the first 100 ps a top plate's impedance is set by the bottom-plate parasitics, which depend on the code, because an on PMOS driver adds more channel capacitance than an on NMOS driver, and near full scale one side is mostly PMOS-driven and the other NMOS-driven. The comparator's common-mode kick of 52 mV therefore became a differential error that grew with the input. A 1 pF cap_cmim on each top plate cut the differential kick to under 2 mV at the cost of the top-plate attenuation (about 0.95 to 0.80). A comparator with less kickback is the better fix and stays open.
 - **VCMT and the top plates at power-up.** Starting from zero, the top plates took their charge from the VCMT decoupling, which fell to 0.55 V and was still 23 mV low at the first sampling instant. The whole-ADC benches start with the top plates at VCMT, as after power-up with the reference settled.
 - **Sine runs one conversion too long.** The split sine bench stopped each run after five conversions instead of four, because the stop time counted one frame more than the conversions. The stop time now ends 5 ns after the last DONE.
 
