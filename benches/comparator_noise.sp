@@ -37,8 +37,7 @@ Cload_rdy rdy 0 15f
 * PREAMPLIFIER COPY
 * Tail on and both outputs held at their mid-integration voltage through
 * inductors, which are noiseless and open at the frequencies of interest. The
-* latch outputs are held low as they are before the latch fires, so that the
-* tail stop stays on.
+* latch outputs are held low as they are before the latch fires.
 vinpre inpre 0 dc {vcmt} ac 1
 vinnpre innpre 0 {vcmt}
 xpre inpre innpre vdd decpre rdypre vdd 0 comparator
@@ -99,12 +98,13 @@ if failed > 0
   quit
 end
 
-* The preamplifier gain peaks once DP and DN have fallen far enough to release
-* the latch, and that instant ends the integration window.
+* The integration window ends when the first latch output leaves VSS. Later
+* peaks of the preamplifier difference are kickback from the regenerating latch.
 let lcm = (v(xtran.outp) + v(xtran.outn))/2
+let tlat = tlatp lt tlatn ? tlatp : tlatn
 let dpeak = missing
 let tpeak = missing
-meas tran dpeak max dpre from=$&tclk to=$&tdec
+meas tran dpeak max dpre from=$&tclk to=$&tlat
 let dnear = 0.99*dpeak
 meas tran tpeak when dpre=$&dnear rise=1 from=$&tclk
 foreach name dpeak tpeak

@@ -4,7 +4,7 @@
 .include ../ip/sampler.spice
 .include ../ip/bootstrap.spice
 .include ../ip/dac_half.spice
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 .option rshunt=1e12
 
 * SUPPLIES AND REFERENCE

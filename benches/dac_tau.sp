@@ -29,22 +29,27 @@ vin vinsrc 0 {0.5*vref}
 rin vinsrc vin 50
 
 * CLOCK AND PHASES
-* Reset state until 40 ns (TRACK low, drivers at 512), tracking to 100 ns,
+* Reset state until 40 ns (TRACK low, drivers at 512), tracking to 102.8 ns,
 * sampling at 100 ns, drivers on at 105 ns, code 512 -> 768 at 115 ns.
 vclk clks 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-rclk clks clkd 50
-vtrack tracks 0 pwl(0 0 40.2n 0 40.3n {vdd} 102.5n {vdd} 102.6n 0)
+rclk clks clk 50
+vtrack tracks 0 pwl(0 0 40.9n 0 41n {vdd} 102.8n {vdd} 102.9n 0)
 rtrack tracks track 50
-vtrackb trackbs 0 pwl(0 {vdd} 40.2n {vdd} 40.3n 0 102.5n 0 102.6n {vdd})
+vtrackb trackbs 0 pwl(0 {vdd} 40.9n {vdd} 41n 0 102.8n 0 102.9n {vdd})
 rtrackb trackbs trackb 50
 vtopon topons 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rtopon topons topon 50
 vtoponb toponbs 0 pwl(0 0 100n 0 100.1n {vdd})
 rtoponb toponbs toponb 50
-vdrven drvens 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 105n 0 105.1n {vdd})
+vdrven drvens 0 pwl(0 {vdd} 40.3n {vdd} 40.4n 0 105n 0 105.1n {vdd})
 rdrven drvens drven 50
-vdrvenb drvenbs 0 pwl(0 0 40n 0 40.1n {vdd} 105n {vdd} 105.1n 0)
+vdrvenb drvenbs 0 pwl(0 0 40.3n 0 40.4n {vdd} 105n {vdd} 105.1n 0)
 rdrvenb drvenbs drvenb 50
+
+* PUMP CLOCK
+* CLKD runs only while TRACK is low, as from the top level's clock gate.
+vddl vddl 0 {vdd}
+xclkd clkd clk trackb vddl 0 sg13g2_and2_1
 
 * CODE
 vc9 c9s 0 {vdd}

@@ -33,20 +33,28 @@ vin vinsrc 0 pwl(0 {vref+0.1} 90.2n {vref+0.1} 90.3n -0.1 140.2n -0.1 140.3n 0 1
 rin vinsrc vin 50
 
 * CLOCK AND PHASES
+* Frames of 50 ns. DRVEN falls 0.3 ns after a rising clock edge and TRACK and
+* TOPON rise 0.6 ns later, TOPON falls at a rising edge and TRACK 0.3 ns
+* after the next falling edge, DRVEN rises at the following rising edge.
 vclk clks 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-rclk clks clkd 50
-vtrack tracks 0 pwl(0 0 40.2n 0 40.3n {vdd} 72.5n {vdd} 72.6n 0 90.2n 0 90.3n {vdd} 122.5n {vdd} 122.6n 0 140.2n 0 140.3n {vdd} 172.5n {vdd} 172.6n 0 190.2n 0 190.3n {vdd} 222.5n {vdd} 222.6n 0 240.2n 0 240.3n {vdd})
+rclk clks clk 50
+vtrack tracks 0 pwl(0 0 40.9n 0 41n {vdd} 72.8n {vdd} 72.9n 0 90.9n 0 91n {vdd} 122.8n {vdd} 122.9n 0 140.9n 0 141n {vdd} 172.8n {vdd} 172.9n 0 190.9n 0 191n {vdd} 222.8n {vdd} 222.9n 0 240.9n 0 241n {vdd})
 rtrack tracks track 50
-vtrackb trackbs 0 pwl(0 {vdd} 40.2n {vdd} 40.3n 0 72.5n 0 72.6n {vdd} 90.2n {vdd} 90.3n 0 122.5n 0 122.6n {vdd} 140.2n {vdd} 140.3n 0 172.5n 0 172.6n {vdd} 190.2n {vdd} 190.3n 0 222.5n 0 222.6n {vdd} 240.2n {vdd} 240.3n 0)
+vtrackb trackbs 0 pwl(0 {vdd} 40.9n {vdd} 41n 0 72.8n 0 72.9n {vdd} 90.9n {vdd} 91n 0 122.8n 0 122.9n {vdd} 140.9n {vdd} 141n 0 172.8n 0 172.9n {vdd} 190.9n {vdd} 191n 0 222.8n 0 222.9n {vdd} 240.9n {vdd} 241n 0)
 rtrackb trackbs trackb 50
-vtopon topons 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 90.2n 0 90.3n {vdd} 120n {vdd} 120.1n 0 140.2n 0 140.3n {vdd} 170n {vdd} 170.1n 0 190.2n 0 190.3n {vdd} 220n {vdd} 220.1n 0 240.2n 0 240.3n {vdd})
+vtopon topons 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 90.9n 0 91n {vdd} 120n {vdd} 120.1n 0 140.9n 0 141n {vdd} 170n {vdd} 170.1n 0 190.9n 0 191n {vdd} 220n {vdd} 220.1n 0 240.9n 0 241n {vdd})
 rtopon topons topon 50
-vtoponb toponbs 0 pwl(0 0 70n 0 70.1n {vdd} 90.2n {vdd} 90.3n 0 120n 0 120.1n {vdd} 140.2n {vdd} 140.3n 0 170n 0 170.1n {vdd} 190.2n {vdd} 190.3n 0 220n 0 220.1n {vdd} 240.2n {vdd} 240.3n 0)
+vtoponb toponbs 0 pwl(0 0 70n 0 70.1n {vdd} 90.9n {vdd} 91n 0 120n 0 120.1n {vdd} 140.9n {vdd} 141n 0 170n 0 170.1n {vdd} 190.9n {vdd} 191n 0 220n 0 220.1n {vdd} 240.9n {vdd} 241n 0)
 rtoponb toponbs toponb 50
-vdrven drvens 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 75n 0 75.1n {vdd} 90n {vdd} 90.1n 0 125n 0 125.1n {vdd} 140n {vdd} 140.1n 0 175n 0 175.1n {vdd} 190n {vdd} 190.1n 0 225n 0 225.1n {vdd} 240n {vdd} 240.1n 0)
+vdrven drvens 0 pwl(0 {vdd} 40.3n {vdd} 40.4n 0 75n 0 75.1n {vdd} 90.3n {vdd} 90.4n 0 125n 0 125.1n {vdd} 140.3n {vdd} 140.4n 0 175n 0 175.1n {vdd} 190.3n {vdd} 190.4n 0 225n 0 225.1n {vdd} 240.3n {vdd} 240.4n 0)
 rdrven drvens drven 50
-vdrvenb drvenbs 0 pwl(0 0 40n 0 40.1n {vdd} 75n {vdd} 75.1n 0 90n 0 90.1n {vdd} 125n {vdd} 125.1n 0 140n 0 140.1n {vdd} 175n {vdd} 175.1n 0 190n 0 190.1n {vdd} 225n {vdd} 225.1n 0 240n 0 240.1n {vdd})
+vdrvenb drvenbs 0 pwl(0 0 40.3n 0 40.4n {vdd} 75n {vdd} 75.1n 0 90.3n 0 90.4n {vdd} 125n {vdd} 125.1n 0 140.3n 0 140.4n {vdd} 175n {vdd} 175.1n 0 190.3n 0 190.4n {vdd} 225n {vdd} 225.1n 0 240.3n 0 240.4n {vdd})
 rdrvenb drvenbs drvenb 50
+
+* PUMP CLOCK
+* CLKD runs only while TRACK is low, as from the top level's clock gate.
+vddl vddl 0 {vdd}
+xclkd clkd clk trackb vddl 0 sg13g2_and2_1
 
 * CODE
 * 512 up to frame 3, 0 in frame 3, 1023 from frame 4 on

@@ -17,14 +17,14 @@ xmd2_n d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmd3_p d3 d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmd3_n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-xmna_p1 cka d2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ lifts the pump node, 0.27 pF share in 2 ns at slow
-xmna_p2 cka ckb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmna_n1 cka d2 nam VSS sg13_lv_nmos w=1u l=0.13u
-xmna_n2 nam ckb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmnb_p1 ckb d3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmnb_p2 ckb cka VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmnb_n1 ckb d3 nbm VSS sg13_lv_nmos w=1u l=0.13u
-xmnb_n2 nbm cka VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmna_p1 cka d2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ 3 kohm at slow, 0.27 pF share within the half cycle
+xmna_p2 cka ckb VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xmna_n1 cka d2 nam VSS sg13_lv_nmos w=1.5u l=0.13u
+xmna_n2 nam ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xmnb_p1 ckb d3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xmnb_p2 ckb cka VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xmnb_n1 ckb d3 nbm VSS sg13_lv_nmos w=1.5u l=0.13u
+xmnb_n2 nbm cka VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * refill enables, high only while the clock and the own phase are both low
 xmra_p1 ram CLKD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
@@ -41,17 +41,19 @@ xmrb_n2 rb ckb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * needs its 1 V threshold (at slow, with 1.08 V source bias) on top of VDD
 * and never reaches VDD within the reset cycles. Each refill gate follows its
 * own pump node and drops to VSS only while the refill enable is high. Each
-* transfer switch is gated by the other pump node.
-xcpa pa cka cap_cmim w=16u l=16u $ 0.4 pF, start-up within the reset cycles
+* transfer switch is gated by the other pump node. Its drain sits more than
+* VDD below a lifted pump node while VDD2 recovers, after power-up and after
+* each turn-off.
+xcpa pa cka cap_cmim w=16u l=16u $ 0.4 pF, VGS 1.6 V in the first frame at slow
 xcpb pb ckb cap_cmim w=16u l=16u
-xmla pa rga VDD pa sg13_lv_pmos w=2u l=0.13u
+xmla pa rga VDD pa sg13_lv_pmos w=2u l=0.13u $ 105 uA/um at slow, VGS = VDD
 xmlb pb rgb VDD pb sg13_lv_pmos w=2u l=0.13u
 xmga_p rga ra pa pa sg13_hv_pmos w=1u l=0.45u
 xmga_n rga ra VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmgb_p rgb rb pb pb sg13_hv_pmos w=1u l=0.45u
 xmgb_n rgb rb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xmpa vdd2 pb pa vdd2 sg13_lv_pmos w=2u l=0.13u $ LV, every node pair stays within VDD
-xmpb vdd2 pa pb vdd2 sg13_lv_pmos w=2u l=0.13u
+xmpa vdd2 pb pa vdd2 sg13_lv_pmos w=3u l=0.13u $ LV, an HV transfer at VGS = VDD passes 6 uA/um at slow
+xmpb vdd2 pa pb vdd2 sg13_lv_pmos w=3u l=0.13u
 
 * BOOTSTRAP CAPACITOR
 xcb bt bb cap_cmim w=23u l=23u $ 0.8 pF, four times the gate load for VGS near 0.8 VDD2
@@ -59,12 +61,14 @@ xmchg vdd2 GATE bt bt sg13_hv_pmos w=2u l=0.45u $ charges bt to VDD2 while the g
 xmbb bb TRACKB VSS VSS sg13_hv_nmos w=1u l=0.45u $ HV because bb is kicked above 1.32 V at fast
 
 * GATE CONTROL
-* Turning on: xmx pulls x low, xmon connects bt to the gate, and xmin then
-* lifts bb to VIN. Turning off: xmoff must overpower xmon until xmkeep has
-* pulled x back up to bt.
+* Turning on: xmxs pulls x low, xmon connects bt to the gate, and xmin then
+* lifts bb to VIN. Turning off: xmoff is four times xmon, so the gate falls
+* away from bt at once and xmkeep pulls x back up to bt before bt loses much
+* charge.
 xmin VIN GATE bb VSS sg13_hv_nmos w=2u l=0.45u
 xmon GATE x bt bt sg13_hv_pmos w=2u l=0.45u
-xmkeep x GATE bt bt sg13_hv_pmos w=1u l=0.45u $ quick release of xmon at turn-off, xmx still wins at turn-on
-xmx x TRACK VSS VSS sg13_hv_nmos w=2u l=0.45u
-xmoff GATE TRACKB VSS VSS sg13_hv_nmos w=8u l=0.45u $ stronger than xmon at turn-off
+xmkeep x GATE bt bt sg13_hv_pmos w=1u l=0.45u $ releases xmon at turn-off, the pull-down pair wins at turn-on
+xmx x VDD xm VSS sg13_hv_nmos w=4u l=0.45u $ cascode, keeps the TRACK edge from kicking x below VSS
+xmxs xm TRACK VSS VSS sg13_hv_nmos w=4u l=0.45u
+xmoff GATE TRACKB VSS VSS sg13_hv_nmos w=8u l=0.45u
 .ends bootstrap

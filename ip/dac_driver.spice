@@ -31,7 +31,7 @@ xmo_n OUT ng VREFN VSS sg13_lv_nmos w={wn} l=0.13u $ 0.9 kohm um at slow_hot, ma
 .subckt dac_driver_lsb CI OUT DRVEN DRVENB VREFP VREFN VDD VSS
 xmi_p cin CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmi_n cin CI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmd_p np cin VREFP VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked pair at twice the single width, R C 0.2 ns on bit 3
+xmd_p np cin VREFP VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, twice the width of the single minimum device
 xme_p OUT DRVENB np VDD sg13_lv_pmos w=0.6u l=0.13u
 xme_n OUT DRVEN nn VSS sg13_lv_nmos w=0.3u l=0.13u
 xmd_n nn cin VREFN VSS sg13_lv_nmos w=0.3u l=0.13u
