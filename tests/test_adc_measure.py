@@ -1,11 +1,9 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import adc_measure as measure  # noqa: E402
 
 VDD, VREF = 1.2, 1.0

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from waveform_table import read_table
+
 BITS = 10
 LEVELS = 2 ** BITS
 
@@ -21,23 +23,7 @@ class MeasureError(Exception):
 
 def read_waveforms(path):
     """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = [name.lower() for name in lines[0]]
-    try:
-        data = np.array([[float(word) for word in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise from row to row")
+    names, data = read_table(path, MeasureError)
     return dict(zip(names, data.T))
 
 

@@ -3,10 +3,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
+
+from waveform_table import capture_path, read_table
 
 DATA_FILE = "sampler_hd3.dat"
 
@@ -16,33 +17,8 @@ class CaptureError(Exception):
 
 
 def read_capture(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise CaptureError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise CaptureError(f"{path} is empty")
-
-    header = lines[0]
-    if len(header) < 2 or header[0] != "time":
-        raise CaptureError(f"{path}: expected a header 'time <held> [<input>]', got {' '.join(header)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise CaptureError(f"{path} line {number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise CaptureError(f"{path} line {number}: not a number")
-
-    data = np.array(rows)
-    if len(data) < 2 or not np.all(np.isfinite(data)):
-        raise CaptureError(f"{path}: too few or non-finite samples")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise CaptureError(f"{path}: time does not increase monotonically")
-    return data[:, 0], [data[:, column] for column in range(1, len(header))]
+    names, data = read_table(path, CaptureError)
+    return data[:, 0], [data[:, column] for column in range(1, len(names))]
 
 
 def sample(time, value, start, frequency, phases):
@@ -74,13 +50,10 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=16, help="sample instants over one input period")
     options = parser.parse_args(argv)
 
-    path = options.capture
+    path = capture_path(options.capture, DATA_FILE)
     if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no capture given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, DATA_FILE)
+        print("error: no capture given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
 
     try:
         if options.phases < 8:

@@ -3,10 +3,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
+
+from waveform_table import capture_path, read_table
 
 DATA_FILE = "dac_tau.dat"
 
@@ -16,34 +17,11 @@ class FitError(Exception):
 
 
 def read_capture(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise FitError(f"{path} is empty")
-
-    header = lines[0]
-    if len(header) != 3 or header[0] != "time":
-        raise FitError(f"{path}: expected a header 'time <top> <code>', got {' '.join(header)}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise FitError(f"{path} line {number}: {len(fields)} columns, expected 3")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path} line {number}: not a number")
-    if len(rows) < 20:
-        raise FitError(f"{path}: only {len(rows)} samples")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: non-finite samples")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise FitError(f"{path}: time does not increase monotonically")
+    names, data = read_table(path, FitError)
+    if len(names) != 3:
+        raise FitError(f"{path}: expected the columns 'time <top> <code>', got {' '.join(names)}")
+    if len(data) < 20:
+        raise FitError(f"{path}: only {len(data)} samples")
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -133,13 +111,10 @@ def main(argv=None):
                         help="largest overshoot, as a fraction of the step, that is still fitted")
     options = parser.parse_args(argv)
 
-    path = options.capture
+    path = capture_path(options.capture, DATA_FILE)
     if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no capture given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, DATA_FILE)
+        print("error: no capture given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
 
     try:
         time, top, code = read_capture(path)

@@ -20,6 +20,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **DEC 130 ps after the latch.** The path had four stages of 1 um devices. DEC is now the NAND SR latch's own output, with larger devices, which cut the delay to about 55 ps.
 - **Ready delay too short at fast.** With L = 0.35 um in the delay inverters the DEC-to-RDY lead fell to 0.225 ns at fast and 0.41 ns at slow; L = 0.42 um meets both.
 - **Offset search failed with mismatch.** DEC changed several times within about 0.1 mV near the trip point, and the first decisions after the operating point start from a charged tail. The search brackets from the first high to the last low decision and skips two warm-up decisions.
+- **Third design traded offset for current.** A StrongARM latch behind the same preamplifier, with a 96 um2 input pair and a tail stack gated by the preamplifier outputs, brought the offset sigma over 30 seeds to 1.59 mV and met every timing row, but took 68 uA a frame at tt (the whole macro is held to 100 uA) and kicked the top plates by up to 26 mV. On the way, a StrongARM latch on the old preamplifier gave no better offset because the preamplifier outputs collapsed to VSS in 0.3 ns, a single tail stack sent every decision to one side until a second branch in the opposite order balanced it, and the kit's per-device length error set a floor of about 1 mV for a 32 um2 pair. The second design stays in the macro, and the offset stays open.
 - **Integration gain collapsed at slow_hot.** With 1 mV at the input the preamplifier gain at the latch's trip point was about 1, because the latch input PMOS threshold uses the headroom above the tail and pushes the pair into triode. The noise estimate now ends its window at the preamplifier's gain peak (gain 4.5 to 7). The circuit is unchanged, and the decision time is still above its budget.
 
 ## DAC half
