@@ -7,10 +7,8 @@
 
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the figure is an estimate from .noise. A transient copy gives
-* the integration window and gain, and two biased copies give the densities.
-* The preamplifier density is integrated over 1/(2 Tint), the noise bandwidth of
-* an integrator of window Tint. The latch density at its own input is
-* integrated over its regeneration window and divided by the preamplifier gain.
+* the integration window and gain, and two biased copies give the densities,
+* which tools/noise_integrate.py integrates.
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -37,7 +35,8 @@ Cload_rdy rdy 0 15f
 * PREAMPLIFIER COPY
 * Tail on and both outputs held at their mid-integration voltage through
 * inductors, which are noiseless and open at the frequencies of interest. The
-* latch outputs are held low as they are before the latch fires.
+* latch outputs are held low as they are before the latch fires, so that the
+* tail stop stays on.
 vinpre inpre 0 dc {vcmt} ac 1
 vinnpre innpre 0 {vcmt}
 xpre inpre innpre vdd decpre rdypre vdd 0 comparator
@@ -98,13 +97,12 @@ if failed > 0
   quit
 end
 
-* The integration window ends when the first latch output leaves VSS. Later
-* peaks of the preamplifier difference are kickback from the regenerating latch.
+* The preamplifier gain peaks once DP and DN have fallen far enough to release
+* the latch, and that instant ends the integration window.
 let lcm = (v(xtran.outp) + v(xtran.outn))/2
-let tlat = tlatp lt tlatn ? tlatp : tlatn
 let dpeak = missing
 let tpeak = missing
-meas tran dpeak max dpre from=$&tclk to=$&tlat
+meas tran dpeak max dpre from=$&tclk to=$&tdec
 let dnear = 0.99*dpeak
 meas tran tpeak when dpre=$&dnear rise=1 from=$&tclk
 foreach name dpeak tpeak
@@ -166,16 +164,12 @@ let slat = inoise_spectrum[40]^2
 print inoise_spectrum[20] inoise_spectrum[40] inoise_spectrum[60]
 
 * INTEGRATION
-let vpre = noise1.spre/(2*$tint)
-let vlat = slat/(2*$tregen)/($gain^2)
-let noise_uv = 1e6*sqrt(vpre + vlat)
-let preamp_uv = 1e6*sqrt(vpre)
-let latch_uv = 1e6*sqrt(vlat)
-echo note: noise_uv is an estimate from .noise because ngspice has no periodic noise analysis and its devices are silent in transient
-if noise_uv gt 0
-  print noise_uv preamp_uv latch_uv
-  echo window: tint $tint s  tregen $tregen s  preamplifier gain $gain
-else
-  echo error: noise is zero or not a number
-end
+* tools/noise_integrate.py reads these five figures from the log and
+* integrates the densities over the two windows.
+let preamp_density_v2hz = noise1.spre
+let latch_density_v2hz = slat
+let integration_window_s = $tint
+let regeneration_window_s = $tregen
+let preamp_gain = $gain
+print preamp_density_v2hz latch_density_v2hz integration_window_s regeneration_window_s preamp_gain
 .endc
