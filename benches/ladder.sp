@@ -29,5 +29,6 @@ vinn inn_src 0 pwl(0 {0.5-vd0/2} 260n {0.5-vd0/2} 261n {0.5-vd1/2} 460n {0.5-vd1
 tran 20p 1060n uic
 set wr_singlescale
 set wr_vecnames
+rusage totcputime
 wrdata adc.txt v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_src) v(inn_src) i(vdda) i(vddd)
 .endc

@@ -16,32 +16,32 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Slow corner, VIN = 1.0 V: a plain bootstrap leaves the HV switch with less gate drive than its threshold with 1 V of source-bulk bias.
      - serious
      - Bootstrap capacitor charged to about 2 VDD by a clocked doubler; HV devices on every node pair above 1.32 V.
-     - Rows switch_drive (gate drive at slow and slow_hot from the first frame after reset), switch_ron_c, lv_node_pairs and hv_node_pairs, all from benches/sampler_ron.sp. See the results table in the README.
+     - Rows switch_drive, switch_ron_c, lv_node_pairs and hv_node_pairs from benches/sampler_ron.sp. Sign-off run: gate drive 1.68 V at slow and 1.63 V at slow_hot, MSB Ron times C 0.39 ns at slow, HV pairs 3.23 V at fast. Thin-oxide pairs reach 1.60 V at fast, which is open in signoff/pending.
    * - R2
      - VCMT of 0.5 V with a full-scale or shifted input puts a top plate near -0.1 V.
      - serious
      - VCMT = 0.8 VREFP, transmission-gate top switch, NMOS input pair.
-     - Row top_plate_high at fast from benches/dac_topplate.sp. The first schematic run gave 0.29 to 1.28 V at full scale with the common mode moved by 0.1 V.
+     - Row top_plate_high at fast from benches/dac_topplate.sp: highest top plate 1.28 V in the sign-off run.
    * - R3
      - Power-up and reset: the first conversion samples nothing, and a reset mid-frame shorts VREFP to the input.
      - serious
      - Reset holds the conversion state, release on a CLK edge, break-before-make in clkgen.
-     - The ladder counts the first conversion after reset. The logic testbench resets mid-frame (logic.failures). Rows break_before_make and drive_enable_complement from benches/clkgen_bbm.sp, with both requests switching together as at reset release.
+     - The ladder counts the first conversion after reset (code error 0, 0, 0 and 1 LSB at tt, slow, slow_hot and fast). The logic testbench resets mid-frame (0 failures). Rows break_before_make (0.54 ns or more) and drive_enable_complement from benches/clkgen_bbm.sp, with both requests switching together as at reset release.
    * - R4
      - DAC tau at ss, 1.08 V, 105 C grows past what a 13-step set can absorb.
      - serious
      - Corner slow_hot, DAC tau budget of 1.25 ns there.
-     - Row dac_tau_budget from benches/dac_tau.sp at every corner.
+     - Row dac_tau_budget from benches/dac_tau.sp: 0.43, 0.64, 0.63 and 0.26 ns at tt, slow, slow_hot and fast.
    * - R5
      - Comparator offset sigma of 5 mV misses the ladder on most dice.
      - serious
      - About 50 um2 per input device, preamplifier gain over the latch.
-     - A 12-seed run at tt gave about 0.66 mV sigma with 0.5 mV resolution. The 30-seed row is listed as open in signoff/pending.
+     - benches/comparator_offset.sp over 30 seeds at tt gave 4.7 mV sigma for the comparator in the macro, which is open in signoff/pending with the two other designs tried.
    * - R6
      - DEC settles only 50 ps before RDY, so the register takes the wrong sum.
      - serious
      - RDY delayed inside the comparator to cover DEC's fan-out, select and setup with 30% margin.
-     - Rows ready_lead (0.25 ns at every corner) and ready_lead_slow (0.45 ns at the slow corners) from benches/comparator_timing.sp. The logic testbench checks alternating decisions for every set.
+     - Rows ready_lead and ready_lead_slow from benches/comparator_timing.sp: 0.29 ns at fast and 0.52 ns at slow in the sign-off run. The logic testbench checks alternating decisions for every set.
    * - R7
      - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Slow corner: signal-dependent sampling error near VIN = 0.9 V lowers SNDR, while the ladder (DC) and the typical sine pass.
      - serious
      - Sampler distortion bench at the slow corner; its error enters the model when the model is built.
-     - benches/sampler_hd3.sp is being brought up and is listed in signoff/pending with the model.
+     - Row sampler_hd3 from benches/sampler_hd3.sp: -101.2 dBc at slow. The error does not enter the model yet, because the model is not built.
    * - S2
      - The code register's sum is captured by RDY while the step index changes at the CLK edge, which no zero-delay bench can show.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - A full-scale input step at the start of tracking kicks a top plate above 1.32 V.
      - serious
      - Top switch (0.8 VREFP from the divider) sized so its resistance stays at 0.8 times or less that of the tracking path.
-     - Row top_plate_high at fast, with input steps of full scale both ways. The first schematic run peaked at 0.996 V.
+     - Row top_plate_high at fast, with input steps of full scale both ways: the kick peaks at 0.99 V.
    * - S4
      - The trim procedure cannot read tau from decision thresholds on typical and fast dice, because almost no settling error is left.
      - serious
