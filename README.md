@@ -14,14 +14,14 @@ VREFP -> [refcap]       VREFP -> [vcm] -> VCMT (top-plate level)
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, simulated on transistors in ngspice. "signoff run" is the whole sign-off run of 2026-12-23 in a fresh clone on this 8-core machine; "signoff sim" is `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the same day. The logic runs in Verilator through d_cosim in every whole-ADC figure.
+All figures are from the schematic with estimated wire loads, simulated on transistors in ngspice. "signoff run" is the whole sign-off run of 2026-12-23 in a fresh clone on this 8-core machine, whose spec check took 731 s. The logic runs in Verilator through d_cosim in every whole-ADC figure.
 
 | figure | limit | tt | slow | slow_hot | fast | run |
 |---|---|---|---|---|---|---|
 | ladder code error, set B, first conversion after reset counted (LSB) | 1 or less | 0 | 0 | 0 | 1 | signoff run |
 | supply current, VDDA plus VDDD, reference excluded (uA) | 100 or less at tt | 81.8 | 75.6 | 74.2 | 90.1 | signoff run |
 | SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit (dB) | 57 or more at tt | 60.8 | | | | signoff run |
-| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 289 | | signoff sim |
+| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 289 | | signoff run |
 | DAC half time constant (ns) | 1.25 or less | 0.43 | 0.64 | 0.63 | 0.26 | signoff run |
 | switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.68 | 1.63 | | signoff run |
 | MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.39 | | | signoff run |
@@ -32,8 +32,8 @@ All figures are from the schematic with estimated wire loads, simulated on trans
 | comparator clock to ready (ns) | 1.5 or less at slow | | 1.42 | 1.39 | | signoff run |
 | DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | | 0.52 | 0.68 | 0.29 | signoff run |
 | break-before-make gap, drive enable to tracking (ns) | 0.2 or more | 0.80 | 1.01 | 1.24 | 0.54 | signoff run |
-| VCMT against 0.8 VREFP (mV) | 20 or less | 0.14 | | | | signoff sim |
-| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | | | 223 pF, 0.92 | signoff sim |
+| VCMT against 0.8 VREFP (mV) | 20 or less | 0.14 | | | 0.27 | signoff run (worst at fast) |
+| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | | 202 pF | 223 pF, 0.92 | signoff run |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | signoff run |
 
 One whole-ADC conversion takes about 150 s of CPU at tt on one thread of this 8-core machine (the ladder bench took 799 s of CPU for its 1060 ns, which hold 5.3 frames), against the 60 s aimed for. The sine bench therefore runs its 16 conversions as four runs of four, each from reset, in parallel.
