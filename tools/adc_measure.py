@@ -160,9 +160,8 @@ def environment_number(name, default=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ladder", "sine"])
+    parser.add_argument("bench", choices=["ladder"], help="the ladder bench; tools/sine_runs.py measures the sine bench")
     parser.add_argument("--data", help="waveform file (default: adc.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--frequency", type=float, help="input frequency of the sine bench, Hz")
     parser.add_argument("--conversions", type=int, required=True, help="conversions the bench must complete")
     arguments = parser.parse_args(argv)
     try:
@@ -176,16 +175,8 @@ def main(argv=None):
         for index, (instant, vin, code) in enumerate(results):
             print(f"conversion {index}: t = {instant * 1e9:.2f} ns, vin = {vin * 1e3:.3f} mV, "
                   f"code {code}, ideal {ideal_code(vin, vref)}")
-        if arguments.bench == "ladder":
-            print(f"code_error_lsb = {code_error_lsb(results, vref):g}")
-            print(f"supply_current_ua = {supply_current(waves, vdd) * 1e6:.4g}")
-        else:
-            if not arguments.frequency:
-                raise MeasureError("the sine bench needs --frequency")
-            check_input_frequency(results, arguments.frequency)
-            times = [instant for instant, _, _ in results]
-            codes = [code for _, _, code in results]
-            print(f"sndr_db = {sndr_db(times, codes, arguments.frequency):.4g}")
+        print(f"code_error_lsb = {code_error_lsb(results, vref):g}")
+        print(f"supply_current_ua = {supply_current(waves, vdd) * 1e6:.4g}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
