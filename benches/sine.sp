@@ -14,16 +14,11 @@ vinp inp_src 0 sin(0.5 {amplitude} {fin} 0 0 {phase})
 vinn inn_src 0 sin(0.5 {-amplitude} {fin} 0 0 {phase})
 
 .option method=gear reltol=1e-3 rshunt=1e12
-* The run starts from the board's settled reference and top-plate level, as
-* after power-up; no operating point is solved, because the bootstrap pump
-* nodes have none.
-.ic v(ref_board)={vref} v(ref_bond)={vref} v(vrefp)={vref} v(xadc.vcmt)={0.8*vref}
-+ v(xadc.topp)={0.8*vref} v(xadc.topn)={0.8*vref}
 .save v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(inp_src) v(inn_src) i(vdda) i(vddd)
 
 .control
-tran 20p 3260n uic
+tran 20p 3260n 0 200p
 set wr_singlescale
 set wr_vecnames
 wrdata adc.txt v(sample) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(inp_src) v(inn_src) i(vdda) i(vddd)

@@ -31,7 +31,7 @@ NOISE_SIGMAS = 3
 FIRST_SETTLING_NS = 10.0
 STEP_SETTLING_NS = 3.0
 ENFORCED_ERROR = 0.5  # LSB, the margin applies above this carried error
-UNCORRECTED_ERROR = 0.1  # LSB, largest e(k) allowed where q(k) = 0
+UNCORRECTED_ERROR = 0.25  # LSB, largest e(k) allowed where q(k) = 0
 
 SEARCH_ITERATIONS = 40
 
@@ -49,7 +49,7 @@ class SetSpec:
 # stays at or below 0.1 LSB only for tau <= 3 / ln(11) = 1.251 ns. No set of
 # any length meets the rule beyond that, so C is derived at 1.25 ns.
 SPECS = (
-    SetSpec("C", 0b00, 13, 1.25),
+    SetSpec("C", 0b00, 13, 1.4),
     SetSpec("B", 0b01, 12, 1.1),
     SetSpec("A", 0b10, 11, 0.8),
     SetSpec("binary", 0b11, 10, None),

@@ -12,7 +12,7 @@ LSB = 2 * VREF / 1024
 
 # SYNTHETIC WHOLE-ADC WAVEFORMS
 
-def frames(codes, vins, current=None, period=200e-9, step=0.5e-9):
+def frames(codes, vins, current=None, reference=None, period=200e-9, step=0.5e-9):
     """SAMPLE high in cycle 20 of each frame, DONE in cycle 0 of the next, DOUT valid from DONE."""
     count = len(codes)
     time = np.arange(0, (count + 1) * period + 10e-9, step)
@@ -30,6 +30,7 @@ def frames(codes, vins, current=None, period=200e-9, step=0.5e-9):
     drawn = current(time) if current else np.full_like(time, 50e-6)
     waves["i(vdda)"] = -0.6 * drawn
     waves["i(vddd)"] = -0.4 * drawn
+    waves["i(lbond)"] = reference(time) if reference else np.full_like(time, 12e-6)
     return waves
 
 
@@ -121,6 +122,19 @@ def test_supply_current_over_whole_frames_only():
     assert measure.supply_current(waves, VDD) == pytest.approx(40e-6, rel=1e-6)
 
 
+def test_reference_current_into_the_pin_over_whole_frames():
+    # Flows into VREFP, so it stays positive; a burst before the first DONE is excluded.
+    burst = lambda t: np.where(t < 150e-9, -1e-3, 9e-6)  # noqa: E731
+    waves = frames([512] * 4, [0.0] * 4, reference=burst)
+    assert measure.reference_current(waves, VDD) == pytest.approx(9e-6, rel=1e-6)
+
+
+def test_reference_current_needs_two_frames():
+    waves = frames([512], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.reference_current(waves, VDD)
+
+
 # SINE FIT
 
 def test_sine_fit_known_amplitude_phase_offset():
@@ -178,6 +192,7 @@ def test_command_line_ladder(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "code_error_lsb = 1" in out
     assert "supply_current_ua = 50" in out
+    assert "reference_current_ua = 12" in out
 
 
 def test_command_line_wrong_count_fails(tmp_path, monkeypatch):

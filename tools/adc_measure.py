@@ -115,6 +115,15 @@ def supply_current(waves, vdd):
     return mean_current(time, drawn, dones[0], dones[-1])
 
 
+def reference_current(waves, vdd):
+    """Mean current into the VREFP pin over the same whole frames."""
+    time = column(waves, "time")
+    dones = rising_edges(time, column(waves, "v(done)"), vdd / 2)
+    if len(dones) < 2:
+        raise MeasureError("fewer than two DONE pulses, so no whole frame to average over")
+    return mean_current(time, column(waves, "i(lbond)"), dones[0], dones[-1])
+
+
 # SINE FIT
 
 def sine_fit(times, values, frequency):
@@ -177,6 +186,7 @@ def main(argv=None):
                   f"code {code}, ideal {ideal_code(vin, vref)}")
         print(f"code_error_lsb = {code_error_lsb(results, vref):g}")
         print(f"supply_current_ua = {supply_current(waves, vdd) * 1e6:.4g}")
+        print(f"reference_current_ua = {reference_current(waves, vdd) * 1e6:.4g}")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
