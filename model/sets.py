@@ -22,9 +22,11 @@ VREFP = 1.0
 LSB_V = 2 * VREFP / 2**N  # 1.953 mV, full scale 2 V differential
 
 # NOISE
-COMPARATOR_NOISE_V = 300e-6  # comparator budget, rms at its input
-TOP_PLATE_ATTENUATION = 0.93  # Ctot / (Ctot + Cp)
-NOISE_SIGMA = COMPARATOR_NOISE_V / TOP_PLATE_ATTENUATION / LSB_V  # 0.165 LSB
+# Comparator input noise (comparator_noise, estimate from .noise) and the
+# top-plate attenuation (dac_tau, top-plate step over its ideal 250 mV) at each
+# corner. A set takes the largest sigma of the corners where it is used.
+COMPARATOR_NOISE_V = {"tt": 300e-6, "slow": 300e-6, "slow_hot": 300e-6, "fast": 300e-6}
+TOP_PLATE_ATTENUATION = {"tt": 0.93, "slow": 0.93, "slow_hot": 0.93, "fast": 0.93}
 NOISE_SIGMAS = 3
 
 # SETTLING
@@ -42,18 +44,24 @@ class SetSpec:
     trim: int
     steps: int
     tau_ns: float | None  # None for the plain binary search
+    corners: tuple  # where a die that gets this set lies
 
 
-# Set C was planned for tau = 1.4 ns, but a q(k) = 0 step carries at least
-# exp(-3/tau) / (1 - exp(-3/tau)) LSB from the unit steps before it, which
-# stays at or below 0.1 LSB only for tau <= 3 / ln(11) = 1.251 ns. No set of
-# any length meets the rule beyond that, so C is derived at 1.25 ns.
+# A step with q(k) = 0 shifts the transitions near its level by up to its
+# carried error, so 0.25 LSB leaves the other quarter of the 0.5 LSB DNL limit
+# to capacitor mismatch. The unit steps carry x / (1 - x) LSB with
+# x = exp(-3 ns / tau), 0.13 LSB at 1.4 ns.
 SPECS = (
-    SetSpec("C", 0b00, 13, 1.4),
-    SetSpec("B", 0b01, 12, 1.1),
-    SetSpec("A", 0b10, 11, 0.8),
-    SetSpec("binary", 0b11, 10, None),
+    SetSpec("C", 0b00, 13, 1.4, ("slow", "slow_hot")),
+    SetSpec("B", 0b01, 12, 1.1, ("tt",)),
+    SetSpec("A", 0b10, 11, 0.8, ("fast",)),
+    SetSpec("binary", 0b11, 10, None, ()),
 )
+
+
+def noise_sigma(corners):
+    """Comparator noise referred to the input through the top-plate attenuation, in LSB, worst corner."""
+    return max(COMPARATOR_NOISE_V[c] / TOP_PLATE_ATTENUATION[c] / LSB_V for c in corners)
 
 
 # EQUATIONS
@@ -99,16 +107,16 @@ def settling_error(p, tau_ns):
     return e
 
 
-def margins(p, tau_ns):
+def margins(p, tau_ns, sigma):
     """q(k) - e(k) - 3 sigma for every step, None where e(k) is 0.5 LSB or less."""
     q = redundancy(p)
     e = settling_error(p, tau_ns)
-    return [qk - ek - NOISE_SIGMAS * NOISE_SIGMA if ek > ENFORCED_ERROR else None
+    return [qk - ek - NOISE_SIGMAS * sigma if ek > ENFORCED_ERROR else None
             for qk, ek in zip(q, e)]
 
 
-def smallest_margin(p, tau_ns):
-    enforced = [m for m in margins(p, tau_ns) if m is not None]
+def smallest_margin(p, tau_ns, sigma):
+    enforced = [m for m in margins(p, tau_ns, sigma) if m is not None]
     return min(enforced) if enforced else math.inf
 
 
@@ -132,13 +140,13 @@ def sum_rule_violations(p):
     return faults
 
 
-def derivation_violations(p, tau_ns):
+def derivation_violations(p, tau_ns, sigma):
     if tau_ns is None:
         return []
     faults = []
     q = redundancy(p)
     e = settling_error(p, tau_ns)
-    for k, (qk, ek, mk) in enumerate(zip(q, e, margins(p, tau_ns)), start=1):
+    for k, (qk, ek, mk) in enumerate(zip(q, e, margins(p, tau_ns, sigma)), start=1):
         if mk is not None and mk <= 0:
             faults.append(f"step {k}: q = {qk} does not exceed e = {ek:.3f} by 3 sigma")
         if qk == 0 and ek > UNCORRECTED_ERROR:
@@ -148,7 +156,7 @@ def derivation_violations(p, tau_ns):
 
 # SEARCH
 
-def _find_set(steps, tau_ns, threshold):
+def _find_set(steps, tau_ns, sigma, threshold):
     """First set in descending-p order whose enforced margins are all at least threshold.
 
     The state after step k is (k, R, e(k)) with R the sum still to place. A larger
@@ -177,7 +185,7 @@ def _find_set(steps, tau_ns, threshold):
                     continue
                 q = remaining + 1 - 2 * p_next  # eq. (5) with the rest summed
                 if e > ENFORCED_ERROR:
-                    if q - e - NOISE_SIGMAS * NOISE_SIGMA < threshold:
+                    if q - e - NOISE_SIGMAS * sigma < threshold:
                         continue
                 elif q == 0 and e > UNCORRECTED_ERROR:
                     continue
@@ -197,20 +205,20 @@ def _find_set(steps, tau_ns, threshold):
     return None if tail is None else (first,) + tail
 
 
-def derive(steps, tau_ns):
+def derive(steps, tau_ns, sigma):
     """The set of this length with the largest smallest margin, or None if none meets the rule."""
-    best = _find_set(steps, tau_ns, 0.0)
+    best = _find_set(steps, tau_ns, sigma, 0.0)
     if best is None:
         return None
     low, high = 0.0, float(2 ** N)
     for _ in range(SEARCH_ITERATIONS):
         middle = (low + high) / 2
-        found = _find_set(steps, tau_ns, middle)
+        found = _find_set(steps, tau_ns, sigma, middle)
         if found is None:
             high = middle
         else:
             low, best = middle, found
-    if derivation_violations(best, tau_ns):
+    if derivation_violations(best, tau_ns, sigma):
         return None
     return best
 
@@ -225,7 +233,7 @@ def build_sets():
         if spec.tau_ns is None:
             p = binary_set()
         else:
-            p = derive(spec.steps, spec.tau_ns)
+            p = derive(spec.steps, spec.tau_ns, noise_sigma(spec.corners))
             if p is None:
                 raise SystemExit(f"no {spec.steps}-step set meets the rule at tau = {spec.tau_ns} ns")
         if len(p) != spec.steps:
@@ -238,22 +246,23 @@ def build_sets():
 
 def describe(spec, p):
     lines = []
-    tau = "not derived" if spec.tau_ns is None else f"tau {spec.tau_ns:g} ns"
-    lines.append(f"set {spec.name}  TRIM={spec.trim:02b}  M={len(p)}  {tau}  "
-                 f"sigma {NOISE_SIGMA:.3f} LSB")
     q = redundancy(p)
     if spec.tau_ns is None:
+        lines.append(f"set {spec.name}  TRIM={spec.trim:02b}  M={len(p)}  not derived")
         lines.append("   k   p(k)   q(k)")
         for k in range(1, len(p) + 1):
             lines.append(f"  {k:2d}  {p_of(p, k):5d}  {q[k - 1]:5d}")
         return "\n".join(lines)
+    sigma = noise_sigma(spec.corners)
+    lines.append(f"set {spec.name}  TRIM={spec.trim:02b}  M={len(p)}  tau {spec.tau_ns:g} ns  "
+                 f"sigma {sigma:.3f} LSB at {', '.join(spec.corners)}")
     e = settling_error(p, spec.tau_ns)
-    m = margins(p, spec.tau_ns)
+    m = margins(p, spec.tau_ns, sigma)
     lines.append("   k   p(k)   q(k)     e(k)   margin")
     for k in range(1, len(p) + 1):
         shown = "       -" if m[k - 1] is None else f"{m[k - 1]:8.3f}"
         lines.append(f"  {k:2d}  {p_of(p, k):5d}  {q[k - 1]:5d}  {e[k - 1]:7.3f}  {shown}")
-    lines.append(f"  smallest margin = {smallest_margin(p, spec.tau_ns):.3f} LSB")
+    lines.append(f"  smallest margin = {smallest_margin(p, spec.tau_ns, sigma):.3f} LSB")
     return "\n".join(lines)
 
 
@@ -294,7 +303,8 @@ def check_sets(sets):
     for spec in SPECS:
         p = sets[spec.name]
         faults += [f"set {spec.name}: {f}" for f in sum_rule_violations(p)]
-        faults += [f"set {spec.name}: {f}" for f in derivation_violations(p, spec.tau_ns)]
+        if spec.tau_ns is not None:
+            faults += [f"set {spec.name}: {f}" for f in derivation_violations(p, spec.tau_ns, noise_sigma(spec.corners))]
     return faults
 
 

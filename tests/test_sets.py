@@ -58,9 +58,15 @@ def test_settling_error_follows_first_order_settling():
     assert e[1] == pytest.approx((e[0] + 256) * x)
 
 
-def test_noise_sigma():
-    assert sets.NOISE_SIGMA == pytest.approx(300e-6 / 0.93 / (2.0 / 1024), rel=1e-12)
-    assert 0.16 < sets.NOISE_SIGMA < 0.17
+def test_noise_sigma_takes_the_worst_corner_of_a_set():
+    worst = max(sets.COMPARATOR_NOISE_V[c] / sets.TOP_PLATE_ATTENUATION[c] for c in ("slow", "slow_hot"))
+    assert sets.noise_sigma(("slow", "slow_hot")) == pytest.approx(worst / (2.0 / 1024), rel=1e-12)
+    assert sets.noise_sigma(("slow_hot", "slow")) == sets.noise_sigma(("slow", "slow_hot"))
+    assert 0.1 < sets.noise_sigma(("tt",)) < 0.2
+
+
+def sigma_of(name):
+    return sets.noise_sigma(next(spec for spec in sets.SPECS if spec.name == name).corners)
 
 
 # DERIVED SETS
@@ -76,10 +82,11 @@ def test_every_set_meets_the_sum_rule(derived):
 def test_every_set_meets_its_derivation_rule(derived, capsys):
     for spec in sets.SPECS:
         p = derived[spec.name]
-        assert sets.derivation_violations(p, spec.tau_ns) == []
+        sigma = sets.noise_sigma(spec.corners) if spec.corners else 0.0
+        assert sets.derivation_violations(p, spec.tau_ns, sigma) == []
         print(sets.describe(spec, p))
         if spec.tau_ns is not None:
-            assert sets.smallest_margin(p, spec.tau_ns) > 0
+            assert sets.smallest_margin(p, spec.tau_ns, sigma) > 0
     assert "smallest margin" in capsys.readouterr().out
 
 
@@ -87,22 +94,29 @@ def test_binary_set_is_plain_binary(derived):
     assert derived["binary"] == (512, 256, 128, 64, 32, 16, 8, 4, 2, 1)
 
 
+def test_set_c_exists_at_its_specified_tau(derived):
+    # the q = 0 steps carry x / (1 - x) LSB, 0.13 LSB at 1.4 ns, within the 0.25 LSB allowed
+    c = next(spec for spec in sets.SPECS if spec.name == "C")
+    assert c.tau_ns == 1.4 and c.steps == 13
+    assert derived["C"] is not None
+
+
 def test_no_set_exists_beyond_the_unit_step_limit():
-    # the q = 0 steps carry at least x / (1 - x) LSB, above 0.1 LSB past 3 / ln(11) ns
-    assert sets.derive(13, 1.4) is None
-    assert sets.derive(13, 1.30) is None
+    # x / (1 - x) passes 0.25 LSB for tau above 3 ns / ln 5 = 1.86 ns
+    assert sets.derive(13, 1.9, sigma_of("C")) is None
 
 
 def test_search_takes_the_largest_smallest_margin(derived):
     a = derived["A"]
-    best = sets.smallest_margin(a, 0.8)
+    sigma = sigma_of("A")
+    best = sets.smallest_margin(a, 0.8, sigma)
     # moving one LSB between two early steps can only lose margin
     for i, j in ((1, 2), (2, 1), (2, 3), (3, 2)):
         other = list(a)
         other[i] -= 1
         other[j] += 1
-        if not sets.sum_rule_violations(tuple(other)) and not sets.derivation_violations(tuple(other), 0.8):
-            assert sets.smallest_margin(tuple(other), 0.8) <= best
+        if not sets.sum_rule_violations(tuple(other)) and not sets.derivation_violations(tuple(other), 0.8, sigma):
+            assert sets.smallest_margin(tuple(other), 0.8, sigma) <= best
 
 
 # REFUSED SETS
@@ -120,15 +134,15 @@ def test_sum_rule_refuses(p):
 
 def test_derivation_rule_refuses_an_early_shortfall():
     # binary at 0.8 ns: q(1) = 0 with e(2) of 6 LSB
-    faults = sets.derivation_violations(sets.binary_set(), 0.8)
+    faults = sets.derivation_violations(sets.binary_set(), 0.8, sigma_of("A"))
     assert any(f.startswith("step 2:") for f in faults)
 
 
 def test_derivation_rule_refuses_a_late_shortfall(derived):
-    # set B at 1.25 ns: the unit steps with q = 0 carry more than 0.1 LSB
-    faults = sets.derivation_violations(derived["B"], 1.25)
+    # set A at 1.4 ns: its q = 0 steps carry more than 0.25 LSB
+    faults = sets.derivation_violations(derived["A"], 1.4, sigma_of("A"))
     assert any("q = 0" in f for f in faults)
-    assert not sets.derivation_violations(derived["B"], 1.1)
+    assert not sets.derivation_violations(derived["A"], 0.8, sigma_of("A"))
 
 
 # PACKAGE
