@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/una_sarcode.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending conversion sizing clean
+.PHONY: all check test signoff pending conversion sizing powerup crossings clean
 
 all: cosim
 
@@ -33,3 +33,7 @@ sizing:
 
 clean:
 	rm -rf build
+
+# Outside CI: the power-up from zero at tt.
+powerup: cosim
+	signoff sim benches/outside_ci.toml powerup --corner tt

@@ -1,6 +1,7 @@
 * whole ADC from reset, five DC levels at code centres
 .include ../ip/una_sarcode.spice
 .include adc_board.inc
+.include adc_start.inc
 
 * Set B (TRIM = 01) until the trim procedure picks the set.
 .param trim1=0 trim0=1

@@ -1,6 +1,7 @@
 * whole ADC, 16 conversions of a -0.5 dBFS sine at 7/16 fs
 .include ../ip/una_sarcode.spice
 .include adc_board.inc
+.include adc_start.inc
 
 .param trim1=0 trim0=1
 

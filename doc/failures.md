@@ -7,6 +7,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **clkgen bench inputs at mid-rail.** The requests sat at 0.67 V and the break-before-make measures found no edge. The kit's sg13g2_inv_1 takes its output first (Y A VDD VSS), and the bench had the pins the other way round. The bench now follows the kit's port order.
 - **Break-before-make gap read as 92 uA of idle current.** The averaging window of the clkgen bench included the drive enable's rising edge, which charges 300 fF of enables. The window now lies wholly in the steady clocked part.
 - **Reference damping measured as step overshoot.** With a series damping resistor the first response to a load step is resistive, so the overshoot figure was 184% and meaningless. The bench now extracts the decoupling capacitance and its series resistance at the LC resonance and computes Q from them.
+- **VCMT held by a leaking capacitor.** With the divider cut to about 24 kohm a unit (9 uA from VREFP), the gate leakage of the 2,000 um2 thin-oxide NMOS decoupling pulled VCMT 1.3 mV low at tt and 2.5 mV low at fast (vcm_level). A 9.6 pF cap_cmim replaced it, and the error is now below 1 uV at every corner.
 - **Doubler clocked every cycle.** Pumping at 200 MHz through the whole frame cost about 40% of the whole-ADC simulation time and most of the bootstrap current. clkgen now gates the pump clock with TRACK, so the doublers run in reset and in the hold cycles only.
 
 ## Comparator
@@ -45,4 +46,5 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Sine runs one conversion too long.** The split sine bench stopped each run after five conversions instead of four, because the stop time counted one frame more than the conversions. The stop time now ends 5 ns after the last DONE.
 
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
+- **Operating point with the logic at zero.** The whole-ADC benches were moved from `uic` to an operating point. The logic's outputs in d_cosim are 0 at the operating point and take their reset values only after their 0.23 ns delay, so the operating point had the top switch open, the drivers off and the top plates floating at 0.13 V. When the top switch closed, the top plates pulled VCMT 95 mV low, and it was still 6 mV low at the first sampling instant (first run of the new start, tt). Holding the boundary cells at their reset levels and the floating top and bottom plates at theirs for the operating point (benches/adc_start.inc) left a dip of under 1 mV, and VCMT is 0.1 mV from 0.8 VREFP at the first sampling instant (ladder at tt).
 - **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending.
