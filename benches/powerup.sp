@@ -38,15 +38,17 @@ xadc vdda vddd vss vrefp vrefn inp inn clk rst_n trim1 trim0
 .save v(xadc.vcmt) v(vrefp) v(xadc.xdacp.xboot.vdd2) v(xadc.xdacn.xboot.vdd2)
 
 .control
-tran 1n 6u 0 1n uic
+tran 1n 4u 0 1n uic
 let band = 0.002
 let tvcmt = -1
 let tvrefp = -1
 let tpump = -1
-meas tran tvcmt when v(xadc.vcmt)=$&reference*0.8-band rise=1
-meas tran tvrefp when v(vrefp)=$&reference-band rise=1
+let vcmt_target = 0.8*reference - band
+let vrefp_target = reference - band
+meas tran tvcmt when v(xadc.vcmt)=$&vcmt_target rise=1
+meas tran tvrefp when v(vrefp)=$&vrefp_target rise=1
 let pump_end = -1
-meas tran pump_end find v(xadc.xdacp.xboot.vdd2) at=6u
+meas tran pump_end find v(xadc.xdacp.xboot.vdd2) at=4u
 meas tran tpump when v(xadc.xdacp.xboot.vdd2)=$&pump_end*0.99 rise=1
 if tvcmt < 0 | tvrefp < 0 | tpump < 0
   echo error: a node did not reach its level within the run
