@@ -21,14 +21,21 @@ xcg1 clk_i CMP_EN clkc_n VDD VSS clkgen_nand2
 xcg2 clkc_n CLKC VDD VSS clkgen_inv4
 
 * TOP SWITCH PHASE
+* top_closed rises once TOPONB has fallen on its loaded net. The drivers turn
+* off only after it, so the top plate is clamped to VCMT while the bottom
+* plates are still driven and its reset kick cannot push a floating bottom
+* plate below VSS.
 xtp1 TOP_REQ top_n VDD VSS clkgen_inv1
 xtp2 top_n TOPON VDD VSS clkgen_inv2
 xtp3 TOPON TOPONB VDD VSS clkgen_inv2
+xtp4 TOPONB top_closed VDD VSS clkgen_slow
 
 * BREAK-BEFORE-MAKE TRACK AND DRIVE
 * Each phase may rise only after the other's buffered output has been low
 * for the whole feedback delay, taken from the loaded nets, so the drivers
-* and the input switches never conduct together, reset included.
+* and the input switches never conduct together, reset included. The drive
+* enable falls only when both its request has fallen and the top switch is
+* closed.
 xtr1 TRACK_REQ track_req_n VDD VSS clkgen_inv1
 xtr2 track_req_n drven_late track_nor VDD VSS clkgen_nor2
 xtr3 track_nor track_n VDD VSS clkgen_inv1
@@ -36,7 +43,7 @@ xtr4 track_n TRACK VDD VSS clkgen_inv4
 xtr5 TRACK TRACKB VDD VSS clkgen_inv2
 
 xdr1 DRV_REQ drv_req_n VDD VSS clkgen_inv1
-xdr2 drv_req_n track_late drv_nor VDD VSS clkgen_nor2
+xdr2 drv_req_n top_closed track_late drv_nor VDD VSS clkgen_aoi21
 xdr3 drv_nor drv_n VDD VSS clkgen_inv2
 xdr4 drv_n DRVEN VDD VSS clkgen_inv8
 xdr5 drv_n drvenb_n VDD VSS clkgen_inv2
@@ -100,6 +107,16 @@ xmn2 Y B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 xmp1 Y A mid VDD sg13_lv_pmos w=2.24u l=0.13u
 xmp2 mid B VDD VDD sg13_lv_pmos w=2.24u l=0.13u
 .ends clkgen_nor2
+
+* NOT((A AND B) OR C), stacks doubled as in nand2 and nor2
+.subckt clkgen_aoi21 A B C Y VDD VSS
+xmn1 Y A mid VSS sg13_lv_nmos w=1.48u l=0.13u
+xmn2 mid B VSS VSS sg13_lv_nmos w=1.48u l=0.13u
+xmn3 Y C VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+xmp1 Y A up VDD sg13_lv_pmos w=2.24u l=0.13u
+xmp2 Y B up VDD sg13_lv_pmos w=2.24u l=0.13u
+xmp3 up C VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+.ends clkgen_aoi21
 
 * Long-channel delay stage, about 80 ps at typical; four in series keep the
 * break-before-make gap above 0.2 ns at the fast corner.
