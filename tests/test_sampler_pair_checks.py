@@ -47,8 +47,12 @@ def toy(tmp_path, cells=CELLS, **markers):
     return bench
 
 
-def test_committed_bench_is_up_to_date(capsys):
-    assert pair_checks.main([str(ROOT / "benches" / "sampler_ron.sp"), "--check"]) == 0
+def test_committed_bench_has_empty_sections():
+    # sampler_ron gets its checks at run time, from the netlist under test
+    lines = (ROOT / "benches" / "sampler_ron.sp").read_text().splitlines()
+    for part in ("saves", "checks"):
+        begin = lines.index(pair_checks.BEGIN.format(part=part))
+        assert lines[begin + 1] == pair_checks.END.format(part=part)
 
 
 def test_devices_are_flattened_with_their_kind(tmp_path, capsys):

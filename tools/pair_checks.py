@@ -157,18 +157,35 @@ def replace_section(lines, part, new):
     return lines[:starts[0]] + new + lines[stops[0] + 1:]
 
 
-def generate(bench_path, instance):
-    includes, line = bench_parts(bench_path, instance)
-    cells = read_subcircuits(includes)
-    name, nets, cell = instance_parts(line)
+def instance_line(text, instance):
+    for line in logical_lines(text):
+        if line.split()[0].lower() == instance:
+            return line
+    raise CheckError(f"the deck has no instance {instance}")
+
+
+def devices_of(text, cells, instance):
+    """Every MOS device below the instance, with its terminals as deck nodes."""
+    name, nets, cell = instance_parts(instance_line(text, instance))
     devices = flatten(cells, cell.lower(), [net.lower() for net in nets], name.lower())
     if not devices:
         raise CheckError(f"{instance} holds no MOS device")
-    lines = Path(bench_path).read_text().splitlines()
-    save_lines, check_lines = sections(devices, name.lower())
-    lines = replace_section(lines, "saves", save_lines)
+    return devices
+
+
+def fill(text, cells, instance):
+    """The deck text with its saves and checks written in, and the devices checked."""
+    devices = devices_of(text, cells, instance)
+    save_lines, check_lines = sections(devices, instance)
+    lines = replace_section(text.splitlines(), "saves", save_lines)
     lines = replace_section(lines, "checks", check_lines)
-    return "\n".join(lines) + "\n", len(devices)
+    return "\n".join(lines) + "\n", devices
+
+
+def generate(bench_path, instance):
+    includes, _ = bench_parts(bench_path, instance)
+    text, devices = fill(Path(bench_path).read_text(), read_subcircuits(includes), instance)
+    return text, len(devices)
 
 
 def main(argv=None):
