@@ -33,9 +33,11 @@ xtp4 TOPONB top_closed VDD VSS clkgen_slow
 * BREAK-BEFORE-MAKE TRACK AND DRIVE
 * Each phase may rise only after the other's buffered output has been low
 * for the whole feedback delay, taken from the loaded nets, so the drivers
-* and the input switches never conduct together, reset included. The drive
-* enable falls only when both its request has fallen and the top switch is
-* closed.
+* and the input switches never conduct together, reset included. While the
+* top switch is requested but not yet closed, the drive enable is held as
+* well, so at frame start the drivers turn off only after the top plate is
+* clamped. The drive request passes two more inverters than the top request,
+* so that the hold is in place before the request falls.
 xtr1 TRACK_REQ track_req_n VDD VSS clkgen_inv1
 xtr2 track_req_n drven_late track_nor VDD VSS clkgen_nor2
 xtr3 track_nor track_n VDD VSS clkgen_inv1
@@ -43,7 +45,11 @@ xtr4 track_n TRACK VDD VSS clkgen_inv4
 xtr5 TRACK TRACKB VDD VSS clkgen_inv2
 
 xdr1 DRV_REQ drv_req_n VDD VSS clkgen_inv1
-xdr2 drv_req_n top_closed track_late drv_nor VDD VSS clkgen_aoi21
+xdr1a drv_req_n drv_req_d VDD VSS clkgen_inv1
+xdr1b drv_req_d drv_req_nd VDD VSS clkgen_inv1
+xdr2a top_n top_closed drv_req_nd drv_hold_n VDD VSS clkgen_oai21
+xdr2b drv_hold_n drv_off VDD VSS clkgen_inv1
+xdr2 drv_off track_late drv_nor VDD VSS clkgen_nor2
 xdr3 drv_nor drv_n VDD VSS clkgen_inv2
 xdr4 drv_n DRVEN VDD VSS clkgen_inv8
 xdr5 drv_n drvenb_n VDD VSS clkgen_inv2
@@ -108,15 +114,15 @@ xmp1 Y A mid VDD sg13_lv_pmos w=2.24u l=0.13u
 xmp2 mid B VDD VDD sg13_lv_pmos w=2.24u l=0.13u
 .ends clkgen_nor2
 
-* NOT((A AND B) OR C), stacks doubled as in nand2 and nor2
-.subckt clkgen_aoi21 A B C Y VDD VSS
-xmn1 Y A mid VSS sg13_lv_nmos w=1.48u l=0.13u
-xmn2 mid B VSS VSS sg13_lv_nmos w=1.48u l=0.13u
-xmn3 Y C VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* NOT((A OR B) AND C), stacks doubled as in nand2 and nor2
+.subckt clkgen_oai21 A B C Y VDD VSS
+xmn1 Y C mid VSS sg13_lv_nmos w=1.48u l=0.13u
+xmn2 mid A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
+xmn3 mid B VSS VSS sg13_lv_nmos w=1.48u l=0.13u
 xmp1 Y A up VDD sg13_lv_pmos w=2.24u l=0.13u
-xmp2 Y B up VDD sg13_lv_pmos w=2.24u l=0.13u
-xmp3 up C VDD VDD sg13_lv_pmos w=2.24u l=0.13u
-.ends clkgen_aoi21
+xmp2 up B VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+xmp3 Y C VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends clkgen_oai21
 
 * Long-channel delay stage, about 80 ps at typical; four in series keep the
 * break-before-make gap above 0.2 ns at the fast corner.
