@@ -32,18 +32,18 @@ rin vinsrc vin 50
 
 * CLOCK AND PHASES
 * Nine cycles of reset, then 200 ns frames from 45 ns with 24 tracking
-* cycles and 16 hold cycles (13 steps). DRVEN falls 0.3 ns into a frame and
-* TRACK rises 0.6 ns later, TOPON falls at cycle 24 and TRACK half a cycle
-* later, DRVEN rises at cycle 25.
+* cycles and 16 hold cycles (13 steps). TOPON rises at the start of a frame,
+* DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that. TOPON falls at
+* cycle 24 and TRACK half a cycle later, DRVEN rises at cycle 25.
 vclk clks 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 rclk clks clk 50
 vtrack tracks 0 pulse(0 {vdd} 45.9n 100p 100p 121.8n 200n)
 rtrack tracks track 50
 vtrackb trackbs 0 pulse({vdd} 0 45.9n 100p 100p 121.8n 200n)
 rtrackb trackbs trackb 50
-vtopon topons 0 pulse({vdd} 0 165.1n 100p 100p 80.7n 200n)
+vtopon topons 0 pulse({vdd} 0 165.1n 100p 100p 79.8n 200n)
 rtopon topons topon 50
-vtoponb toponbs 0 pulse(0 {vdd} 165.1n 100p 100p 80.7n 200n)
+vtoponb toponbs 0 pulse(0 {vdd} 165.1n 100p 100p 79.8n 200n)
 rtoponb toponbs toponb 50
 vdrven drvens 0 pulse({vdd} 0 45.3n 100p 100p 124.6n 200n)
 rdrven drvens drven 50

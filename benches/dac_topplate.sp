@@ -33,18 +33,19 @@ vin vinsrc 0 pwl(0 {vref+0.1} 90.2n {vref+0.1} 90.3n -0.1 140.2n -0.1 140.3n 0 1
 rin vinsrc vin 50
 
 * CLOCK AND PHASES
-* Frames of 50 ns. DRVEN falls 0.3 ns after a rising clock edge and TRACK and
-* TOPON rise 0.6 ns later, TOPON falls at a rising edge and TRACK 0.3 ns
-* after the next falling edge, DRVEN rises at the following rising edge.
+* Frames of 50 ns. TOPON rises at a rising clock edge, DRVEN falls 0.3 ns
+* later and TRACK 0.6 ns after that, as clkgen orders them. TOPON falls at a
+* rising edge and TRACK 0.3 ns after the next falling edge, DRVEN rises at
+* the following rising edge.
 vclk clks 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
 rclk clks clk 50
 vtrack tracks 0 pwl(0 0 40.9n 0 41n {vdd} 72.8n {vdd} 72.9n 0 90.9n 0 91n {vdd} 122.8n {vdd} 122.9n 0 140.9n 0 141n {vdd} 172.8n {vdd} 172.9n 0 190.9n 0 191n {vdd} 222.8n {vdd} 222.9n 0 240.9n 0 241n {vdd})
 rtrack tracks track 50
 vtrackb trackbs 0 pwl(0 {vdd} 40.9n {vdd} 41n 0 72.8n 0 72.9n {vdd} 90.9n {vdd} 91n 0 122.8n 0 122.9n {vdd} 140.9n {vdd} 141n 0 172.8n 0 172.9n {vdd} 190.9n {vdd} 191n 0 222.8n 0 222.9n {vdd} 240.9n {vdd} 241n 0)
 rtrackb trackbs trackb 50
-vtopon topons 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 90.9n 0 91n {vdd} 120n {vdd} 120.1n 0 140.9n 0 141n {vdd} 170n {vdd} 170.1n 0 190.9n 0 191n {vdd} 220n {vdd} 220.1n 0 240.9n 0 241n {vdd})
+vtopon topons 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 89.9n 0 90n {vdd} 120n {vdd} 120.1n 0 139.9n 0 140n {vdd} 170n {vdd} 170.1n 0 189.9n 0 190n {vdd} 220n {vdd} 220.1n 0 239.9n 0 240n {vdd})
 rtopon topons topon 50
-vtoponb toponbs 0 pwl(0 0 70n 0 70.1n {vdd} 90.9n {vdd} 91n 0 120n 0 120.1n {vdd} 140.9n {vdd} 141n 0 170n 0 170.1n {vdd} 190.9n {vdd} 191n 0 220n 0 220.1n {vdd} 240.9n {vdd} 241n 0)
+vtoponb toponbs 0 pwl(0 0 70n 0 70.1n {vdd} 89.9n {vdd} 90n 0 120n 0 120.1n {vdd} 139.9n {vdd} 140n 0 170n 0 170.1n {vdd} 189.9n {vdd} 190n 0 220n 0 220.1n {vdd} 239.9n {vdd} 240n 0)
 rtoponb toponbs toponb 50
 vdrven drvens 0 pwl(0 {vdd} 40.3n {vdd} 40.4n 0 75n 0 75.1n {vdd} 90.3n {vdd} 90.4n 0 125n 0 125.1n {vdd} 140.3n {vdd} 140.4n 0 175n 0 175.1n {vdd} 190.3n {vdd} 190.4n 0 225n 0 225.1n {vdd} 240.3n {vdd} 240.4n 0)
 rdrven drvens drven 50
