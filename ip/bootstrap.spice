@@ -7,7 +7,10 @@
 * The cross-coupled NANDs drive the pump capacitors with phases that are
 * never low together, so VDD2 never shares charge back into a pump node.
 * Their clock inputs come through a delay line, so that each refill enable
-* (ra, rb) falls three gate delays before its pump node is lifted.
+* (ra, rb) falls three gate delays before its pump node is lifted. The
+* cross-coupled input sits next to the output in each NAND stack, so the
+* stack node is charged up before its lower device turns off and the falling
+* phase cannot pull it below VSS.
 xmck_p clkb CLKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmck_n clkb CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmd1_p d1 clkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -19,12 +22,12 @@ xmd3_n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 xmna_p1 cka d2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ 3 kohm at slow, 0.27 pF share within the half cycle
 xmna_p2 cka ckb VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xmna_n1 cka d2 nam VSS sg13_lv_nmos w=1.5u l=0.13u
-xmna_n2 nam ckb VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xmna_n1 cka ckb nam VSS sg13_lv_nmos w=1.5u l=0.13u
+xmna_n2 nam d2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xmnb_p1 ckb d3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xmnb_p2 ckb cka VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xmnb_n1 ckb d3 nbm VSS sg13_lv_nmos w=1.5u l=0.13u
-xmnb_n2 nbm cka VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xmnb_n1 ckb cka nbm VSS sg13_lv_nmos w=1.5u l=0.13u
+xmnb_n2 nbm d3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * refill enables, high only while the clock and the own phase are both low
 xmra_p1 ram CLKD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
