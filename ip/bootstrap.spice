@@ -5,7 +5,8 @@
 
 * PUMP PHASES
 * The cross-coupled NANDs drive the pump capacitors with phases that are
-* never low together, so VDD2 never shares charge back into a pump node.
+* never low together, so each transfer switch is turned off by the other
+* phase before its own pump node falls.
 * Their clock inputs come through a delay line, so that each refill enable
 * (ra, rb) falls three gate delays before its pump node is lifted. The
 * cross-coupled input sits next to the output in each NAND stack, so the
@@ -43,10 +44,7 @@ xmrb_n2 rb ckb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * The pump nodes are refilled by LV PMOS switches, because an HV NMOS refill
 * needs its 1 V threshold (at slow, with 1.08 V source bias) on top of VDD
 * and never reaches VDD within the reset cycles. Each refill gate follows its
-* own pump node and drops to VSS only while the refill enable is high. Each
-* transfer switch is gated by the other pump node. Its drain sits more than
-* VDD below a lifted pump node while VDD2 recovers, after power-up and after
-* each turn-off.
+* own pump node and drops to VSS only while the refill enable is high.
 xcpa pa cka cap_cmim w=16u l=16u $ 0.4 pF, VGS 1.6 V in the first frame at slow
 xcpb pb ckb cap_cmim w=16u l=16u
 xmla pa rga VDD pa sg13_lv_pmos w=2u l=0.13u $ 105 uA/um at slow, VGS = VDD
@@ -55,8 +53,23 @@ xmga_p rga ra pa pa sg13_hv_pmos w=1u l=0.45u
 xmga_n rga ra VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmgb_p rgb rb pb pb sg13_hv_pmos w=1u l=0.45u
 xmgb_n rgb rb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xmpa vdd2 pb pa vdd2 sg13_lv_pmos w=3u l=0.13u $ LV, an HV transfer at VGS = VDD passes 6 uA/um at slow
-xmpb vdd2 pa pb vdd2 sg13_lv_pmos w=3u l=0.13u
+
+* TRANSFER SWITCHES
+* The gate of each transfer switch (ta, tb) is held between VDD and VDD2: it
+* is pulled to VDD2 while its own pump node is down and to VDD while the
+* other pump node is down, and the capacitor from the other pump node turns
+* it off as soon as that node lifts, before its own node falls. Gated by the
+* other pump node directly, the switch saw that node dip below VDD while its
+* own was lifted (1.60 V at fast after each turn-off). xmta_l and xmtb_l sit
+* in their own wells, tied to the gate node.
+xmpa vdd2 ta pa vdd2 sg13_lv_pmos w=3u l=0.13u $ LV, an HV transfer at VGS = VDD passes 6 uA/um at slow
+xmpb vdd2 tb pb vdd2 sg13_lv_pmos w=3u l=0.13u
+xmta_h ta pa vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u
+xmta_l ta pb VDD ta sg13_lv_pmos w=1u l=0.13u
+xmtb_h tb pb vdd2 vdd2 sg13_lv_pmos w=0.5u l=0.13u
+xmtb_l tb pa VDD tb sg13_lv_pmos w=1u l=0.13u
+xcta ta pb cap_cmim w=3.6u l=3.6u $ about 20 fF
+xctb tb pa cap_cmim w=3.6u l=3.6u
 
 * BOOTSTRAP CAPACITOR
 xcb bt bb cap_cmim w=23u l=23u $ 0.8 pF, four times the gate load for VGS near 0.8 VDD2
