@@ -8,6 +8,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Break-before-make gap read as 92 uA of idle current.** The averaging window of the clkgen bench included the drive enable's rising edge, which charges 300 fF of enables. The window now lies wholly in the steady clocked part.
 - **Reference damping measured as step overshoot.** With a series damping resistor the first response to a load step is resistive, so the overshoot figure was 184% and meaningless. The bench now extracts the decoupling capacitance and its series resistance at the LC resonance and computes Q from them.
 - **Doubler clocked every cycle.** Pumping at 200 MHz through the whole frame cost about 40% of the whole-ADC simulation time and most of the bootstrap current. clkgen now gates the pump clock with TRACK, so the doublers run in reset and in the hold cycles only.
+- **Top switch closed after the drivers were off.** At the start of tracking TOP and the drive enable switched on the same edge, and the slower top phase (two halves of 80 um gates) closed the top switch after the drivers were three-stated. Its gate edge then kicked the floating bottom plates about 0.13 V below VSS, and the termination driver's enable PMOS saw 1.45 V at fast. The drive enable now falls only once TOPONB has fallen. The first version held the enable on whenever the top switch was open, so after the sampling instant the drivers turned on as soon as TRACK fell, 2 ns ahead of their request. The sampler_ron bench, which runs through clkgen, showed it, and the hold now applies only while the top switch is requested and not yet closed.
 
 ## Comparator
 
@@ -30,6 +31,15 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Bootstrap bottom-plate pull-down.** As an LV device it saw 1.49 V at fast, and as a 0.6 um HV device it did not discharge the node within reset (1.28 V of gate drive at slow). A 2 um HV device does both.
 - **Operating point of the DAC half.** The pump nodes float at DC, so no operating point converged. The benches set rshunt to 1e12 ohm, and the whole-ADC benches start from the settled board reference without an operating point.
 - **Ron measured negative.** Ron was read 4.2 ns after tracking began, while the bottom plates were still settling from the previous code. The first level is now held for 10 ns.
+- **Pump NAND stack node below VSS.** The stack node of each pump-phase NAND floated at about -0.2 V (1.52 V on the upper device at fast), because the lower device, gated by the other phase, turned off last and pulled it down through its overlap. The cross-coupled input now drives the upper device, so the node is charged up first. The largest pair of those devices fell to 1.43 V, set by the NAND output rising above VDD when the other phase rises.
+- **Wider refill-enable NOR.** Four times the NMOS width held the refill enables closer to VSS (1.48 to 1.44 V), but their faster fall kicked the refill gates further below VSS (1.50 to 1.52 V). Reverted.
+- **Transfer switches gated by the other pump node.** After each turn-off, VDD2 sags into the bootstrap capacitor, and the parked pump node, which is connected to VDD2 through its transfer switch, sags with it. At the next phase change that node dips below VDD by the sag while the other node is lifted to 2 VDD, so the gate of the lifted node's transfer switch saw 1.60 V at fast. Three gate drives were tried, each on the sampler_ron deck at slow and fast:
+  - HV transfer switches, gated as before: 24 um gave 1.56 V of first-frame gate drive at slow and 48 um 1.52 V, because their gate load takes swing from the pump nodes.
+  - HV transfer switches, 8 um, gated from VSS to VDD2 by an HV inverter of the own refill gate: both devices of that inverter conduct between the end of the refill and the lift, and again after the fall, so the switch conducted back into its pump node. VDD2 reached 1.53 V and the gate drive 0.83 V at slow.
+  - LV transfer switches with the gate held between VDD and VDD2, pulled to VDD2 while the own pump node is down and to VDD while the other node is down: the switch turned off only once its own node had started to fall, and the gate drive fell to 1.24 V at slow.
+  The last scheme with a 20 fF capacitor from the other pump node to the gate, which turns the switch off as that node lifts, is in the design: 1.73 V of first-frame gate drive at slow and 1.55 V at fast on the transfer switches (sampler_ron, schematic). The remaining stress is drain to source: the parked node still shares the sag and dips to 0.87 V, while the other node lifts VDD2 by 0.3 V within the same phase change. A 2 um transfer switch gave the same 1.55 V.
+- **Transfer switches held off while tracking.** To keep the parked pump node out of the sag, an HV PMOS from VDD2, gated by the bootstrap's control node x (at VSS while tracking), pulled both transfer gates to VDD2 while tracking. The other gate pull-up, gated by a pump node at VDD, then conducted from VDD2 to VDD, so VDD2 fell to 1.70 V during tracking and the transfer switch saw 1.66 V at fast. Reverted.
+- **Larger refill switches.** 4 um refill PMOS with doubled HV gate inverters brought the transfer switches to 1.51 V at fast, but the larger inverters kicked the refill enables to 1.58 V, and the drive at slow fell to 1.70 V. Reverted.
 
 ## Logic
 
