@@ -18,14 +18,15 @@ Each side of the converter has one DAC half (`dac_half` in ip/dac_half.spice). I
 | VREFP, VREFN | 1.0 V, 0 V | reference |
 | VDD, VSS | 1.08 to 1.32 V | supply |
 
-TOPON falls first (the sampling instant), TRACK falls half a cycle later, and DRVEN rises at the next rising edge. DRVEN must be low for at least 0.2 ns before TRACK rises.
+At the start of tracking TOPON rises first, DRVEN falls once the top switch is closed, and TRACK rises after DRVEN has been low for at least 0.2 ns. The top plate is therefore clamped to VCMT while the drivers still hold the bottom plates, and the top switch's gate edge cannot kick a floating bottom plate below VSS. At the sampling instant TOPON falls first, TRACK falls half a cycle later, and DRVEN rises at the next rising edge. clkgen enforces both orders from the loaded nets.
 
 ## Blocks
 
 - **bootstrap** (ip/bootstrap.spice). A clocked doubler charges the bootstrap capacitor (0.8 pF) to VDD2, about 2 VDD, while TRACK is low. During tracking the capacitor sits between VIN and the switch gates, so the gates see about 1.6 VDD above the input.
   - CLKD is gated at the top level, so the pump runs only in reset and in the hold cycles. In steady state it only has to replace the charge that the switch gates take each frame, so every pump device is small.
-  - The pump capacitors (0.4 pF each) are driven by cross-coupled NANDs, whose outputs are never low together. Each transfer switch is gated by the other pump node, so it is off whenever its own node is not lifted, and VDD2 never shares charge back into a pump node.
+  - The pump capacitors (0.4 pF each) are driven by cross-coupled NANDs, whose outputs are never low together, so the other phase always lifts before a pump node falls. The cross-coupled input drives the upper device of each NAND stack, so the stack node is charged before the lower device turns off.
   - The pump nodes are refilled by LV PMOS switches. Their gates follow the pump node through an HV inverter, which pulls them to VSS only while a refill enable (a NOR of CLKD and the own phase) is high. A three-gate delay line in front of the NANDs makes each enable fall before its pump node is lifted. An HV NMOS refill needs about 1 V of threshold at slow and never reached VDD within the reset cycles.
+  - The LV PMOS transfer switches have their own gate nodes (ta, tb), held between VDD and VDD2. A gate is pulled to VDD2 while its own pump node is down and to VDD while the other pump node is down, and a 20 fF capacitor from the other pump node turns the switch off as soon as that node lifts. The gate therefore never follows a pump node that dips below VDD, which the earlier gating from the other pump node did after every turn-off.
   - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch is pulled low through a cascode, so the TRACK edge cannot kick it below VSS.
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
 - **cdac** (ip/cdac.spice). Binary groups of two (cdac_u1 to cdac_u512), so that every unit is its own 1.8 x 1.8 um cap_cmim instance with its own mismatch draw. PLUS goes to TOP.
@@ -35,12 +36,12 @@ Estimated wire loads are 130 fF on the top plate (the comparator input comes on 
 
 ## Testbenches
 
-Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm with 200 pF of damped on-chip decoupling, and VCMT from 2 kohm with 20 pF. CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the top level's clock gate. DRVEN falls 0.3 ns after a rising clock edge and TRACK rises 0.6 ns later, which cuts the last pump pulse before tracking to about 1 ns. The comparator input is an ideal 20 fF load until its netlist is placed in the benches. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
+Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm with 200 pF of damped on-chip decoupling, and VCMT from 2 kohm with 20 pF. Except in sampler_ron, CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the clock gate in clkgen. At the start of tracking TOPON rises at the clock edge, DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that, which cuts the last pump pulse before tracking to about 1 ns. The comparator input is an ideal 20 fF load until its netlist is placed in the benches. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
 
 | bench | what it does | figures |
 |---|---|---|
 | dac_tau | reset, tracking at VIN = 0.5 V, sampling, code 512, then 512 to 768 | step_mv, vgs_track_v, and from tools/tau_fit.py tau_fit_ns, overshoot_pct, fit_rms_mv |
-| sampler_ron | first frame after reset with an input staircase from 0 to 1.0 V and test currents on bottom plates 9 and 3, then a second frame at 1.0 V | ron9_vinK_ohm, ron3_vinK_ohm, vgs_vinK_v, rc9_max_ns, rc3_max_ns, vgs_min_v, gate_max, pair_..._v, lv_pair_max_v, hv_pair_max_v, lv_pair_run_max_v, hv_pair_run_max_v |
+| sampler_ron | first frame after reset with an input staircase from 0 to 1.0 V and test currents on bottom plates 9 and 3, then code 1023 and a second frame at 1.0 V, with the phases from clkgen | ron9_vinK_ohm, ron3_vinK_ohm, vgs_vinK_v, rc9_max_ns, rc3_max_ns, vgs_min_v, gate_max, vdd2_max, pair_..._v, lv_pair_max_v, hv_pair_max_v, lv_pair_run_max_v, hv_pair_run_max_v |
 | sampler_hd3 | both halves track a -0.5 dBFS differential sine at 2.1875 MHz after reset, the weighted bottom-plate voltage of each array is written out | from tools/sampler_hd3.py hd3_dbc, held_amplitude_v, input_hd3_dbc |
 | dac_supply | nine reset cycles, then four 200 ns frames with 16 hold cycles (13 steps) at code 512 | idd_ua over frames 3 and 4, vgs_frame1_v, vgs_frame4_v |
 | dac_topplate | full scale with the common mode moved by 0.1 V at code 512, then a full-scale input step at the start of tracking in both directions | top_fs_low_v, top_fs_high_v, kick_up_peak_v, kick_down_min_v, top_max_v, top_min_v |
@@ -49,35 +50,43 @@ tools/tau_fit.py finds the code edge in the capture, skips the first 0.5 ns, and
 
 The tracking of the sampler_hd3 bench is periodic in the input. tools/sampler_hd3.py therefore reads the held differential voltage at 16 equally spaced instants over one input period from 400 ns on, which gives the held value at 16 distinct sample phases, and takes the third harmonic from their DFT. The held value is what the top plate captures when TOPON falls. The same is done on the input pins, whose figure shows the numerical floor.
 
-The pair checks of sampler_ron are written into the bench by tools/pair_checks.py, between the marked lines, from the netlists that the bench includes. They must be regenerated after every device change (`python3 tools/pair_checks.py`), and `--check` fails on a stale bench. Each figure is the largest range between the highest and lowest terminal of one device. The pair figures and the *_pair_max figures start at the end of reset, and the *_pair_run_max figures include the power-up in reset. We compare LV devices with 1.32 V and HV devices with 3.3 V.
+sampler_ron is a command bench. tools/sampler_ron.py writes the save and check lines of every device of the DUT into the deck between its marked lines, from the netlist under test (the schematic or the layout) and the deck's own include of dac_half, then runs the deck in the run folder. It fails the run on any ngspice error, on any failed meas (meas keeps its old value), and on a pair or summary figure that is missing, printed twice or not a finite number. Each pair figure is the largest range between the highest and lowest terminal of one device. The pair figures and the *_pair_max figures start at the end of reset, and the *_pair_run_max figures include the power-up in reset. We compare LV devices with 1.32 V and HV devices with 3.3 V.
+
+In sampler_ron the phases and CLKD come from clkgen, whose requests pass through kit buffers 0.2 ns after their clock edge, as from the logic. A second DAC half with the complementary input and code loads the phases and VCMT, and both top plates carry the top level's 1 pF capacitors. The other benches still drive the phases from sources in the order clkgen gives them.
 
 The supply figure is the whole VDD current of one half, so it holds the drivers' gate logic as well as the bootstrap. With a static code the drivers draw about 0.3 uA of it.
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench).
 
-| figure | tt | slow | slow_hot | fast | budget |
-|---|---|---|---|---|---|
-| DAC tau, 512 to 768, fitted (ns) | 0.43 | 0.64 | 0.63 | 0.26 | 1.25 or less at slow_hot |
-| switch VGS at VIN = 1.0 V, first frame (V) | | 1.68 | 1.63 | 2.14 | 1.6 or more |
-| bit 9 Ron C at VIN = 1.0 V (ns) | | 0.39 | 0.74 | 0.19 | 0.5 or less at slow |
-| highest boosted gate (V) | | 2.83 | 2.82 | 3.15 | 3.3 or less |
-| largest HV node pair (V) | | 2.93 | 2.91 | 3.23 | 3.3 or less |
-| largest LV node pair after reset (V) | | 1.34 | 1.34 | 1.60 | 1.32 or less |
-| largest LV node pair with power-up (V) | | 1.86 | 1.73 | 2.04 | |
-| HD3 of the held differential value (dBc) | -113.9 | -101.2 | -97.2 | -122.7 | -70 or less at slow |
-| VDD current of one half, frames 3 and 4 (uA) | 15.9 | | | | 7.5 (15 for both halves) |
+| figure | bench | tt | slow | slow_hot | fast | budget |
+|---|---|---|---|---|---|---|
+| DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.43 | 0.64 | 0.63 | 0.26 | 1.25 or less at slow_hot |
+| smallest switch VGS, first frame (V) | sampler_ron | | 1.73 | 1.64 | 2.14 | 1.6 or more |
+| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.37 | 0.75 | 0.18 | 0.5 or less at slow |
+| highest boosted gate (V) | sampler_ron | | 2.83 | 2.81 | 3.14 | 3.3 or less |
+| largest HV node pair (V) | sampler_ron | | 2.93 | 2.92 | 3.28 | 3.3 or less |
+| largest LV node pair after reset (V) | sampler_ron | | 1.35 | 1.28 | 1.55 | 1.32 or less at fast |
+| largest LV node pair with power-up (V) | sampler_ron | | 1.80 | 1.70 | 1.98 | |
+| highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
+| top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
+| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -102.4 | -97.0 | -122.8 | -70 or less at slow |
+| VDD current of one half, frames 3 and 4 (uA) | dac_supply | 16.1 | | | | 7.5 (15 for both halves) |
 
-The supply current was 47.7 uA per half with the first doubler and the gated clock. One 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) takes 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the 143 PSP devices takes over 80% of the time, so the 1024 units cost little.
+With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 82.5 uA of supply current (signoff sim ladder at tt).
+
+The supply current was 47.7 uA per half with the first doubler and the gated clock, and 15.9 uA before the transfer gates of the present doubler. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half now, 143 then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner.
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset in three places:
-  - The LV transfer switches of the doubler see up to 1.60 V when VDD2 sags into the bootstrap capacitor at turn-off and the next lifted pump node is more than VDD above it. HV transfer switches were tried: gated by the other pump node they are too weak at slow (6 uA/um at VGS = VDD), and gated by the other side's refill gate they conduct back into the pump node at the end of each phase, which cost start-up and current.
-  - The termination driver's enable PMOS sees 1.45 V when the top plate is reset at the start of tracking. TOPONB's edge on the 80 um top switch kicks the top plate down while the drivers are already disabled and the bottom switches not yet on, so a bottom plate at VREFN goes about 0.13 V below VSS. Every bottom plate held at VREFN meets the same kick. Raising TOPON before DRVEN falls would let the drivers absorb it, but that is a change in the clock generator.
-  - Pump and driver logic nodes reach 1.33 to 1.52 V. The largest is the NAND stack node of the pump phases (1.52 V), kicked below VSS through the gate overlap. The rest are Miller overshoots of 10 to 60 mV at fast edges, which the kit's own sg13g2_and2_1 shows as well (1.37 V on CLKD).
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.55 V). In order of size:
+  - The transfer switches see 1.55 V from drain to source at the first phase change after each turn-off. The parked pump node shares the sag of VDD2 into the bootstrap capacitor and dips to about 0.87 V when it falls, while the other node, lifted just before, has raised VDD2 by 0.3 V through its transfer switch and its source-to-well diode. Keeping the parked node off VDD2 while tracking, without draining VDD2 through the gate pull-ups, is the next step (the DAC half section of Design failures lists the attempts).
+  - The refill gates go 0.17 V below VSS when their enables fall (1.49 V on the refill PMOS), and the refill enables are kicked outside the rails by the pump nodes through the gates of the HV inverters (1.49 V).
+  - The pump NAND outputs rise 0.1 V above VDD when the other phase rises (1.43 V).
+  - The remaining 10 to 70 mV are Miller overshoots at fast edges: in the pump's delay line, in the drivers' gate logic at DRVEN's edges, and on DRVEN and DRVENB themselves, whose clkgen buffers drive both halves with edges of about 70 ps at fast. The termination driver's enable PMOS, 1.45 V before the top switch was ordered ahead of the drivers, is now at 1.36 V from DRVENB's overshoot.
+- The largest HV pair is 3.28 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
 - The supply current is about twice its budget. Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
-- Bit 9 Ron C is 0.74 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97 dBc.
+- Bit 9 Ron C is 0.75 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.
