@@ -71,6 +71,13 @@ xmtb_l tb pa VDD tb sg13_lv_pmos w=1u l=0.13u
 xcta ta pb cap_cmim w=3.6u l=3.6u $ about 20 fF
 xctb tb pa cap_cmim w=3.6u l=3.6u
 
+* VDD2 RESERVOIR
+* Takes part of the sag when the bootstrap capacitor is reconnected at
+* turn-off, so the parked pump node dips less and the next lift raises VDD2
+* less. Without it the transfer switches saw 1.55 V from drain to source at
+* fast. It costs about 25 mV of first-frame gate drive at slow_hot.
+xcv vdd2 VSS cap_cmim w=16u l=16u $ 0.4 pF
+
 * BOOTSTRAP CAPACITOR
 xcb bt bb cap_cmim w=23u l=23u $ 0.8 pF, four times the gate load for VGS near 0.8 VDD2
 xmchg vdd2 GATE bt bt sg13_hv_pmos w=2u l=0.45u $ charges bt to VDD2 while the gate is low

@@ -39,6 +39,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
   - LV transfer switches with the gate held between VDD and VDD2, pulled to VDD2 while the own pump node is down and to VDD while the other node is down: the switch turned off only once its own node had started to fall, and the gate drive fell to 1.24 V at slow.
   The last scheme with a 20 fF capacitor from the other pump node to the gate, which turns the switch off as that node lifts, is in the design: 1.73 V of first-frame gate drive at slow and 1.55 V at fast on the transfer switches (sampler_ron, schematic). The remaining stress is drain to source: the parked node still shares the sag and dips to 0.87 V, while the other node lifts VDD2 by 0.3 V within the same phase change. A 2 um transfer switch gave the same 1.55 V.
 - **Transfer switches held off while tracking.** To keep the parked pump node out of the sag, an HV PMOS from VDD2, gated by the bootstrap's control node x (at VSS while tracking), pulled both transfer gates to VDD2 while tracking. The other gate pull-up, gated by a pump node at VDD, then conducted from VDD2 to VDD, so VDD2 fell to 1.70 V during tracking and the transfer switch saw 1.66 V at fast. Reverted.
+- **Transfer switches still 1.55 V from drain to source.** A 0.4 pF capacitor on VDD2 takes part of the sag at turn-off and slows the rise of VDD2 at the next lift, which brought the transfer switches to 1.31 V at fast (sampler_ron deck by hand, and 1.35 V with 0.2 pF). It costs first-frame gate drive: 1.71 V at slow and 1.62 V at slow_hot against 1.73 V and 1.64 V without it. The 0.4 pF capacitor is in the design.
 - **Larger refill switches.** 4 um refill PMOS with doubled HV gate inverters brought the transfer switches to 1.51 V at fast, but the larger inverters kicked the refill enables to 1.58 V, and the drive at slow fell to 1.70 V. Reverted.
 
 ## Logic
