@@ -74,7 +74,7 @@ Schematic with estimated wire loads, 20 ps time step. Every figure is from `sign
 | HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.6 | -97.0 | -122.8 | -70 or less at slow |
 | VDD current of one half, frames 3 and 4 (uA) | dac_supply | 16.1 | | | | 7.5 (15 for both halves) |
 
-With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 82.5 uA of supply current (signoff sim ladder at tt).
+With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 82.6 uA of supply current (signoff sim ladder at tt).
 
 The supply current was 47.7 uA per half with the first doubler and the gated clock, and 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half now, 143 then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner.
 
