@@ -37,3 +37,8 @@ clean:
 # Outside CI: the power-up from zero at tt.
 powerup: cosim
 	signoff sim benches/outside_ci.toml powerup --corner tt
+
+# Outside CI: each block's shortest bench at the crossings of the ranges.
+CROSSINGS := fast_hot_low,fast_hot_high,slow_hot_bcs,fast_wcs
+crossings: cosim
+	signoff sim benches/outside_ci.toml clkgen_bbm sampler_ron dac_tau comparator_timing comparator_noise vcm_level refcap_q --corner $(CROSSINGS) --out build/crossings
