@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
+The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22; the rows below carry R12 to R18 and R20, and R19, R21 and R22 belong to the model, the trim procedure and the logic's flow, which are not built yet. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,23 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - 1 pF cap_cmim on each top plate; a comparator with less kickback is listed as open.
      - The ladder at every corner (ladder.code_error_lsb), and row comparator_recovery from benches/comparator_recovery.sp, whose top plates float as in the DAC.
+   * - R12
+     - Set C at tau = 1.4 ns: under the rule of R8 a step with q(k) = 0 may carry 0.1 LSB, but the trailing unit steps carry x/(1 - x) LSB, 0.13 LSB at 1.4 ns, so no set exists.
+     - serious
+     - A step with q(k) = 0 may carry 0.25 LSB. Every set is derived again under that rule, with the comparator noise and top-plate attenuation of the corners where it is used.
+     - tests/test_sets.py: set C exists at 1.4 ns, every set meets the sum rule and its derivation rule, and no set exists at 1.9 ns. The logic testbench passes every set (logic.failures = 0). The static DNL of every set is in the mismatch bench (dnl row); the model's SNDR of each set waits for the model.
+   * - R16
+     - The VCMT divider draws 100 uA from VREFP at all times, as much as the macro draws from VDD.
+     - minor
+     - Divider units of about 24 kohm (9 uA), with a 9.6 pF MIM decoupling in place of the MOS capacitor, whose gate leakage would have pulled VCMT 2.5 mV low through the weaker divider.
+     - Row vcm_level: 8.5 uA from VREFP and an error below 1 uV at every corner and at the crossings (signoff sim vcm_level). The ladder prints reference_current_ua, 52.5 uA at tt with the divider and the DAC switching.
+   * - R17
+     - `tran 20p` also makes 20 ps the largest time step.
+     - minor
+     - Every whole-ADC deck gives the transient a largest step of 200 ps.
+     - The ladder at tt took 333 s of CPU for its 1060 ns (63 s a conversion) against 799 s before (signoff sim ladder at tt, before the comparator was replaced).
+   * - R18
+     - Under uic the reference and VCMT networks start at 0 V, and VCMT is still 20 mV low at the first sampling instant.
+     - serious
+     - Every whole-ADC bench starts from the operating point in reset, with the boundary cells and the floating top and bottom plates held at their reset levels for it (benches/adc_start.inc). The power-up from zero is a bench of its own outside CI.
+     - Row vcmt_start from the ladder: 0.10 mV at tt. benches/powerup.sp (make powerup, tt): VCMT within 2 mV after 2.58 us, recorded in doc/crossings.md.
