@@ -4,6 +4,7 @@
 .include ../ip/sampler.spice
 .include ../ip/bootstrap.spice
 .include ../ip/dac_half.spice
+.include ../ip/comparator.spice
 .option method=gear reltol=1e-4
 .option rshunt=1e12
 
@@ -61,8 +62,13 @@ rlow lows low 50
 
 * DEVICE UNDER TEST
 xdut vin top c9 c8 low low low low low low low low low track trackb topon toponb drven drvenb clkd vcmt vrefp vrefn vdd 0 dac_half
-* comparator input, ideal until the comparator netlist is placed here
-ccomp top 0 20f
+* COMPARATOR LOAD
+* In reset, as while the code moves; the other input sits at VCMT.
+vclkc clkcs 0 0
+rclkc clkcs clkc 50
+xcmp top vcmt clkc dec rdy vdd 0 comparator
+
+.csparam reference={vref}
 
 .control
 save v(top) v(c8) v(xdut.gate) v(vin)
@@ -76,8 +82,11 @@ if (vtop_768 = vtop_512)
   quit 1
 end
 let step_mv = 1000*(vtop_768 - vtop_512)
+* The code step moves the bottom plates of 256 of the 1024 units by VREF.
+let attenuation = step_mv/(250*reference)
 let vgs_track = gate_track - vin_track
 echo "step_mv = $&step_mv"
+echo "attenuation = $&attenuation"
 echo "vgs_track_v = $&vgs_track"
 set wr_singlescale
 set wr_vecnames
