@@ -31,17 +31,6 @@ xdacn INN topn coden9 coden8 coden7 coden6 coden5 coden4 coden3 coden2 coden1 co
 * when the N top plate is the higher one.
 xcmp topn topp clkc dec_cmp rdy_cmp VDDA VSS comparator
 
-* TOP-PLATE KICKBACK CAPACITORS
-* The comparator's kickback at each clock edge lands on the top plates, whose
-* impedance within the first 100 ps is set by the bottom-plate parasitics and
-* so depends on the code: near full scale one side is mostly PMOS-driven and
-* the other NMOS-driven. Without these, the unequal kick gave up to 6.8 mV of
-* differential error at the decision, an offset that grew with the input (2
-* LSB at codes 64 and 960). 1 pF a side cuts it to under 2 mV and lowers the
-* top-plate attenuation from about 0.95 to 0.80.
-xctopp topp VSS cap_cmim w=25u l=25u
-xctopn topn VSS cap_cmim w=25u l=25u
-
 * LOGIC
 * sar_logic runs in Verilator through d_cosim. Its outputs move by the
 * clock-to-output delay of the kit's sg13g2_dfrbp_1 (Liberty, 0.1 ns input
