@@ -7,8 +7,9 @@
 
 * ngspice has no periodic noise analysis and its devices are silent in
 * transient, so the figure is an estimate from .noise. A transient copy gives
-* the integration window and gain, and two biased copies give the densities,
-* which tools/noise_integrate.py integrates.
+* the integration window, the regeneration window and the preamplifier gain, and
+* two biased copies give the densities, which tools/noise_integrate.py
+* integrates.
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -33,30 +34,32 @@ Cload_dec dec 0 15f
 Cload_rdy rdy 0 15f
 
 * PREAMPLIFIER COPY
-* Tail on and both outputs held at their mid-integration voltage through
-* inductors, which are noiseless and open at the frequencies of interest. The
-* latch outputs are held low as they are before the latch fires, so that the
-* tail stop stays on.
+* CLKC high, the tail held at its mid-integration voltage and both outputs held
+* at theirs through inductors, which are noiseless and open at the frequencies
+* of interest. The tail source only fixes the common mode, so the differential
+* density is that of the pair. The latch outputs are held high as they are
+* before the latch fires.
 vinpre inpre 0 dc {vcmt} ac 1
 vinnpre innpre 0 {vcmt}
 xpre inpre innpre vdd decpre rdypre vdd 0 comparator
 vholdpre holdpre 0 {vdd}
 lholdp holdpre xpre.dp 1
 lholdn holdpre xpre.dn 1
-vopre xpre.outp 0 0
-vonpre xpre.outn 0 0
+vtailpre xpre.tail 0 {vcmt/2}
+vopre xpre.outp 0 {vdd}
+vonpre xpre.outn 0 {vdd}
 
 * LATCH COPY
-* DP and DN are driven at the level where the latch starts to regenerate, and
-* both latch outputs are held at their common mode by sources whose currents are
-* sensed by noiseless controlled sources. The density is the output noise current
-* referred to DP through the latch input devices.
+* CLKC high, DP and DN driven at their level where the latch outputs leave
+* reset, and both latch outputs held at their common mode there by sources
+* whose currents are sensed by noiseless controlled sources. The density is
+* the output noise current referred to DP through the latch input devices.
 vinlat inlat 0 {vcmt}
 xlat inlat inlat vdd declat rdylat vdd 0 comparator
 vdplat xlat.dp 0 dc {vdd} ac 1
 vdnlat xlat.dn 0 {vdd}
-volp xlat.outp 0 0
-voln xlat.outn 0 0
+volp xlat.outp 0 {vdd}
+voln xlat.outn 0 {vdd}
 hsensep sensep 0 volp 1
 hsensen sensen 0 voln 1
 
@@ -69,24 +72,27 @@ hsensen sensen 0 voln 1
 tran 2p 3n
 
 let missing = -1e30
-foreach name tclk tlatp tlatn
+let half = 0.5*supply
+let hi = 0.9*supply
+foreach name tclk tfire tlat tdec
   let $name = missing
 end
-let lo = 0.1*supply
-let half = 0.5*supply
 
-* INTEGRATION WINDOW
-meas tran tclk when v(clkc)=half rise=1
-meas tran tlatp when v(xtran.outp)=lo rise=1
-meas tran tlatn when v(xtran.outn)=lo rise=1
+* WINDOWS
+* The latch fires when its own clock crosses half the supply, and its outputs
+* leave reset when their common mode has fallen by a tenth of the supply. The
+* integration window runs from CLKC to that instant, and the regeneration
+* window from there to a latch output difference of half the supply.
+let lcm = (v(xtran.outp) + v(xtran.outn))/2
 let dout = abs(v(xtran.outp) - v(xtran.outn))
-let dpre = abs(v(xtran.dn) - v(xtran.dp))
+let dpre = v(xtran.dn) - v(xtran.dp)
 let cpre = (v(xtran.dp) + v(xtran.dn))/2
-let tdec = missing
+meas tran tclk when v(clkc)=half rise=1
+meas tran tfire when v(xtran.clkl)=half rise=1
+meas tran tlat when lcm=hi fall=1
 meas tran tdec when dout=half rise=1
-
 let failed = 0
-foreach name tclk tlatp tlatn tdec
+foreach name tclk tfire tlat tdec
   if $name <= missing
     echo error: measurement $name failed
     let failed = failed + 1
@@ -97,33 +103,25 @@ if failed > 0
   quit
 end
 
-* The preamplifier gain peaks once DP and DN have fallen far enough to release
-* the latch, and that instant ends the integration window.
-let lcm = (v(xtran.outp) + v(xtran.outn))/2
-let dpeak = missing
-let tpeak = missing
-meas tran dpeak max dpre from=$&tclk to=$&tdec
-let dnear = 0.99*dpeak
-meas tran tpeak when dpre=$&dnear rise=1 from=$&tclk
-foreach name dpeak tpeak
+foreach name dfire dlat vtrip vlatch vtail
+  let $name = missing
+end
+let tmid = (tclk + tlat)/2
+meas tran dfire find dpre at=$&tfire
+meas tran dlat find dpre at=$&tlat
+meas tran vtrip find cpre at=$&tlat
+meas tran vlatch find lcm at=$&tlat
+meas tran vtail find v(xtran.tail) at=$&tmid
+foreach name dfire dlat vtrip vlatch vtail
   if $name <= missing
     echo error: measurement $name failed
     quit
   end
 end
-let tint = tpeak - tclk
-let tregen = tdec - tpeak
-let vtrip = missing
-let vlatch = missing
-meas tran vtrip find cpre at=$&tpeak
-meas tran vlatch find lcm at=$&tpeak
-foreach name vtrip vlatch
-  if $name <= missing
-    echo error: measurement $name failed
-    quit
-  end
-end
-let gain = dpeak/vstep
+let tint = tlat - tclk
+let tregen = tdec - tlat
+let gain_fire = dfire/vstep
+let gain = dlat/vstep
 if gain le 1
   echo error: preamplifier gain $&gain is not above 1
   quit
@@ -131,18 +129,20 @@ end
 
 * BIAS THE NOISE COPIES
 * The outputs start from the supply, so the mid-integration bias is taken half
-* way between the supply and the trip level rather than at a time.
+* way between the supply and their level where the latch leaves reset.
 let vmid = (supply + vtrip)/2
 alter vholdpre dc = $&vmid
+alter vtailpre dc = $&vtail
 alter vdplat dc = $&vtrip
 alter vdnlat dc = $&vtrip
 alter volp dc = $&vlatch
 alter voln dc = $&vlatch
 
-* Vectors live in their own plot, so the window and gain go to variables.
+* Vectors live in their own plot, so the windows and gains go to variables.
 set tint = "$&tint"
 set tregen = "$&tregen"
 set gain = "$&gain"
+set gainfire = "$&gain_fire"
 
 * PREAMPLIFIER DENSITY
 * Index 40 of 20 points a decade from 1 MHz is 100 MHz, above the flicker
@@ -171,5 +171,6 @@ let latch_density_v2hz = slat
 let integration_window_s = $tint
 let regeneration_window_s = $tregen
 let preamp_gain = $gain
-print preamp_density_v2hz latch_density_v2hz integration_window_s regeneration_window_s preamp_gain
+let preamp_gain_at_clock = $gainfire
+print preamp_density_v2hz latch_density_v2hz integration_window_s regeneration_window_s preamp_gain preamp_gain_at_clock
 .endc

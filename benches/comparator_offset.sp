@@ -145,7 +145,9 @@ end
 if $found = 0
   echo note: the bracket stayed wider than 0.1 mV after 5 passes
 end
-let offset_mv = 1e3*abs(($lo + $hi)/2)
+* The signed figure feeds the spread over seeds, the magnitude the single run.
+let offset_signed_mv = 1e3*($lo + $hi)/2
+let offset_mv = abs(offset_signed_mv)
 let resolution_mv = 1e3*($hi - $lo)/2
-print offset_mv resolution_mv
+print offset_signed_mv offset_mv resolution_mv
 .endc

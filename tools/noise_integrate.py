@@ -38,8 +38,10 @@ def integrate(preamp_density, latch_density, integration_window, regeneration_wi
     """(total, preamplifier, latch) rms noise at the input, in volts.
 
     An integrator of window T has a noise bandwidth of 1/(2 T), so the
-    preamplifier contributes S_pre / (2 Tint). The latch density at its own
-    input, over its regeneration window, is divided by the preamplifier gain.
+    preamplifier contributes S_pre / (2 Tint), with Tint from the clock to the
+    instant the latch outputs leave reset. The latch density at its own input,
+    over its regeneration window, is divided by the preamplifier gain at that
+    instant.
     """
     if min(preamp_density, latch_density) < 0 or not all(map(math.isfinite, (preamp_density, latch_density))):
         raise NoiseError("a noise density is negative or not finite")

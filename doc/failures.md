@@ -22,6 +22,16 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Offset search failed with mismatch.** DEC changed several times within about 0.1 mV near the trip point, and the first decisions after the operating point start from a charged tail. The search brackets from the first high to the last low decision and skips two warm-up decisions.
 - **Third design traded offset for current.** A StrongARM latch behind the same preamplifier, with a 96 um2 input pair and a tail stack gated by the preamplifier outputs, brought the offset sigma over 30 seeds to 1.59 mV and met every timing row, but took 68 uA a frame at tt (the whole macro is held to 100 uA) and kicked the top plates by up to 26 mV. On the way, a StrongARM latch on the old preamplifier gave no better offset because the preamplifier outputs collapsed to VSS in 0.3 ns, a single tail stack sent every decision to one side until a second branch in the opposite order balanced it, and the kit's per-device length error set a floor of about 1 mV for a 32 um2 pair. The second design stays in the macro, and the offset stays open.
 - **Integration gain collapsed at slow_hot.** With 1 mV at the input the preamplifier gain at the latch's trip point was about 1, because the latch input PMOS threshold uses the headroom above the tail and pushes the pair into triode. The noise estimate now ends its window at the preamplifier's gain peak (gain 4.5 to 7). The circuit is unchanged, and the decision time is still above its budget.
+- **Drain switches collapsed the preamplifier outputs.** A fourth design put clocked switches between the 80 um2 input devices and DP and DN and kept the tail charged between decisions, so that the pair's channel would not be rebuilt every cycle. The tail node carried the pair's gate capacitance at 0.23 V, and DP and DN fell from 1.2 V to 0.27 V within 0.1 ns of the switches closing, with 45 uV of difference for 1 mV at the input (tt, transient of the comparator alone). The switches were dropped.
+- **Dynamic-bias preamplifier into a PMOS-input StrongARM latch.** With a 18 x 18 um reservoir the latch outputs were half the supply apart 0.65 ns after the clock at tt and 1.16 ns at slow, and the preamplifier gain was 2 where the latch outputs left reset. A stronger latch (16 um input devices) brought this to 0.38 and 0.82 ns but fired at a gain of 1.6. The PMOS inputs only conduct once DP and DN have fallen by a threshold, and at 1.08 V and -40 C the regeneration then runs with 0.1 V of overdrive.
+- **Floating inverter amplifier.** NMOS and PMOS input halves of 80 um2 each, run from a 22 x 22 um cap_cmim reservoir between floating source nodes and charged to VDD in reset, into the NMOS StrongARM. The PMOS half sees only 0.28 V of source-gate voltage at VCMT = 0.8 V and 1.08 V, so it adds little gain at the slow corners. comparator_timing gave 0.67 ns at tt, 1.14 ns at slow and 1.09 ns at slow_hot, 48 uA a frame at tt because the whole reservoir is recharged, and a gain of 4 to 6 where the latch fires (transient of the comparator alone).
+- **Cascoded preamplifier.** Cascodes between the pair and DP and DN, with the pair drains precharged to VDD less a threshold, cut the output capacitance by about three. At slow the precharge left the pair 0.13 V of drain-source voltage, the gain stayed below 3 and the PMOS-input latch took 1.4 ns. With the NMOS StrongARM on a delayed clock the latch input devices pulled DP and DN down by 0.7 V when they switched on (slow), which starved their own drive.
+- **Output latch and its history.** Setting DEC straight from OUTN through a PMOS saves one gate against a NOR SR latch behind the buffers (0.1 ns at slow). Its set devices turn on while both latch outputs dip together, so their load depends on the last decision: 0.14 mV of built-in offset and a band of 0.1 mV in which the decision depends on the one before (tt, no mismatch), and the first decision after the operating point is wrong at fast. With a smaller latch (8 um tail and input devices) DEC stuck high at fast. A NAND SR latch on the unbuffered latch outputs sent every decision to one side. The keeper latch stays with the larger latch, which decides correctly after the first decision at every corner.
+- **Smaller latch, earlier clock and a NOR SR latch.** A variant with 8 um latch input devices (L = 0.4 um), the latch clock through an L = 0.16 um inverter, a NOR SR latch behind the buffers and a 22 um rppd unit in the ready delay met every ready row (decision 0.93 ns at slow and 0.84 ns at slow_hot, RDY 1.46 and 1.48 ns, lead 0.26 ns at fast) and took 23.9 uA a frame at tt. The latch fired at a preamplifier gain of 1.5 at slow_hot, so the noise estimate there was 455 uV, above the 400 uV limit, and the offset sigma over 30 seeds at tt was 2.85 mV. The ladder at tt gave 2 LSB of code error at codes 64 and 960 once the top-plate capacitors were gone. It was replaced by the larger latch on a later clock.
+- **Ready delay against the slow corners.** The lead needed at fast fixes the delay of a chain of long inverters, and long devices slow down hot, so with a slow latch RDY came 1.54 ns after the clock at slow_hot. Short inverters with cap_cmim loads, or an RC stage behind a weak inverter, spread more between fast and slow. The faster keeper output latch leaves the four L = 0.35 um inverters enough room.
+- **Kickback on the real top plates.** With the top-plate capacitors removed, comparator_kick (two DAC halves at codes 960 and 64) gives 25 to 32 mV of common-mode kick and 2.7 to 5.1 mV of differential kick at the decision, against a goal of 0.5 mV. The kick comes from the input pair's channel, which forms as TAIL drops at the clock edge. Dummy devices of 25 and 50 um on CLKC, meant to release an opposite charge at the same edge, raised the differential kick to 9 to 10 mV, because their charge moves at the edge while the pair's follows the tail. A weaker tail switch (2 um in place of 8 um) spread the tail drop and halved the kick to 2.7 mV at tt, still five times the goal, but the first decision after the operating point went wrong at every corner and DEC stopped following the input at fast, so it was not kept. The kick stays open.
+- **Fifth design (in the macro).** Dynamic-bias preamplifier with four-unit 80 um2 input devices and a 12 x 12 um reservoir, NMOS StrongARM with 12 um input devices (L = 0.3 um) on a clock delayed by an L = 0.2 um inverter, keeper output latch. It meets the ready rows, recovery and the locked noise row (279 uV at slow_hot) and misses the decision time (0.96 ns at slow), the frame current (24.6 uA at tt), the preamplifier gain (2.0 to 2.4), the kick (5.1 mV), the noise at fast (399 uV against 300 uV) and the offset (1.26 mV sigma over 30 seeds at tt against 0.9 mV). Without the top-plate capacitors the ladder at tt misses by one LSB (codes 62 and 962 for 64 and 960).
+- **Clock feedthrough above 1.32 V.** At fast the precharge devices couple the rising clock into DP and DN, which reach 1.41 V, and OUTP reaches 1.43 V, on thin-oxide devices. Not yet mended.
 
 ## DAC half
 
