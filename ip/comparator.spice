@@ -11,6 +11,10 @@ xmcln CLKL CLKCB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
 * when CLKC rises, so TAIL climbs back to cut-off and ends the integration
 * without any charge of the pair's gate area being thrown away. Each input
 * device is four units of a common-centroid quad.
+* The reservoir is split into two capacitors from RES to the inputs. The charge
+* that TAIL sheds into RES at the edge comes mostly from the pair's gates, and
+* RES rising returns it to both top plates with the same time course, which
+* cuts the common-mode kick about four times.
 xmin1a DP INP TAIL VSS sg13_lv_nmos w=25u l=0.8u ng=4
 xmin1b DP INP TAIL VSS sg13_lv_nmos w=25u l=0.8u ng=4
 xmin1c DP INP TAIL VSS sg13_lv_nmos w=25u l=0.8u ng=4
@@ -21,7 +25,8 @@ xmin2c DN INN TAIL VSS sg13_lv_nmos w=25u l=0.8u ng=4
 xmin2d DN INN TAIL VSS sg13_lv_nmos w=25u l=0.8u ng=4
 xmtail TAIL CLKC RES VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmres RES CLKCB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-xcres RES VSS cap_cmim w=12u l=12u
+xccp RES INP cap_cmim w=8u l=8u
+xccn RES INN cap_cmim w=8u l=8u
 xmpre1 DP CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmpre2 DN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -52,11 +57,16 @@ xmobn2 SETP OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * DEC is set straight from OUTN and cleared from the buffered OUTP, which saves
 * a gate against an SR latch behind the buffers. DECB is its mirror, so both
 * latch outputs carry the same gates. The keepers only hold the decision
-* through reset.
+* through reset. A set PMOS loads its latch output with a full channel while
+* its drain is high, so each output also carries a gate-only dummy on the other
+* side's node. Without them the latch leaned towards the opposite of the last
+* decision, and the first decision after power-up was wrong at fast.
 xmsp1 DEC OUTN VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 xmsn1 DEC SETN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 xmsp2 DECB OUTP VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 xmsn2 DECB SETP VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmsd1 DECB OUTN DECB VDD sg13_lv_pmos w=0.7u l=0.13u ng=1    $ dummy of xmsp1
+xmsd2 DEC OUTP DEC VDD sg13_lv_pmos w=0.7u l=0.13u ng=1      $ dummy of xmsp2
 xmkp1 DEC DECB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 xmkn1 DEC DECB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 xmkp2 DECB DEC VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
