@@ -30,8 +30,13 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Smaller latch, earlier clock and a NOR SR latch.** A variant with 8 um latch input devices (L = 0.4 um), the latch clock through an L = 0.16 um inverter, a NOR SR latch behind the buffers and a 22 um rppd unit in the ready delay met every ready row (decision 0.93 ns at slow and 0.84 ns at slow_hot, RDY 1.46 and 1.48 ns, lead 0.26 ns at fast) and took 23.9 uA a frame at tt. The latch fired at a preamplifier gain of 1.5 at slow_hot, so the noise estimate there was 455 uV, above the 400 uV limit, and the offset sigma over 30 seeds at tt was 2.85 mV. The ladder at tt gave 2 LSB of code error at codes 64 and 960 once the top-plate capacitors were gone. It was replaced by the larger latch on a later clock.
 - **Ready delay against the slow corners.** The lead needed at fast fixes the delay of a chain of long inverters, and long devices slow down hot, so with a slow latch RDY came 1.54 ns after the clock at slow_hot. Short inverters with cap_cmim loads, or an RC stage behind a weak inverter, spread more between fast and slow. The faster keeper output latch leaves the four L = 0.35 um inverters enough room.
 - **Kickback on the real top plates.** With the top-plate capacitors removed, comparator_kick (two DAC halves at codes 960 and 64) gives 25 to 32 mV of common-mode kick and 2.7 to 5.1 mV of differential kick at the decision, against a goal of 0.5 mV. The kick comes from the input pair's channel, which forms as TAIL drops at the clock edge. Dummy devices of 25 and 50 um on CLKC, meant to release an opposite charge at the same edge, raised the differential kick to 9 to 10 mV, because their charge moves at the edge while the pair's follows the tail. A weaker tail switch (2 um in place of 8 um) spread the tail drop and halved the kick to 2.7 mV at tt, still five times the goal, but the first decision after the operating point went wrong at every corner and DEC stopped following the input at fast, so it was not kept. The kick stays open.
-- **Fifth design (in the macro).** Dynamic-bias preamplifier with four-unit 80 um2 input devices and a 12 x 12 um reservoir, NMOS StrongARM with 12 um input devices (L = 0.3 um) on a clock delayed by an L = 0.2 um inverter, keeper output latch. It meets the ready rows, recovery and the locked noise row (279 uV at slow_hot) and misses the decision time (0.96 ns at slow), the frame current (24.6 uA at tt), the preamplifier gain (2.0 to 2.4), the kick (5.1 mV), the noise at fast (399 uV against 300 uV) and the offset (1.26 mV sigma over 30 seeds at tt against 0.9 mV). Without the top-plate capacitors the ladder at tt misses by one LSB (codes 62 and 962 for 64 and 960).
+- **Fifth design.** Dynamic-bias preamplifier with four-unit 80 um2 input devices and a 12 x 12 um reservoir, NMOS StrongARM with 12 um input devices (L = 0.3 um) on a clock delayed by an L = 0.2 um inverter, keeper output latch. It meets the ready rows, recovery and the locked noise row (279 uV at slow_hot) and misses the decision time (0.96 ns at slow), the frame current (24.6 uA at tt), the preamplifier gain (2.0 to 2.4), the kick (5.1 mV), the noise at fast (399 uV against 300 uV) and the offset (1.26 mV sigma over 30 seeds at tt against 0.9 mV). Without the top-plate capacitors the ladder at tt misses by one LSB (codes 62 and 962 for 64 and 960).
 - **Clock feedthrough above 1.32 V.** At fast the precharge devices couple the rising clock into DP and DN, which reach 1.41 V, and OUTP reaches 1.43 V, on thin-oxide devices. Not yet mended.
+- **Reservoir returned to the inputs.** Splitting the 12 x 12 um reservoir into capacitors from RES to INP and INN gives the top plates back, as RES rises at the edge, the charge that the pair's gates gave to TAIL. comparator_kick at tt with a w x w um capacitor on each input and an m x m um remainder to VSS gave 1.69 mV (w = 6, m = 8), 1.35 mV (7, 8), 1.15 mV (8, 8), 1.19 mV (9, 8), 1.16 mV (10, 8) and 1.23 mV (10, 4), and with no remainder 1.79 mV (w = 5), 1.50 mV (6), 1.18 mV (7), 0.95 mV (8) and 1.16 mV (9). The common-mode kick fell from 29 mV to 5 to 12 mV, but the differential kick levels out near 1 mV, because what is left is no longer the edge. At tt the largest departure moved to the moment the latch fires, when the latch tail falls and pulls DP and DN down through the latch input devices, and the pair's gate-drain capacitance carries this to both top plates. About 12 to 15% of every common-mode step appears as a difference between the plates within 100 ps, so the goal of 0.5 mV needs every common-mode step below about 4 mV. The 8 x 8 um pair without a remainder is kept (sixth design).
+- **Clock on the inputs and on DP and DN.** cap_cmim of 3 x 3 and 4.5 x 4.5 um from CLKL to DP and DN, meant to hold DP and DN up while the latch tail falls, changed the differential kick at fast from 1.32 mV to 1.33 and 1.50 mV, and the same capacitors from CLKL to INP and INN raised it to 1.45 and 1.68 mV and slowed the latch, because the clock edge leads the fall of the latch tail (kick testbench at fast, code 960 and 64, run by hand).
+- **Delayed precharge clock.** Releasing the precharge devices one inverter after CLKC, so that they still hold DP and DN while the pair's channel forms, lowered the peak of DP at fast from 1.38 to 1.35 V and the differential kick from 1.28 to 1.24 mV. A 0.6 um precharge device on top of it gave 1.36 V, and a 4 um latch tail device left the peak at 1.38 V. The rest of the rise comes with the fall of TAIL, when part of the forming channel's charge is taken from the drains (timing testbench at fast, run by hand). Neither change was kept.
+- **First decision after the operating point.** A set PMOS whose drain is high loads its latch output with its whole channel, so the latch output whose set device had fired last was the heavier one, and the latch leaned towards the opposite of the last decision. At fast this turned the first decision after the operating point. A gate-only dummy PMOS of 0.7 um on each latch output, with its source and drain on the other side's node (DECB for OUTN, DEC for OUTP), balances the load and corrects it at every corner. Dummies of 0.8, 1 and 1.25 um also corrected it, and 2.5 um slowed the decision at fast from 0.32 to 0.36 ns. With 1 um RDY came 1.4996 ns after the clock at slow_hot, so 0.7 um was kept.
+- **Sixth design (in the macro).** The fifth design with its reservoir as two 8 x 8 um cap_cmim from RES to the inputs and the dummy set PMOS. comparator_kick gives 0.98, 0.72, 0.59 and 1.29 mV at tt, slow, slow_hot and fast (from 5.1, 3.2, 2.7 and 4.8 mV), the ladder at tt reads every level exactly, and every decision is right at every corner. The reservoir to ground shrank from 144 to 128 um2 of cap_cmim, so the preamplifier gain fell to 1.8 to 2.0 and the noise estimate rose to 344 uV at slow_hot (from 279 uV) and 480 uV at fast. The kick, decision time, frame current, gain, offset (1.19 mV sigma over 30 seeds at tt) and the noise at tt and fast still miss their goals, and a 9 x 9 um pair, which meets the noise, breaks the ready time at slow (1.63 ns).
 
 ## DAC half
 
