@@ -1,15 +1,16 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/una_sarcode.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending conversion sizing clean
+.PHONY: all check test signoff pending conversion sizing layout render clean
 
 all: cosim
 
 -include rtl/rtl.mk
 
 # The project's own tests, then the whole sign-off run, then what is still open.
-check: cosim
+check: cosim layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
@@ -17,7 +18,7 @@ check: cosim
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 pending:
@@ -27,6 +28,17 @@ pending:
 # Five conversions of the ladder at one corner, with the CPU time they took.
 conversion: cosim
 	signoff sim $(CONFIG) ladder --corner $(CORNER)
+
+# The drawn comparator, for its own configuration and the rule_check bench.
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.py ip/comparator.spice tools/rule_check.py
+	$(PYTHON_EXE) layout/comparator.py --out $@
+
+# The picture in doc/ is committed with this generator.
+render: build/gds/comparator.gds
+	$(PYTHON_EXE) layout/render.py $< doc/comparator_layout.png
 
 sizing:
 	$(PYTHON) tools/sizing_tables.py tt slow slow_hot fast

@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+"""Draw the comparator from its SPICE subcircuit: an NMOS row and a PMOS row on either side
+of a routing channel with one Metal3 track a net."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KLAYOUT = KIT / "libs.tech" / "klayout"
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+from rule_check import read_layers  # noqa: E402
+
+PORTS = ["INP", "INN", "CLKC", "DEC", "RDY", "VDD", "VSS"]
+INPUTS = ("INP", "INN")
+SUPPLIES = ("VDD", "VSS")
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# GEOMETRY (nm)
+VIA = 190
+STRAP = 200            # Metal2 and Metal4 straps
+PAD_LENGTH = 760       # Metal2 and Metal3 landing pads, 0.152 um2 for Mn.d
+TRACK = 260            # Metal3 tracks
+TRACK_PITCH = 560
+DEVICE_GAP = 500
+GATE_OFFSET = 350      # gate contact column beyond the active edge
+RING_ACTIV = 400
+RING_METAL = 300       # kept at 0.3 um so that M1.e does not apply
+RING_CLEARANCE = 900
+CONTACT = 160
+CONTACT_PITCH = 500
+WELL_MARGIN = 400
+
+
+class LayoutError(Exception):
+    pass
+
+
+# NETLIST
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict
+    w: float = 0.0         # um, all fingers
+    l: float = 0.0
+    ng: int = 1
+
+    @property
+    def kind(self):
+        return MODELS.get(self.model, self.model)
+
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise LayoutError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def read_subcircuits(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r"\s\$", raw)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if lines:
+                lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(stripped)
+
+    subcircuits = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = (words[1], [w for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            if current:
+                subcircuits[current[0]] = current
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, prefix="", mapping=None):
+    if name not in subcircuits:
+        raise LayoutError(f"no subcircuit {name}")
+    _, ports, body = subcircuits[name]
+    mapping = mapping or {port: port for port in ports}
+
+    def net(node):
+        return mapping.get(node, f"{prefix}{node}")
+
+    devices = []
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            raise LayoutError(f"{words[0]}: only subcircuit instances can be drawn")
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        positional = [w for w in words[1:] if "=" not in w]
+        model, nodes = positional[-1], positional[:-1]
+        copies = int(value(params.get("m", "1")))
+        for copy in range(copies):
+            instance = prefix + words[0] + (f"_{copy}" if copies > 1 else "")
+            if model in MODELS:
+                if len(nodes) != 4:
+                    raise LayoutError(f"{instance}: a MOS has four nodes")
+                nets = dict(zip("dgsb", (net(n) for n in nodes)))
+                devices.append(Device(instance, model, nets, value(params["w"]) * 1e6,
+                                      value(params["l"]) * 1e6, int(value(params.get("ng", "1")))))
+            elif model == "cap_cmim":
+                nets = dict(zip("tb", (net(n) for n in nodes)))
+                devices.append(Device(instance, model, nets, value(params["w"]) * 1e6,
+                                      value(params["l"]) * 1e6))
+            elif model in subcircuits:
+                inner_ports = subcircuits[model][1]
+                inner = dict(zip(inner_ports, (net(n) for n in nodes)))
+                devices += flatten(subcircuits, model, f"{instance}_", inner)
+            else:
+                raise LayoutError(f"{instance}: no way to draw {model}")
+    return devices
+
+
+# PLACEMENT UNITS
+@dataclass
+class Unit:
+    name: str              # layout instance name, for reports only
+    kind: str
+    nets: dict
+    w: float               # um, this unit's fingers
+    l: float
+    ng: int
+    role: str = "single"   # input, dummy, pair or single
+
+
+def input_units(devices):
+    """Split each side of the input pair into four or more units of equal size."""
+    units = []
+    for side in INPUTS:
+        members = [d for d in devices if d.nets["g"] == side and d.kind in ("nmos", "pmos")]
+        for kind in ("nmos", "pmos"):
+            group = [d for d in members if d.kind == kind]
+            if len(group) == 1 and group[0].ng % 4 == 0 and group[0].ng >= 4:
+                device = group[0]
+                for k in range(4):
+                    units.append(Unit(f"{device.name}_{k}", kind, device.nets, device.w / 4, device.l,
+                                      device.ng // 4, "input"))
+            else:
+                for device in group:
+                    units.append(Unit(device.name, kind, device.nets, device.w, device.l, device.ng, "input"))
+    return units
+
+
+def mirror_pairs(devices):
+    """Pairs of devices that map onto each other when INP and INN are exchanged."""
+    sigma = {"INP": "INN", "INN": "INP", "VDD": "VDD", "VSS": "VSS", "CLKC": "CLKC"}
+    pairs, done = [], set()
+
+    def terminals(device):
+        return device.nets["d"], device.nets["g"], device.nets["s"], device.nets["b"]
+
+    def matches(a, b):
+        da, ga, sa, ba = terminals(a)
+        db_, gb, sb, bb = terminals(b)
+        if (a.model, a.w, a.l, a.ng) != (b.model, b.w, b.l, b.ng):
+            return None
+        for order in ((db_, sb), (sb, db_)):
+            image = {}
+            ok = True
+            for mine, theirs in zip((da, ga, sa, ba), (order[0], gb, order[1], bb)):
+                want = sigma.get(mine, image.get(mine))
+                if want is None:
+                    image[mine] = theirs
+                elif want != theirs:
+                    ok = False
+                    break
+            if ok:
+                return image
+        return None
+
+    changed = True
+    while changed:
+        changed = False
+        for a in devices:
+            if a.name in done or a.kind not in ("nmos", "pmos"):
+                continue
+            anchored = [n for n in terminals(a)[:3] if n in sigma and n not in SUPPLIES]
+            if not anchored:
+                continue
+            found = [(b, matches(a, b)) for b in devices
+                     if b.name not in done and b.kind == a.kind and matches(a, b) is not None]
+            if len(found) != 1:
+                continue
+            b, image = found[0]
+            for mine, theirs in image.items():
+                sigma.setdefault(mine, theirs)
+                sigma.setdefault(theirs, mine)
+            done.update({a.name, b.name})
+            pairs.append((a, b))
+            changed = True
+    return pairs, sigma
+
+
+# KIT CELLS
+class Kit:
+    def __init__(self, layout):
+        self.layout = layout
+        self.library = pya.Library.library_by_name("SG13_dev")
+        if self.library is None:
+            raise LayoutError("the kit's PCell library SG13_dev did not load")
+        table = read_layers(KLAYOUT / "tech" / "sg13g2.lyp")
+        self.layers = {}
+        for name in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
+                     "Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing",
+                     "Via3.drawing", "Metal4.drawing", "Metal3.pin", "Metal3.text"):
+            layer, datatype = table[name]
+            self.layers[name.replace(".drawing", "")] = layout.layer(layer, datatype)
+        self.devices = {}
+
+    def box(self, cell, layer, x0, y0, x1, y1):
+        cell.shapes(self.layers[layer]).insert(pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, cell, layer, x, y, size):
+        self.box(cell, layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+    def stack(self, cell, x, y, top):
+        """Vias from Metal1 up to Metal2 (top 2) or Metal4 (top 4), with landing pads between."""
+        self.square(cell, "Via1", x, y, VIA)
+        if top == 4:
+            for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
+                self.box(cell, metal, x - STRAP // 2, y - PAD_LENGTH // 2, x + STRAP // 2, y + PAD_LENGTH // 2)
+                self.square(cell, via, x, y, VIA)
+
+    def mos(self, kind, w, l, ng):
+        """A MOS unit with its gate fingers joined by a poly bar below the active area and
+        contacted in a column beside it. Returns the cell and its terminals in local nm."""
+        key = (kind, round(w * 1000), round(l * 1000), ng)
+        if key in self.devices:
+            return self.devices[key]
+        finger = round(w * 1000) // ng
+        if round(w * 1000) % ng or finger % 10 or finger < 300:
+            raise LayoutError(f"{kind} finger of {w / ng:.3f} um: the PCell needs a multiple of 10 nm, at least 0.3 um")
+
+        params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng}
+        declaration = self.library.layout().pcell_id(kind)
+        pcell = self.layout.add_pcell_variant(self.library, declaration, params)
+        cell = self.layout.create_cell(f"{kind}_w{key[1]}_l{key[2]}_ng{ng}")
+        cell.insert(pya.CellInstArray(pcell, pya.Trans()))
+
+        source = self.layout.cell(pcell)
+        activ = pya.Region(source.begin_shapes_rec(self.layers["Activ"])).bbox()
+        gates = sorted(pya.Region(source.begin_shapes_rec(self.layers["GatPoly"])).merged().each(),
+                       key=lambda p: p.bbox().left)
+        strips = sorted({(s.bbox().left, s.bbox().right) for s in
+                         pya.Region(source.begin_shapes_rec(self.layers["Metal1"])).merged().each()})
+        if len(strips) != ng + 1 or len(gates) != ng or activ.height() != finger:
+            raise LayoutError(f"{kind} PCell {params} is not drawn as expected")
+        top = 4 if kind == "pmos" else 2
+
+        # GATE
+        gate_bottom = min(g.bbox().bottom for g in gates)
+        x_gate = activ.right + GATE_OFFSET
+        y_gate = gate_bottom - 145
+        self.box(cell, "GatPoly", gates[0].bbox().left, gate_bottom - 300, x_gate + 160, gate_bottom + 10)
+        self.square(cell, "Cont", x_gate, y_gate, CONTACT)
+        self.box(cell, "Metal1", x_gate - 150, y_gate - 155, x_gate + 150, y_gate + 155)
+        self.stack(cell, x_gate, y_gate, top)
+        terminals = [("g", x_gate, y_gate)]
+
+        # SOURCE AND DRAIN
+        y_via = activ.top - 150
+        for k, (left, right) in enumerate(strips):
+            x = (left + right) // 2
+            self.box(cell, "Metal1", x - 105, y_via - 225, x + 105, y_via + 225)  # 0.094 um2 for M1.d
+            self.stack(cell, x, y_via, top)
+            terminals.append(("s" if k % 2 == 0 else "d", x, y_via))
+
+        core = pya.Region()
+        for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
+            core += pya.Region(cell.begin_shapes_rec(self.layers[name]))
+        self.devices[key] = (cell, terminals, core.bbox(), activ)
+        return self.devices[key]
+
+
+# ROWS
+@dataclass
+class Placed:
+    unit: Unit
+    cell: object
+    trans: object
+    terminals: list = field(default_factory=list)   # (net, x, y) in the top cell
+
+
+def place_row(kit, units_center, pairs, singles, flip):
+    """Place a row symmetric about x = 0 with the active tops on y = 0, facing the channel
+    (up for NMOS; PMOS rows are flipped to face down)."""
+    placed = []
+
+    def footprint(unit, mirror):
+        cell, terminals, core, activ = kit.mos(unit.kind, unit.w, unit.l, unit.ng)
+        left, right = (-core.right, -core.left) if mirror else (core.left, core.right)
+        return cell, terminals, activ, left, right
+
+    def put(unit, mirror, x_left):
+        cell, terminals, activ, left, right = footprint(unit, mirror)
+        dx = x_left - left
+        sx = -1 if mirror else 1
+        sy = -1 if flip else 1
+        rotation = {(1, 1): (0, False), (-1, 1): (2, True), (1, -1): (0, True), (-1, -1): (2, False)}[(sx, sy)]
+        trans = pya.Trans(rotation[0], rotation[1], dx, -sy * activ.top)
+        item = Placed(unit, cell, trans)
+        for terminal, x, y in terminals:
+            point = trans * pya.Point(x, y)
+            net = unit.nets[terminal]
+            item.terminals.append((net, point.x, point.y))
+        placed.append(item)
+        return right - left
+
+    # CENTER GROUP
+    widths = [footprint(u, m)[4] - footprint(u, m)[3] for u, m in units_center]
+    total = sum(widths) + DEVICE_GAP * max(0, len(widths) - 1)
+    cursor = -total // 2
+    for (unit, mirror), width in zip(units_center, widths):
+        put(unit, mirror, cursor)
+        cursor += width + DEVICE_GAP
+    right_edge = cursor - DEVICE_GAP if units_center else DEVICE_GAP // 2
+    left_edge = -total // 2 if units_center else -DEVICE_GAP // 2
+
+    # MIRRORED PAIRS
+    for left_unit, right_unit in pairs:
+        _, _, _, a, b = footprint(left_unit, False)
+        put(left_unit, False, left_edge - DEVICE_GAP - (b - a))
+        left_edge -= DEVICE_GAP + (b - a)
+        put(right_unit, True, right_edge + DEVICE_GAP)
+        right_edge += DEVICE_GAP + (b - a)
+
+    # SINGLE DEVICES
+    for k, unit in enumerate(singles):
+        _, _, _, a, b = footprint(unit, False)
+        if k % 2 == 0:
+            put(unit, False, right_edge + DEVICE_GAP)
+            right_edge += DEVICE_GAP + (b - a)
+        else:
+            put(unit, False, left_edge - DEVICE_GAP - (b - a))
+            left_edge -= DEVICE_GAP + (b - a)
+    return placed
+
+
+def centroid_group(units, bulk):
+    """ABBA order of the input units with a dummy at each end. The right half is mirrored."""
+    a_side = [u for u in units if u.nets["g"] == "INP"]
+    b_side = [u for u in units if u.nets["g"] == "INN"]
+    if not a_side:
+        return []
+    if len(a_side) != len(b_side):
+        raise LayoutError("the input pair has unequal units on its two sides")
+    order = []
+    for k in range(len(a_side) // 2):
+        order += [a_side[2 * k], b_side[2 * k], b_side[2 * k + 1], a_side[2 * k + 1]]
+    if len(a_side) % 2:
+        order += [a_side[-1], b_side[-1]]
+    sample = order[0]
+    finger = sample.w / sample.ng
+    dummy = dict(d=bulk, g=bulk, s=bulk, b=bulk)
+    order = [Unit("dummy_left", sample.kind, dummy, finger, sample.l, 1, "dummy")] + order + \
+            [Unit("dummy_right", sample.kind, dummy, finger, sample.l, 1, "dummy")]
+    half = len(order) // 2
+    return [(unit, k >= half) for k, unit in enumerate(order)]
+
+
+# RINGS
+def ring(kit, cell, box, p_type):
+    """A tap ring of Activ, contacts and Metal1 just outside box."""
+    x0, y0, x1, y1 = box.left - RING_ACTIV, box.bottom - RING_ACTIV, box.right + RING_ACTIV, box.top + RING_ACTIV
+    inner = pya.Region(box)
+    outer = pya.Region(pya.Box(x0, y0, x1, y1))
+    band = outer - inner
+    cell.shapes(kit.layers["Activ"]).insert(band)
+    metal_pull = (RING_ACTIV - RING_METAL) // 2
+    metal = pya.Region(pya.Box(x0 + metal_pull, y0 + metal_pull, x1 - metal_pull, y1 - metal_pull)) - \
+        pya.Region(box.enlarged(metal_pull, metal_pull))
+    cell.shapes(kit.layers["Metal1"]).insert(metal)
+    if p_type:
+        cell.shapes(kit.layers["pSD"]).insert(outer.sized(100) - inner.sized(-100))
+
+    half = RING_ACTIV // 2
+    for y in (y0 + half, y1 - half):
+        x = x0 + half
+        while x <= x1 - half:
+            kit.square(cell, "Cont", x, y, CONTACT)
+            x += CONTACT_PITCH
+    for x in (x0 + half, x1 - half):
+        y = y0 + half + CONTACT_PITCH
+        while y <= y1 - half - CONTACT_PITCH:
+            kit.square(cell, "Cont", x, y, CONTACT)
+            y += CONTACT_PITCH
+    return pya.Box(x0, y0, x1, y1)
+
+
+# TOP
+def build(netlist, name, output):
+    devices = flatten(read_subcircuits(netlist), name)
+    mos = [d for d in devices if d.kind in ("nmos", "pmos")]
+    if any(d.kind not in ("nmos", "pmos") for d in devices):
+        raise LayoutError("capacitors are not placed yet")
+    for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD")):
+        wrong = [d.name for d in mos if d.kind == kind and d.nets["b"] != bulk]
+        if wrong:
+            raise LayoutError(f"{', '.join(wrong)}: {kind} bulk must be {bulk}")
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    top = layout.create_cell(name)
+
+    inputs = input_units(mos)
+    input_names = {d.name for d in mos if d.nets["g"] in INPUTS}
+    others = [d for d in mos if d.name not in input_names]
+    pairs, sigma = mirror_pairs(mos)
+    pairs = [(a, b) for a, b in pairs if a.name not in input_names]
+    paired = {d.name for pair in pairs for d in pair}
+
+    def unit(device):
+        return Unit(device.name, device.kind, device.nets, device.w, device.l, device.ng)
+
+    rows = {}
+    for kind, bulk, flip in (("nmos", "VSS", False), ("pmos", "VDD", True)):
+        center = centroid_group([u for u in inputs if u.kind == kind], bulk)
+        row_pairs = [(unit(a), unit(b)) for a, b in pairs if a.kind == kind and a.name != b.name]
+        singles = [unit(d) for d in others if d.kind == kind and
+                   (d.name not in paired or any(a.name == b.name == d.name for a, b in pairs))]
+        rows[kind] = place_row(kit, center, row_pairs, singles, flip)
+
+    # ROW EXTENTS
+    def extent(placed):
+        region = pya.Region()
+        for item in placed:
+            _, _, core, _ = kit.mos(item.unit.kind, item.unit.w, item.unit.l, item.unit.ng)
+            region.insert(item.trans * core)
+        return region.bbox()
+
+    nmos_box = extent(rows["nmos"])
+    pmos_local = extent(rows["pmos"])
+    nets = {t[0] for row in rows.values() for item in row for t in item.terminals} | set(PORTS)
+
+    # TRACK ORDER
+    # Each net of a mirrored pair (DP and DN) runs between two VSS shields, so both see the
+    # same neighbours. Without them, DP and DN coupled unequally to V1 and TAIL2.
+    def pmos_share(net):
+        count = [sum(1 for item in rows[k] for t in item.terminals if t[0] == net) for k in ("nmos", "pmos")]
+        return count[1] / max(1, sum(count))
+
+    differential = sorted({tuple(sorted((n, m))) for n, m in sigma.items() if n != m and n in nets},
+                          key=lambda pair: (pmos_share(pair[0]) + pmos_share(pair[1]), pair))
+    mirrored = {n for pair in differential for n in pair}
+    plain = sorted((n for n in nets if n not in SUPPLIES and n not in mirrored), key=lambda n: (pmos_share(n), n))
+    lower = [n for n in plain if pmos_share(n) <= 0.5]
+    upper = [n for n in plain if pmos_share(n) > 0.5]
+    block = ["VSS"]
+    for first, second in differential:
+        block += [first, "VSS", second, "VSS"]
+    ordered = ["VSS"] + lower + block + upper + ["VDD"]
+
+    # VERTICAL STACK
+    reach = max(nmos_box.right, pmos_local.right, -nmos_box.left, -pmos_local.left)
+    column = reach + 700                     # supply columns, clear of every device strap
+    half_width = column + 700
+    tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
+    channel_bottom = tie_box.top + RING_ACTIV + 900
+    track_y = [channel_bottom + k * TRACK_PITCH + TRACK // 2 for k in range(len(ordered))]
+    channel_top = channel_bottom + len(ordered) * TRACK_PITCH
+    well_inner_bottom = channel_top + 900 + RING_ACTIV
+    pmos_shift = well_inner_bottom + RING_CLEARANCE - pmos_local.bottom
+    for item in rows["pmos"]:
+        item.trans = pya.Trans(0, False, 0, pmos_shift) * item.trans
+        item.terminals = [(n, x, y + pmos_shift) for n, x, y in item.terminals]
+    pmos_box = pmos_local.moved(0, pmos_shift)
+    well_box = pya.Box(-half_width, well_inner_bottom, half_width, pmos_box.top + RING_CLEARANCE)
+
+    # DEVICES
+    for row in rows.values():
+        for item in row:
+            top.insert(pya.CellInstArray(item.cell.cell_index(), item.trans))
+
+    # RINGS AND SUPPLY COLUMNS
+    # VSS climbs from the tie ring in Metal2 and VDD descends from the well ring in Metal4,
+    # each with a via on every one of its own tracks.
+    tie_ring = ring(kit, top, tie_box, True)
+    well_ring = ring(kit, top, well_box, False)
+    well = well_ring.enlarged(WELL_MARGIN, WELL_MARGIN)
+    kit.box(top, "NWell", well.left, well.bottom, well.right, well.top)
+
+    # One pSD over the PMOS row, because the PCells' own pSD left notches under 0.31 um (pSD.b).
+    implant = pmos_box.enlarged(180, 180)
+    kit.box(top, "pSD", implant.left, implant.bottom, implant.right, implant.top)
+    supply_tracks = {net: [y for y, n in zip(track_y, ordered) if n == net] for net in SUPPLIES}
+    for x in (-column, column):
+        y = tie_ring.top - RING_ACTIV // 2
+        kit.square(top, "Via1", x, y, VIA)
+        kit.box(top, "Metal2", x - STRAP // 2, y - 145, x + STRAP // 2, max(supply_tracks["VSS"]) + 145)
+        for yt in supply_tracks["VSS"]:
+            kit.square(top, "Via2", x, yt, VIA)
+        y = well_ring.bottom + RING_ACTIV // 2
+        kit.stack(top, x, y, 4)
+        kit.box(top, "Metal4", x - STRAP // 2, min(supply_tracks["VDD"]) - 145, x + STRAP // 2, y + 145)
+        for yt in supply_tracks["VDD"]:
+            kit.square(top, "Via3", x, yt, VIA)
+
+    # STRAPS AND TRACKS
+    main_track = {}
+    for net, y in zip(ordered, track_y):
+        main_track.setdefault(net, y)
+    # The straps of both nets of a mirrored pair reach the farther of their two tracks, so
+    # that DP and DN carry the same strap length and crossings whatever their track order.
+    spans = {net: [] for net in SUPPLIES}
+    for kind, metal, via in (("nmos", "Metal2", "Via2"), ("pmos", "Metal4", "Via3")):
+        for item in rows[kind]:
+            for net, x, y in item.terminals:
+                yt = main_track[net]
+                reach = yt
+                if net in mirrored:
+                    pair = (yt, main_track[sigma[net]])
+                    reach = max(pair) if kind == "nmos" else min(pair)
+                low, high = sorted((y, reach))
+                kit.box(top, metal, x - STRAP // 2, low - 145, x + STRAP // 2, high + 145)
+                kit.square(top, via, x, yt, VIA)
+                spans.setdefault(net, []).append(x)
+    for net, y in zip(ordered, track_y):
+        if net in SUPPLIES:
+            x0, x1 = -column, column
+        elif spans.get(net):
+            x0, x1 = min(spans[net]), max(spans[net])
+            image = spans.get(sigma.get(net, net), [])
+            if net in mirrored and image:
+                x0, x1 = min(x0, -max(image)), max(x1, -min(image))
+        else:
+            raise LayoutError(f"net {net} has no terminal")
+        kit.box(top, "Metal3", x0 - 200, y - TRACK // 2, x1 + 200, y + TRACK // 2)
+    track_y = main_track
+
+    # PORT LABELS
+    for net in PORTS:
+        x = (-column if net in SUPPLIES else min(spans[net])) - 200
+        y = track_y[net]
+        kit.box(top, "Metal3.pin", x, y - TRACK // 2, x + 600, y + TRACK // 2)
+        top.shapes(kit.layers["Metal3.text"]).insert(pya.Text(net, pya.Trans(x + 300, y)))
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.bbox()
+    return len(mos), box.width() / 1000, box.height() / 1000
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=str(ROOT / "ip" / "comparator.spice"))
+    parser.add_argument("--cell", default="comparator")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "comparator.gds"))
+    args = parser.parse_args(argv)
+    try:
+        count, width, height = build(args.netlist, args.cell, Path(args.out))
+    except LayoutError as error:
+        print(f"comparator layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.out}: {count} devices, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
