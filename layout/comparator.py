@@ -226,7 +226,8 @@ class Kit:
         self.layers = {}
         for name in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
                      "Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing",
-                     "Via3.drawing", "Metal4.drawing", "Metal3.pin", "Metal3.text"):
+                     "Via3.drawing", "Metal4.drawing", "Via4.drawing", "Metal5.drawing", "TopVia1.drawing",
+                     "TopMetal1.drawing", "Metal3.pin", "Metal3.text"):
             layer, datatype = table[name]
             self.layers[name.replace(".drawing", "")] = layout.layer(layer, datatype)
         self.devices = {}
@@ -237,13 +238,41 @@ class Kit:
     def square(self, cell, layer, x, y, size):
         self.box(cell, layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
-    def stack(self, cell, x, y, top):
-        """Vias from Metal1 up to Metal2 (top 2) or Metal4 (top 4), with landing pads between."""
+    def stack(self, cell, x, y, top, across=False):
+        """Vias from Metal1 up to Metal2, Metal4 or Metal5 (top 2, 4 or 5), with landing pads
+        between, laid along y or, with across, along x."""
         self.square(cell, "Via1", x, y, VIA)
-        if top == 4:
-            for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
-                self.box(cell, metal, x - STRAP // 2, y - PAD_LENGTH // 2, x + STRAP // 2, y + PAD_LENGTH // 2)
-                self.square(cell, via, x, y, VIA)
+        levels = (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4"))[:top - 2]
+        dx, dy = (PAD_LENGTH // 2, STRAP // 2) if across else (STRAP // 2, PAD_LENGTH // 2)
+        for metal, via in levels:
+            self.box(cell, metal, x - dx, y - dy, x + dx, y + dy)
+            self.square(cell, via, x, y, VIA)
+
+    def mim(self, w, l):
+        """A cap_cmim with its top plate brought out on TopMetal1 to a Metal4 landing below it.
+        Returns the cell, the top plate's landing and the bottom plate's box in local nm."""
+        key = ("cmim", round(w * 1000), round(l * 1000))
+        if key in self.devices:
+            return self.devices[key]
+        params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}
+        pcell = self.layout.add_pcell_variant(self.library, self.library.layout().pcell_id("cmim"), params)
+        cell = self.layout.create_cell(f"cmim_w{key[1]}_l{key[2]}")
+        cell.insert(pya.CellInstArray(pcell, pya.Trans()))
+        plate = pya.Region(self.layout.cell(pcell).begin_shapes_rec(self.layers["Metal5"])).bbox()
+
+        # TOP PLATE LANDING
+        # TopMetal1 leaves the plate downwards and lands on a Metal5 island 1 um clear of
+        # the bottom plate, which is wider than 10 um (Mn.f).
+        x = (plate.left + plate.right) // 2
+        island_top = plate.bottom - 1000
+        y = island_top - 600
+        self.box(cell, "TopMetal1", x - 820, y - 820, x + 820, 0)
+        self.box(cell, "Metal5", x - 820, island_top - 1200, x + 820, island_top)
+        self.square(cell, "TopVia1", x, y, 420)
+        self.square(cell, "Via4", x, y, VIA)
+        self.box(cell, "Metal4", x - 400, y - 400, x + 400, y + 400)
+        self.devices[key] = (cell, (x, y), plate)
+        return self.devices[key]
 
     def mos(self, kind, w, l, ng):
         """A MOS unit with its gate fingers joined by a poly bar below the active area and
@@ -415,8 +444,10 @@ def ring(kit, cell, box, p_type):
 def build(netlist, name, output):
     devices = flatten(read_subcircuits(netlist), name)
     mos = [d for d in devices if d.kind in ("nmos", "pmos")]
-    if any(d.kind not in ("nmos", "pmos") for d in devices):
-        raise LayoutError("capacitors are not placed yet")
+    capacitors = [d for d in devices if d.model == "cap_cmim"]
+    for cap in capacitors:
+        if cap.nets["b"] != "VSS" or cap.nets["t"] == "VSS":
+            raise LayoutError(f"{cap.name}: only a MIM with its bottom plate on VSS can be drawn")
     for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD")):
         wrong = [d.name for d in mos if d.kind == kind and d.nets["b"] != bulk]
         if wrong:
@@ -477,7 +508,8 @@ def build(netlist, name, output):
 
     # VERTICAL STACK
     reach = max(nmos_box.right, pmos_local.right, -nmos_box.left, -pmos_local.left)
-    column = reach + 700                     # supply columns, clear of every device strap
+    risers = [reach + 400 + 600 * k for k in range(len(capacitors))]   # Metal4 from the top plates
+    column = reach + 700 + 600 * len(capacitors)   # supply columns, clear of every device strap
     half_width = column + 700
     tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
     channel_bottom = tie_box.top + RING_ACTIV + 900
@@ -524,18 +556,43 @@ def build(netlist, name, output):
     main_track = {}
     for net, y in zip(ordered, track_y):
         main_track.setdefault(net, y)
+
+    spans_from_caps = {}
+
+    # CAPACITORS
+    # The MIMs sit in a row below the tie ring, their bottom plates reaching over its lower
+    # side, where via stacks tie them to VSS. Each top plate rises in Metal4 beyond the rows.
+    cells = [kit.mim(cap.w, cap.l) for cap in capacitors]
+    widths = [plate.width() for _, _, plate in cells]
+    cursor = -(sum(widths) + 2000 * max(0, len(cells) - 1)) // 2
+    lower_side = tie_ring.bottom + RING_ACTIV // 2
+    for cap, (cell, landing, plate), x_riser in zip(capacitors, cells, risers):
+        trans = pya.Trans(0, False, cursor - plate.left, tie_box.bottom - plate.top)
+        top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        placed_plate = trans * plate
+        x = placed_plate.left + 800
+        while x <= placed_plate.right - 800:
+            kit.stack(top, x, lower_side, 5, across=True)
+            x += 1500
+        point = trans * pya.Point(*landing)
+        kit.box(top, "Metal4", point.x - 400, point.y - 200, x_riser + STRAP // 2, point.y + 200)
+        yt = main_track[cap.nets["t"]]
+        kit.box(top, "Metal4", x_riser - STRAP // 2, point.y - 200, x_riser + STRAP // 2, yt + 145)
+        kit.square(top, "Via3", x_riser, yt, VIA)
+        spans_from_caps.setdefault(cap.nets["t"], []).append(x_riser)
+        cursor += plate.width() + 2000
     # The straps of both nets of a mirrored pair reach the farther of their two tracks, so
     # that DP and DN carry the same strap length and crossings whatever their track order.
-    spans = {net: [] for net in SUPPLIES}
+    spans = {net: list(spans_from_caps.get(net, [])) for net in set(SUPPLIES) | set(spans_from_caps)}
     for kind, metal, via in (("nmos", "Metal2", "Via2"), ("pmos", "Metal4", "Via3")):
         for item in rows[kind]:
             for net, x, y in item.terminals:
                 yt = main_track[net]
-                reach = yt
+                end = yt
                 if net in mirrored:
                     pair = (yt, main_track[sigma[net]])
-                    reach = max(pair) if kind == "nmos" else min(pair)
-                low, high = sorted((y, reach))
+                    end = max(pair) if kind == "nmos" else min(pair)
+                low, high = sorted((y, end))
                 kit.box(top, metal, x - STRAP // 2, low - 145, x + STRAP // 2, high + 145)
                 kit.square(top, via, x, yt, VIA)
                 spans.setdefault(net, []).append(x)
