@@ -203,7 +203,8 @@ def mirror_pairs(devices):
                 continue
             found = [(b, matches(a, b)) for b in devices
                      if b.name not in done and b.kind == a.kind and matches(a, b) is not None]
-            if len(found) != 1:
+            # Parallel copies (the units of one input device) are interchangeable.
+            if not found or len({tuple(sorted(b.nets.items())) for b, _ in found}) != 1:
                 continue
             b, image = found[0]
             for mine, theirs in image.items():
@@ -212,7 +213,18 @@ def mirror_pairs(devices):
             done.update({a.name, b.name})
             pairs.append((a, b))
             changed = True
-    return pairs, sigma
+
+    # Put the member on the INP side of each pair first, so that it lands on the left.
+    left = {"INP"}
+    ordered = []
+    for a, b in pairs:
+        def score(device):
+            return sum(1 for n in device.nets.values() if n in left and sigma.get(n) != n)
+        if score(b) > score(a):
+            a, b = b, a
+        left.update(n for n in a.nets.values() if sigma.get(n) != n)
+        ordered.append((a, b))
+    return ordered, sigma
 
 
 # KIT CELLS
