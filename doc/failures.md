@@ -51,5 +51,5 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 
 - **Metal1 under its least area.** The first comparator layout failed M1.d (0.09 um2) in 16 places on the PMOS of 0.3 and 0.5 um fingers, where the via landing on a source or drain strip left less than 0.09 um2 of Metal1. The landings are now 0.45 um long.
 - **pSD notches between PMOS.** Each PMOS PCell draws its own pSD 0.18 um around its active area, and two of them left a gap under 0.31 um (pSD.b). One pSD rectangle now covers the whole PMOS row.
-- **Noise estimate of 1724 uV on the extracted netlist.** The schematic gave 289 uV at slow_hot. The extracted DP and DN coupled unequally to their neighbours (4.4 fF from DP to V1 against 0.6 fF from DN, 3.8 fF from DN to TAIL2 against 0.5 fF from DP), so the preamplifier outputs parted before the input acted and the testbench found its gain peak with DP and DN still near VDD. The mirror map had been built without the input devices, so it never learned DP and DN, no pair was found, and every device was placed as a single. The map now starts from the whole netlist, the nets of each mirrored pair run between VSS shields over the same x range, and their straps reach the same height. The same run then gave 226.9 uV, and the wiring capacitance of DP and DN differs by under 1%.
+- **Noise estimate of 1724 uV on the extracted netlist.** The schematic gave 289 uV at slow_hot. The extracted DP and DN coupled unequally to their neighbours (4.4 fF from DP to V1 against 0.6 fF from DN, 3.8 fF from DN to TAIL2 against 0.5 fF from DP), so the differential preamplifier output peaked early at 9 mV for 1 mV of input, and the testbench took its gain peak with DP and DN still at 1.09 V, where the latch noise referred to the input is largest. The mirror map had been built without the input devices, so it never learned DP and DN, no pair was found, and every device was placed as a single. The map now starts from the whole netlist, the nets of each mirrored pair run between VSS shields over the same x range, and their straps reach the same height. The same run then gave 226.9 uV, and the wiring capacitance of DP and DN differs by under 1%.
 - **No pairs with four-unit input devices.** With the input devices drawn as four parallel instances a side, each unit matched four candidates, so the pair search stopped at once and the latch was again placed without symmetry, although LVS and DRC passed. Parallel copies with the same nets are now taken as one candidate.
