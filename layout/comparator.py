@@ -261,8 +261,9 @@ class Kit:
             self.square(cell, via, x, y, VIA)
 
     def mim(self, w, l):
-        """A cap_cmim with its top plate brought out on TopMetal1 to a Metal4 landing below it.
-        Returns the cell, the top plate's landing and the bottom plate's box in local nm."""
+        """A cap_cmim with its top plate brought out on TopMetal1 to a Metal4 landing below it,
+        and a Metal4 landing on the bottom plate's left margin. Returns the cell, both landings
+        and the bottom plate's box in local nm."""
         key = ("cmim", round(w * 1000), round(l * 1000))
         if key in self.devices:
             return self.devices[key]
@@ -271,19 +272,26 @@ class Kit:
         cell = self.layout.create_cell(f"cmim_w{key[1]}_l{key[2]}")
         cell.insert(pya.CellInstArray(pcell, pya.Trans()))
         plate = pya.Region(self.layout.cell(pcell).begin_shapes_rec(self.layers["Metal5"])).bbox()
+        top_plate = pya.Region(self.layout.cell(pcell).begin_shapes_rec(self.layers["TopMetal1"])).bbox()
 
         # TOP PLATE LANDING
         # TopMetal1 leaves the plate downwards and lands on a Metal5 island 1 um clear of
-        # the bottom plate, which is wider than 10 um (Mn.f).
+        # the bottom plate, which is wider than 10 um (Mn.f). The PCell draws the top plate
+        # inside the MIM below about 10 um and just beyond it above, so the strip starts on it.
         x = (plate.left + plate.right) // 2
         island_top = plate.bottom - 1000
         y = island_top - 600
-        self.box(cell, "TopMetal1", x - 820, y - 820, x + 820, 0)
+        self.box(cell, "TopMetal1", x - 820, y - 820, x + 820, top_plate.bottom + 200)
         self.box(cell, "Metal5", x - 820, island_top - 1200, x + 820, island_top)
         self.square(cell, "TopVia1", x, y, 420)
         self.square(cell, "Via4", x, y, VIA)
         self.box(cell, "Metal4", x - 400, y - 400, x + 400, y + 400)
-        self.devices[key] = (cell, (x, y), plate)
+
+        # BOTTOM PLATE LANDING
+        xb, yb = plate.left + 300, (plate.bottom + plate.top) // 2
+        self.square(cell, "Via4", xb, yb, VIA)
+        self.box(cell, "Metal4", xb - 200, yb - 200, xb + 200, yb + 200)
+        self.devices[key] = (cell, (x, y), (xb, yb), plate)
         return self.devices[key]
 
     def mos(self, kind, w, l, ng):
@@ -458,8 +466,9 @@ def build(netlist, name, output):
     mos = [d for d in devices if d.kind in ("nmos", "pmos")]
     capacitors = [d for d in devices if d.model == "cap_cmim"]
     for cap in capacitors:
-        if cap.nets["b"] != "VSS" or cap.nets["t"] == "VSS":
-            raise LayoutError(f"{cap.name}: only a MIM with its bottom plate on VSS can be drawn")
+        if cap.nets["t"] == "VSS":
+            raise LayoutError(f"{cap.name}: a MIM is drawn with its bottom plate on VSS, not its top plate")
+    cap_routes = sum(2 if cap.nets["b"] != "VSS" else 1 for cap in capacitors)
     for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD")):
         wrong = [d.name for d in mos if d.kind == kind and d.nets["b"] != bulk]
         if wrong:
@@ -499,6 +508,7 @@ def build(netlist, name, output):
     nmos_box = extent(rows["nmos"])
     pmos_local = extent(rows["pmos"])
     nets = {t[0] for row in rows.values() for item in row for t in item.terminals} | set(PORTS)
+    nets |= {net for cap in capacitors for net in cap.nets.values()}
 
     # TRACK ORDER
     # Each net of a mirrored pair (DP and DN) runs between two VSS shields, so both see the
@@ -520,8 +530,8 @@ def build(netlist, name, output):
 
     # VERTICAL STACK
     reach = max(nmos_box.right, pmos_local.right, -nmos_box.left, -pmos_local.left)
-    risers = [reach + 400 + 600 * k for k in range(len(capacitors))]   # Metal4 from the top plates
-    column = reach + 700 + 600 * len(capacitors)   # supply columns, clear of every device strap
+    risers = [reach + 400 + 600 * k for k in range(cap_routes)]   # Metal4 from the MIM plates
+    column = reach + 700 + 600 * cap_routes        # supply columns, clear of every device strap
     half_width = column + 700
     tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
     channel_bottom = tie_box.top + RING_ACTIV + 900
@@ -573,26 +583,39 @@ def build(netlist, name, output):
 
     # CAPACITORS
     # The MIMs sit in a row below the tie ring, their bottom plates reaching over its lower
-    # side, where via stacks tie them to VSS. Each top plate rises in Metal4 beyond the rows.
+    # side, where via stacks tie a VSS plate down. Other plates drop in Metal4 to a run of
+    # their own below the row and rise beyond the rows to their tracks. The left MIM takes
+    # the lowest runs and the outer risers, so that no run crosses another plate's riser.
     cells = [kit.mim(cap.w, cap.l) for cap in capacitors]
-    widths = [plate.width() for _, _, plate in cells]
+    widths = [plate.width() for _, _, _, plate in cells]
     cursor = -(sum(widths) + 2000 * max(0, len(cells) - 1)) // 2
     lower_side = tie_ring.bottom + RING_ACTIV // 2
-    for cap, (cell, landing, plate), x_riser in zip(capacitors, cells, risers):
+    routes = []
+    for cap, (cell, top_landing, bottom_landing, plate) in zip(capacitors, cells):
         trans = pya.Trans(0, False, cursor - plate.left, tie_box.bottom - plate.top)
         top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        placed_plate = trans * plate
-        x = placed_plate.left + 800
-        while x <= placed_plate.right - 800:
-            kit.stack(top, x, lower_side, 5, across=True)
-            x += 1500
-        point = trans * pya.Point(*landing)
-        kit.box(top, "Metal4", point.x - 400, point.y - 200, x_riser + STRAP // 2, point.y + 200)
-        yt = main_track[cap.nets["t"]]
-        kit.box(top, "Metal4", x_riser - STRAP // 2, point.y - 200, x_riser + STRAP // 2, yt + 145)
-        kit.square(top, "Via3", x_riser, yt, VIA)
-        spans_from_caps.setdefault(cap.nets["t"], []).append(x_riser)
         cursor += plate.width() + 2000
+        placed_plate = trans * plate
+        if cap.nets["b"] == "VSS":
+            x = placed_plate.left + 800
+            while x <= placed_plate.right - 800:
+                kit.stack(top, x, lower_side, 5, across=True)
+                x += 1500
+            routes.insert(0, (cap.nets["t"], trans * pya.Point(*top_landing)))
+        else:
+            routes[:0] = [(cap.nets["t"], trans * pya.Point(*top_landing)),
+                          (cap.nets["b"], trans * pya.Point(*bottom_landing))]
+    if routes:
+        base = min(point.y for _, point in routes) - 1000
+    for k, ((net, point), x_riser) in enumerate(zip(routes, risers)):
+        level = base - 800 * k
+        yt = main_track[net]
+        kit.box(top, "Metal4", point.x - 200, level - 200, point.x + 200, point.y)
+        kit.box(top, "Metal4", point.x - 200, level - 200, x_riser + STRAP // 2, level + 200)
+        kit.box(top, "Metal4", x_riser - STRAP // 2, level - 200, x_riser + STRAP // 2, yt + 145)
+        kit.square(top, "Via3", x_riser, yt, VIA)
+        spans_from_caps.setdefault(net, []).append(x_riser)
+
     # The straps of both nets of a mirrored pair reach the farther of their two tracks, so
     # that DP and DN carry the same strap length and crossings whatever their track order.
     spans = {net: list(spans_from_caps.get(net, [])) for net in set(SUPPLIES) | set(spans_from_caps)}
@@ -608,6 +631,7 @@ def build(netlist, name, output):
                 kit.box(top, metal, x - STRAP // 2, low - 145, x + STRAP // 2, high + 145)
                 kit.square(top, via, x, yt, VIA)
                 spans.setdefault(net, []).append(x)
+    track_left = {}
     for net, y in zip(ordered, track_y):
         if net in SUPPLIES:
             x0, x1 = -column, column
@@ -618,12 +642,15 @@ def build(netlist, name, output):
                 x0, x1 = min(x0, -max(image)), max(x1, -min(image))
         else:
             raise LayoutError(f"net {net} has no terminal")
+        if x1 - x0 < 300:                       # 0.7 um of track for M3.d and the pin
+            x0, x1 = (x0 + x1) // 2 - 150, (x0 + x1) // 2 + 150
         kit.box(top, "Metal3", x0 - 200, y - TRACK // 2, x1 + 200, y + TRACK // 2)
+        track_left.setdefault(net, x0 - 200)
     track_y = main_track
 
     # PORT LABELS
     for net in PORTS:
-        x = (-column if net in SUPPLIES else min(spans[net])) - 200
+        x = track_left[net]
         y = track_y[net]
         kit.box(top, "Metal3.pin", x, y - TRACK // 2, x + 600, y + TRACK // 2)
         top.shapes(kit.layers["Metal3.text"]).insert(pya.Text(net, pya.Trans(x + 300, y)))
