@@ -262,8 +262,8 @@ class Kit:
 
     def mim(self, w, l):
         """A cap_cmim with its top plate brought out on TopMetal1 to a Metal4 landing below it,
-        and a Metal4 landing on the bottom plate's left margin. Returns the cell, both landings
-        and the bottom plate's box in local nm."""
+        and two Metal4 landings on the bottom plate's lower margin. Returns the cell, the
+        landings and the bottom plate's box in local nm."""
         key = ("cmim", round(w * 1000), round(l * 1000))
         if key in self.devices:
             return self.devices[key]
@@ -287,11 +287,14 @@ class Kit:
         self.square(cell, "Via4", x, y, VIA)
         self.box(cell, "Metal4", x - 400, y - 400, x + 400, y + 400)
 
-        # BOTTOM PLATE LANDING
-        xb, yb = plate.left + 300, (plate.bottom + plate.top) // 2
-        self.square(cell, "Via4", xb, yb, VIA)
-        self.box(cell, "Metal4", xb - 200, yb - 200, xb + 200, yb + 200)
-        self.devices[key] = (cell, (x, y), (xb, yb), plate)
+        # BOTTOM PLATE LANDINGS
+        bottom = []
+        for xb in (plate.left + 400, plate.right - 400):
+            yb = plate.bottom + 300
+            self.square(cell, "Via4", xb, yb, VIA)
+            self.box(cell, "Metal4", xb - 200, yb - 200, xb + 200, yb + 200)
+            bottom.append((xb, yb))
+        self.devices[key] = (cell, (x, y), bottom, plate)
         return self.devices[key]
 
     def mos(self, kind, w, l, ng):
@@ -468,7 +471,6 @@ def build(netlist, name, output):
     for cap in capacitors:
         if cap.nets["t"] == "VSS":
             raise LayoutError(f"{cap.name}: a MIM is drawn with its bottom plate on VSS, not its top plate")
-    cap_routes = sum(2 if cap.nets["b"] != "VSS" else 1 for cap in capacitors)
     for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD")):
         wrong = [d.name for d in mos if d.kind == kind and d.nets["b"] != bulk]
         if wrong:
@@ -529,9 +531,21 @@ def build(netlist, name, output):
     ordered = ["VSS"] + lower + block + upper + ["VDD"]
 
     # VERTICAL STACK
-    reach = max(nmos_box.right, pmos_local.right, -nmos_box.left, -pmos_local.left)
-    risers = [reach + 400 + 600 * k for k in range(cap_routes)]   # Metal4 from the MIM plates
-    column = reach + 700 + 600 * cap_routes        # supply columns, clear of every device strap
+    # CAPACITOR PLACEMENT
+    # The MIMs stand in the NWell beside the PMOS row, where the NMOS row leaves room, and
+    # drop their plates in Metal4 straight down to their tracks.
+    mims = []
+    well_extent = pya.Box(pmos_local)
+    cursor = pmos_local.right + 1500
+    for cap in capacitors:
+        cell, top_landing, bottom_landings, plate = kit.mim(cap.w, cap.l)
+        trans = pya.Trans(0, False, cursor - plate.left, pmos_local.bottom - plate.bottom)
+        mims.append((cap, cell, trans, top_landing, bottom_landings))
+        well_extent += trans * plate
+        cursor += plate.width() + 1500
+
+    reach = max(nmos_box.right, well_extent.right, -nmos_box.left, -well_extent.left)
+    column = reach + 700                     # supply columns, clear of every device strap
     half_width = column + 700
     tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
     channel_bottom = tie_box.top + RING_ACTIV + 900
@@ -543,7 +557,7 @@ def build(netlist, name, output):
         item.trans = pya.Trans(0, False, 0, pmos_shift) * item.trans
         item.terminals = [(n, x, y + pmos_shift) for n, x, y in item.terminals]
     pmos_box = pmos_local.moved(0, pmos_shift)
-    well_box = pya.Box(-half_width, well_inner_bottom, half_width, pmos_box.top + RING_CLEARANCE)
+    well_box = pya.Box(-half_width, well_inner_bottom, half_width, well_extent.top + pmos_shift + RING_CLEARANCE)
 
     # DEVICES
     for row in rows.values():
@@ -579,42 +593,18 @@ def build(netlist, name, output):
     for net, y in zip(ordered, track_y):
         main_track.setdefault(net, y)
 
-    spans_from_caps = {}
-
     # CAPACITORS
-    # The MIMs sit in a row below the tie ring, their bottom plates reaching over its lower
-    # side, where via stacks tie a VSS plate down. Other plates drop in Metal4 to a run of
-    # their own below the row and rise beyond the rows to their tracks. The left MIM takes
-    # the lowest runs and the outer risers, so that no run crosses another plate's riser.
-    cells = [kit.mim(cap.w, cap.l) for cap in capacitors]
-    widths = [plate.width() for _, _, _, plate in cells]
-    cursor = -(sum(widths) + 2000 * max(0, len(cells) - 1)) // 2
-    lower_side = tie_ring.bottom + RING_ACTIV // 2
-    routes = []
-    for cap, (cell, top_landing, bottom_landing, plate) in zip(capacitors, cells):
-        trans = pya.Trans(0, False, cursor - plate.left, tie_box.bottom - plate.top)
+    spans_from_caps = {}
+    for cap, cell, trans, top_landing, bottom_landings in mims:
+        trans = pya.Trans(0, False, 0, pmos_shift) * trans
         top.insert(pya.CellInstArray(cell.cell_index(), trans))
-        cursor += plate.width() + 2000
-        placed_plate = trans * plate
-        if cap.nets["b"] == "VSS":
-            x = placed_plate.left + 800
-            while x <= placed_plate.right - 800:
-                kit.stack(top, x, lower_side, 5, across=True)
-                x += 1500
-            routes.insert(0, (cap.nets["t"], trans * pya.Point(*top_landing)))
-        else:
-            routes[:0] = [(cap.nets["t"], trans * pya.Point(*top_landing)),
-                          (cap.nets["b"], trans * pya.Point(*bottom_landing))]
-    if routes:
-        base = min(point.y for _, point in routes) - 1000
-    for k, ((net, point), x_riser) in enumerate(zip(routes, risers)):
-        level = base - 800 * k
-        yt = main_track[net]
-        kit.box(top, "Metal4", point.x - 200, level - 200, point.x + 200, point.y)
-        kit.box(top, "Metal4", point.x - 200, level - 200, x_riser + STRAP // 2, level + 200)
-        kit.box(top, "Metal4", x_riser - STRAP // 2, level - 200, x_riser + STRAP // 2, yt + 145)
-        kit.square(top, "Via3", x_riser, yt, VIA)
-        spans_from_caps.setdefault(net, []).append(x_riser)
+        drops = [(cap.nets["t"], top_landing, STRAP)] + [(cap.nets["b"], b, 2 * STRAP) for b in bottom_landings]
+        for net, landing, width in drops:
+            point = trans * pya.Point(*landing)
+            yt = max(y for y, n in zip(track_y, ordered) if n == net)   # nearest of its tracks
+            kit.box(top, "Metal4", point.x - width // 2, yt - 145, point.x + width // 2, point.y)
+            kit.square(top, "Via3", point.x, yt, VIA)
+            spans_from_caps.setdefault(net, []).append(point.x)
 
     # The straps of both nets of a mirrored pair reach the farther of their two tracks, so
     # that DP and DN carry the same strap length and crossings whatever their track order.

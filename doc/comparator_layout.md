@@ -11,7 +11,7 @@ The picture is written by layout/render.py (`make render`) and is committed with
 - The NMOS devices stand in one row inside a P+ guard ring that ties the substrate to VSS. The PMOS devices stand in a second row, flipped, in one NWell with an N+ ring tied to VDD.
 - Between the rows lies the routing channel. Every net has its own horizontal Metal3 track. Each source, drain and gate is brought to its track by a vertical strap at an x of its own, in Metal2 from the NMOS row and in Metal4 from the PMOS row, with a via only where the strap meets its own track. Since the two rows use different strap layers, no strap can short another, and the routing is correct by construction.
 - Every finger of a device has its own strap. The gate fingers are joined by a poly bar on the side away from the channel and contacted in a column beside the device.
-- A cap_cmim is placed below the tie ring. Its bottom plate reaches over the lower side of the ring, where via stacks tie it to VSS, and its top plate is brought out on TopMetal1 and rises in Metal4 beside the rows to its track.
+- A cap_cmim stands in the NWell beside the PMOS row, where the longer NMOS row leaves room. Its top plate is brought out on TopMetal1 to a Metal5 island, and both plates drop in Metal4 straight down to their tracks (the bottom plate to the nearest VSS track).
 - The ports (INP, INN, CLKC, DEC, RDY, VDD, VSS) are labelled on their Metal3 tracks in the top cell.
 
 ## Matching
