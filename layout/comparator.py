@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the comparator from its SPICE subcircuit: an NMOS row and a PMOS row on either side
-of a routing channel with one Metal3 track a net."""
+"""Draw the comparator layout from its SPICE subcircuit."""
 
 import argparse
 import os
@@ -138,13 +137,12 @@ def flatten(subcircuits, name, prefix="", mapping=None):
 # PLACEMENT UNITS
 @dataclass
 class Unit:
-    name: str              # layout instance name, for reports only
+    name: str              # instance name, with a suffix where split
     kind: str
     nets: dict
     w: float               # um, this unit's fingers
     l: float
     ng: int
-    role: str = "single"   # input, dummy, pair or single
 
 
 def input_units(devices):
@@ -158,10 +156,10 @@ def input_units(devices):
                 device = group[0]
                 for k in range(4):
                     units.append(Unit(f"{device.name}_{k}", kind, device.nets, device.w / 4, device.l,
-                                      device.ng // 4, "input"))
+                                      device.ng // 4))
             else:
                 for device in group:
-                    units.append(Unit(device.name, kind, device.nets, device.w, device.l, device.ng, "input"))
+                    units.append(Unit(device.name, kind, device.nets, device.w, device.l, device.ng))
     return units
 
 
@@ -428,8 +426,8 @@ def centroid_group(units, bulk):
     sample = order[0]
     finger = sample.w / sample.ng
     dummy = dict(d=bulk, g=bulk, s=bulk, b=bulk)
-    order = [Unit("dummy_left", sample.kind, dummy, finger, sample.l, 1, "dummy")] + order + \
-            [Unit("dummy_right", sample.kind, dummy, finger, sample.l, 1, "dummy")]
+    order = [Unit("dummy_left", sample.kind, dummy, finger, sample.l, 1)] + order + \
+            [Unit("dummy_right", sample.kind, dummy, finger, sample.l, 1)]
     half = len(order) // 2
     return [(unit, k >= half) for k, unit in enumerate(order)]
 
@@ -513,8 +511,8 @@ def build(netlist, name, output):
     nets |= {net for cap in capacitors for net in cap.nets.values()}
 
     # TRACK ORDER
-    # Each net of a mirrored pair (DP and DN) runs between two VSS shields, so both see the
-    # same neighbours. Without them, DP and DN coupled unequally to V1 and TAIL2.
+    # Each net of a mirrored pair (DP and DN) runs between two VSS shields, so that no
+    # switching neighbour couples into one side more than the other.
     def pmos_share(net):
         count = [sum(1 for item in rows[k] for t in item.terminals if t[0] == net) for k in ("nmos", "pmos")]
         return count[1] / max(1, sum(count))
