@@ -23,6 +23,7 @@ PORTS = ["INP", "INN", "CLKC", "DEC", "RDY", "VDD", "VSS"]
 INPUTS = ("INP", "INN")
 SUPPLIES = ("VDD", "VSS")
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RESISTORS = ("rppd", "rsil", "rhigh")
 
 # GEOMETRY (nm)
 VIA = 190
@@ -125,6 +126,12 @@ def flatten(subcircuits, name, prefix="", mapping=None):
                 nets = dict(zip("tb", (net(n) for n in nodes)))
                 devices.append(Device(instance, model, nets, value(params["w"]) * 1e6,
                                       value(params["l"]) * 1e6))
+            elif model in RESISTORS:
+                if len(nodes) != 3 or value(params.get("b", "0")) != 0:
+                    raise LayoutError(f"{instance}: only a straight resistor with three nodes can be drawn")
+                nets = dict(zip("pmb", (net(n) for n in nodes)))
+                devices.append(Device(instance, model, nets, value(params["w"]) * 1e6,
+                                      value(params["l"]) * 1e6))
             elif model in subcircuits:
                 inner_ports = subcircuits[model][1]
                 inner = dict(zip(inner_ports, (net(n) for n in nodes)))
@@ -149,7 +156,7 @@ def input_units(devices):
     """Split each side of the input pair into four or more units of equal size."""
     units = []
     for side in INPUTS:
-        members = [d for d in devices if d.nets["g"] == side and d.kind in ("nmos", "pmos")]
+        members = [d for d in devices if d.kind in ("nmos", "pmos") and d.nets["g"] == side]
         for kind in ("nmos", "pmos"):
             group = [d for d in members if d.kind == kind]
             if len(group) == 1 and group[0].ng % 4 == 0 and group[0].ng >= 4:
@@ -295,6 +302,39 @@ class Kit:
         self.devices[key] = (cell, (x, y), bottom, plate)
         return self.devices[key]
 
+    def unit(self, unit):
+        if unit.kind in RESISTORS:
+            return self.resistor(unit.kind, unit.w, unit.l)
+        return self.mos(unit.kind, unit.w, unit.l, unit.ng)
+
+    def resistor(self, model, w, l):
+        """A straight poly resistor turned to lie along x, with a Via1 on each head, so that
+        both straps rise from its upper edge like those of a MOS."""
+        key = (model, round(w * 1000), round(l * 1000))
+        if key in self.devices:
+            return self.devices[key]
+        params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": 0}
+        pcell = self.layout.add_pcell_variant(self.library, self.library.layout().pcell_id(model), params)
+        cell = self.layout.create_cell(f"{model}_w{key[1]}_l{key[2]}")
+        turn = pya.Trans(1, False, 0, 0)
+        cell.insert(pya.CellInstArray(pcell, turn))
+        source = self.layout.cell(pcell)
+        heads = sorted((turn * s.bbox() for s in
+                        pya.Region(source.begin_shapes_rec(self.layers["Metal1"])).merged().each()),
+                       key=lambda box: box.left)
+        if len(heads) != 2:
+            raise LayoutError(f"{model} PCell {params} is not drawn as expected")
+        terminals = []
+        for name, head in zip("pm", heads):
+            center = head.center()
+            self.square(cell, "Via1", center.x, center.y, VIA)
+            terminals.append((name, center.x, center.y))
+        core = pya.Region()
+        for name in ("GatPoly", "Metal1"):
+            core += pya.Region(cell.begin_shapes_rec(self.layers[name]))
+        self.devices[key] = (cell, terminals, core.bbox(), core.bbox())
+        return self.devices[key]
+
     def mos(self, kind, w, l, ng):
         """A MOS unit with its gate fingers joined by a poly bar below the active area and
         contacted in a column beside it. Returns the cell and its terminals in local nm."""
@@ -361,7 +401,7 @@ def place_row(kit, units_center, pairs, singles, flip):
     placed = []
 
     def footprint(unit, mirror):
-        cell, terminals, core, activ = kit.mos(unit.kind, unit.w, unit.l, unit.ng)
+        cell, terminals, core, activ = kit.unit(unit)
         left, right = (-core.right, -core.left) if mirror else (core.left, core.right)
         return cell, terminals, activ, left, right
 
@@ -469,8 +509,9 @@ def build(netlist, name, output):
     for cap in capacitors:
         if cap.nets["t"] == "VSS":
             raise LayoutError(f"{cap.name}: a MIM is drawn with its bottom plate on VSS, not its top plate")
-    for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD")):
-        wrong = [d.name for d in mos if d.kind == kind and d.nets["b"] != bulk]
+    resistors = [d for d in devices if d.model in RESISTORS]
+    for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD"), *((model, "VSS") for model in RESISTORS)):
+        wrong = [d.name for d in mos + resistors if d.kind == kind and d.nets["b"] != bulk]
         if wrong:
             raise LayoutError(f"{', '.join(wrong)}: {kind} bulk must be {bulk}")
 
@@ -495,13 +536,15 @@ def build(netlist, name, output):
         row_pairs = [(unit(a), unit(b)) for a, b in pairs if a.kind == kind and a.name != b.name]
         singles = [unit(d) for d in others if d.kind == kind and
                    (d.name not in paired or any(a.name == b.name == d.name for a, b in pairs))]
+        if kind == "nmos":
+            singles += [Unit(d.name, d.model, d.nets, d.w, d.l, 1) for d in resistors]
         rows[kind] = place_row(kit, center, row_pairs, singles, flip)
 
     # ROW EXTENTS
     def extent(placed):
         region = pya.Region()
         for item in placed:
-            _, _, core, _ = kit.mos(item.unit.kind, item.unit.w, item.unit.l, item.unit.ng)
+            _, _, core, _ = kit.unit(item.unit)
             region.insert(item.trans * core)
         return region.bbox()
 
@@ -646,7 +689,7 @@ def build(netlist, name, output):
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     box = top.bbox()
-    return len(mos), box.width() / 1000, box.height() / 1000
+    return len(devices), box.width() / 1000, box.height() / 1000
 
 
 def main(argv=None):
