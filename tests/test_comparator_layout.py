@@ -70,3 +70,14 @@ def test_unknown_model_fails(tmp_path):
     path.write_text(".subckt comparator A B\nxr A B rppd w=1u l=2u\n.ends comparator\n")
     with pytest.raises(generator.LayoutError):
         generator.flatten(generator.read_subcircuits(path), "comparator")
+
+
+def test_resistor_is_read_and_a_bent_one_refused(tmp_path):
+    path = tmp_path / "resistor.spice"
+    path.write_text(".subckt comparator A B VSS\nxr A B VSS rppd w=0.5u l=6u\n.ends comparator\n")
+    resistor, = generator.flatten(generator.read_subcircuits(path), "comparator")
+    assert resistor.nets == {"p": "A", "m": "B", "b": "VSS"}
+    assert (resistor.w, resistor.l) == pytest.approx((0.5, 6.0))
+    path.write_text(".subckt comparator A B VSS\nxr A B VSS rppd w=0.5u l=6u b=1\n.ends comparator\n")
+    with pytest.raises(generator.LayoutError):
+        generator.flatten(generator.read_subcircuits(path), "comparator")
