@@ -439,9 +439,10 @@ def place_row(kit, units_center, pairs, singles, flip):
         right_edge += DEVICE_GAP + (b - a)
 
     # SINGLE DEVICES
-    for k, unit in enumerate(singles):
+    # Widest first, each on the shorter side, to keep the row balanced about the axis.
+    for unit in sorted(singles, key=lambda u: footprint(u, False)[3] - footprint(u, False)[4]):
         _, _, _, a, b = footprint(unit, False)
-        if k % 2 == 0:
+        if right_edge <= -left_edge:
             put(unit, False, right_edge + DEVICE_GAP)
             right_edge += DEVICE_GAP + (b - a)
         else:
