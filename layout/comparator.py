@@ -395,60 +395,91 @@ class Placed:
     terminals: list = field(default_factory=list)   # (net, x, y) in the top cell
 
 
-def place_row(kit, units_center, pairs, singles, flip):
-    """Place a row symmetric about x = 0 with the active tops on y = 0, facing the channel
-    (up for NMOS; PMOS rows are flipped to face down)."""
-    placed = []
+def place_rows(kit, centers, pair_columns, single_columns):
+    """Place both rows symmetric about x = 0 with the active tops on y = 0, facing the
+    channel (up for NMOS; the PMOS row is flipped to face down). A column holds an NMOS
+    and a PMOS unit, or mirrored pairs of them, at the same x, so the nets they share
+    stay short."""
+    placed = {"nmos": [], "pmos": []}
 
-    def footprint(unit, mirror):
-        cell, terminals, core, activ = kit.unit(unit)
-        left, right = (-core.right, -core.left) if mirror else (core.left, core.right)
-        return cell, terminals, activ, left, right
+    def width(unit):
+        _, _, core, _ = kit.unit(unit)
+        return core.width()
 
     def put(unit, mirror, x_left):
-        cell, terminals, activ, left, right = footprint(unit, mirror)
+        cell, terminals, core, activ = kit.unit(unit)
+        left = -core.right if mirror else core.left
         dx = x_left - left
         sx = -1 if mirror else 1
-        sy = -1 if flip else 1
+        sy = -1 if unit.kind == "pmos" else 1
         rotation = {(1, 1): (0, False), (-1, 1): (2, True), (1, -1): (0, True), (-1, -1): (2, False)}[(sx, sy)]
         trans = pya.Trans(rotation[0], rotation[1], dx, -sy * activ.top)
         item = Placed(unit, cell, trans)
         for terminal, x, y in terminals:
             point = trans * pya.Point(x, y)
-            net = unit.nets[terminal]
-            item.terminals.append((net, point.x, point.y))
-        placed.append(item)
-        return right - left
+            item.terminals.append((unit.nets[terminal], point.x, point.y))
+        placed["pmos" if unit.kind == "pmos" else "nmos"].append(item)
 
-    # CENTER GROUP
-    widths = [footprint(u, m)[4] - footprint(u, m)[3] for u, m in units_center]
-    total = sum(widths) + DEVICE_GAP * max(0, len(widths) - 1)
-    cursor = -total // 2
-    for (unit, mirror), width in zip(units_center, widths):
-        put(unit, mirror, cursor)
-        cursor += width + DEVICE_GAP
-    right_edge = cursor - DEVICE_GAP if units_center else DEVICE_GAP // 2
-    left_edge = -total // 2 if units_center else -DEVICE_GAP // 2
+    # CENTER GROUPS
+    half = 0
+    for group in centers:
+        total = sum(width(u) for u, _ in group) + DEVICE_GAP * max(0, len(group) - 1)
+        cursor = -total // 2
+        for unit, mirror in group:
+            put(unit, mirror, cursor)
+            cursor += width(unit) + DEVICE_GAP
+        half = max(half, total // 2)
+    left_edge, right_edge = -half, half
 
     # MIRRORED PAIRS
-    for left_unit, right_unit in pairs:
-        _, _, _, a, b = footprint(left_unit, False)
-        put(left_unit, False, left_edge - DEVICE_GAP - (b - a))
-        left_edge -= DEVICE_GAP + (b - a)
-        put(right_unit, True, right_edge + DEVICE_GAP)
-        right_edge += DEVICE_GAP + (b - a)
+    # The left member is placed against the axis side of its column and its partner is
+    # its mirror image, so the two halves are exact mirrors whatever the column holds.
+    for column in pair_columns:
+        span = max(width(left) for left, _ in column)
+        for left, right in column:
+            put(left, False, left_edge - DEVICE_GAP - width(left))
+            put(right, True, right_edge + DEVICE_GAP)
+        left_edge -= DEVICE_GAP + span
+        right_edge += DEVICE_GAP + span
 
     # SINGLE DEVICES
-    # Widest first, each on the shorter side, to keep the row balanced about the axis.
-    for unit in sorted(singles, key=lambda u: footprint(u, False)[3] - footprint(u, False)[4]):
-        _, _, _, a, b = footprint(unit, False)
-        if right_edge <= -left_edge:
-            put(unit, False, right_edge + DEVICE_GAP)
-            right_edge += DEVICE_GAP + (b - a)
+    # In netlist order, the first half of the width outwards on the right and the rest
+    # outwards on the left, so chains stay together.
+    spans = [max(width(u) for u in column) for column in single_columns]
+    total, running = sum(spans), 0
+    for column, span in zip(single_columns, spans):
+        if running < total / 2:
+            for unit in column:
+                put(unit, False, right_edge + DEVICE_GAP)
+            right_edge += DEVICE_GAP + span
         else:
-            put(unit, False, left_edge - DEVICE_GAP - (b - a))
-            left_edge -= DEVICE_GAP + (b - a)
+            for unit in column:
+                put(unit, False, left_edge - DEVICE_GAP - width(unit))
+            left_edge -= DEVICE_GAP + span
+        running += span
     return placed
+
+
+def columns(units, related):
+    """Group NMOS and PMOS entries into columns, each NMOS with the PMOS that shares most
+    signal nets with it. units are in netlist order; related gives the nets compared."""
+    nmos = [u for u in units if u[0] != "pmos"]
+    pmos = [u for u in units if u[0] == "pmos"]
+    taken = set()
+    result = []
+    for kind, order, entry in nmos:
+        best, score = None, 0
+        for k, (_, _, other) in enumerate(pmos):
+            shared = len(related(entry) & related(other))
+            if k not in taken and shared > score:
+                best, score = k, shared
+        if best is None:
+            result.append((order, [entry]))
+        else:
+            taken.add(best)
+            result.append((min(order, pmos[best][1]), [entry, pmos[best][2]]))
+    result += [(order, [entry]) for k, (_, order, entry) in enumerate(pmos) if k not in taken]
+    return [column for _, column in sorted(result, key=lambda item: item[0])]
 
 
 def centroid_group(units, bulk):
@@ -531,15 +562,23 @@ def build(netlist, name, output):
     def unit(device):
         return Unit(device.name, device.kind, device.nets, device.w, device.l, device.ng)
 
-    rows = {}
-    for kind, bulk, flip in (("nmos", "VSS", False), ("pmos", "VDD", True)):
-        center = centroid_group([u for u in inputs if u.kind == kind], bulk)
-        row_pairs = [(unit(a), unit(b)) for a, b in pairs if a.kind == kind and a.name != b.name]
-        singles = [unit(d) for d in others if d.kind == kind and
-                   (d.name not in paired or any(a.name == b.name == d.name for a, b in pairs))]
-        if kind == "nmos":
-            singles += [Unit(d.name, d.model, d.nets, d.w, d.l, 1) for d in resistors]
-        rows[kind] = place_row(kit, center, row_pairs, singles, flip)
+    # COLUMNS
+    order = {d.name: k for k, d in enumerate(devices)}
+
+    def signal_nets(entry):
+        device = entry[0] if isinstance(entry, tuple) else entry
+        return {n for t, n in device.nets.items() if t != "b" and n not in SUPPLIES}
+
+    pair_entries = [("pmos" if a.kind == "pmos" else "nmos", order[a.name], (unit(a), unit(b)))
+                    for a, b in pairs if a.name != b.name]
+    single_devices = [d for d in others + resistors
+                      if d.name not in paired or any(a.name == b.name == d.name for a, b in pairs)]
+    single_entries = [("pmos" if d.kind == "pmos" else "nmos", order[d.name],
+                       unit(d) if d.kind in ("nmos", "pmos") else Unit(d.name, d.model, d.nets, d.w, d.l, 1))
+                      for d in sorted(single_devices, key=lambda d: order[d.name])]
+    centers = [centroid_group([u for u in inputs if u.kind == kind], bulk)
+               for kind, bulk in (("nmos", "VSS"), ("pmos", "VDD"))]
+    rows = place_rows(kit, centers, columns(pair_entries, signal_nets), columns(single_entries, signal_nets))
 
     # ROW EXTENTS
     def extent(placed):
