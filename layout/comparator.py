@@ -5,7 +5,7 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,6 +150,7 @@ class Unit:
     w: float               # um, this unit's fingers
     l: float
     ng: int
+    gate_pitch: int = 0    # nm from the last strip to the gate column, 0 for the default
 
 
 def input_units(devices):
@@ -305,7 +306,7 @@ class Kit:
     def unit(self, unit):
         if unit.kind in RESISTORS:
             return self.resistor(unit.kind, unit.w, unit.l)
-        return self.mos(unit.kind, unit.w, unit.l, unit.ng)
+        return self.mos(unit.kind, unit.w, unit.l, unit.ng, unit.gate_pitch)
 
     def resistor(self, model, w, l):
         """A straight poly resistor turned to lie along x, with a Via1 on each head, so that
@@ -335,10 +336,10 @@ class Kit:
         self.devices[key] = (cell, terminals, core.bbox(), core.bbox())
         return self.devices[key]
 
-    def mos(self, kind, w, l, ng):
+    def mos(self, kind, w, l, ng, gate_pitch=0):
         """A MOS unit with its gate fingers joined by a poly bar below the active area and
         contacted in a column beside it. Returns the cell and its terminals in local nm."""
-        key = (kind, round(w * 1000), round(l * 1000), ng)
+        key = (kind, round(w * 1000), round(l * 1000), ng, gate_pitch)
         if key in self.devices:
             return self.devices[key]
         finger = round(w * 1000) // ng
@@ -348,7 +349,7 @@ class Kit:
         params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": ng}
         declaration = self.library.layout().pcell_id(kind)
         pcell = self.layout.add_pcell_variant(self.library, declaration, params)
-        cell = self.layout.create_cell(f"{kind}_w{key[1]}_l{key[2]}_ng{ng}")
+        cell = self.layout.create_cell(f"{kind}_w{key[1]}_l{key[2]}_ng{ng}" + (f"_g{gate_pitch}" if gate_pitch else ""))
         cell.insert(pya.CellInstArray(pcell, pya.Trans()))
 
         source = self.layout.cell(pcell)
@@ -364,6 +365,8 @@ class Kit:
         # GATE
         gate_bottom = min(g.bbox().bottom for g in gates)
         x_gate = activ.right + GATE_OFFSET
+        if gate_pitch:
+            x_gate = (strips[-1][0] + strips[-1][1]) // 2 + gate_pitch
         y_gate = gate_bottom - 145
         self.box(cell, "GatPoly", gates[0].bbox().left, gate_bottom - 300, x_gate + 160, gate_bottom + 10)
         self.square(cell, "Cont", x_gate, y_gate, CONTACT)
@@ -406,29 +409,49 @@ def place_rows(kit, centers, pair_columns, single_columns):
         _, _, core, _ = kit.unit(unit)
         return core.width()
 
-    def put(unit, mirror, x_left):
+    def put(unit, mirror, x_left, depth=0):
         cell, terminals, core, activ = kit.unit(unit)
         left = -core.right if mirror else core.left
         dx = x_left - left
         sx = -1 if mirror else 1
         sy = -1 if unit.kind == "pmos" else 1
         rotation = {(1, 1): (0, False), (-1, 1): (2, True), (1, -1): (0, True), (-1, -1): (2, False)}[(sx, sy)]
-        trans = pya.Trans(rotation[0], rotation[1], dx, -sy * activ.top)
+        trans = pya.Trans(rotation[0], rotation[1], dx, -sy * (activ.top + depth))
         item = Placed(unit, cell, trans)
         for terminal, x, y in terminals:
             point = trans * pya.Point(x, y)
             item.terminals.append((unit.nets[terminal], point.x, point.y))
         placed["pmos" if unit.kind == "pmos" else "nmos"].append(item)
+        return item
+
+    def put_first(unit, mirror, x_first, depth):
+        _, terminals, core, _ = kit.unit(unit)
+        lowest = min(-x if mirror else x for _, x, _ in terminals)
+        left = -core.right if mirror else core.left
+        return put(unit, mirror, x_first - lowest + left, depth)
 
     # CENTER GROUPS
+    # Every strap of an input row stands on one grid of the strip pitch, the gate column
+    # included. A second row below the first is shifted by half a pitch, away from the axis
+    # on both sides, so that its straps climb between those of the first row.
     half = 0
-    for group in centers:
-        total = sum(width(u) for u, _ in group) + DEVICE_GAP * max(0, len(group) - 1)
-        cursor = -total // 2
-        for unit, mirror in group:
-            put(unit, mirror, cursor)
-            cursor += width(unit) + DEVICE_GAP
-        half = max(half, total // 2)
+    for rows in centers:
+        if not rows:
+            continue
+        strips = sorted(x for t, x, _ in kit.unit(rows[0][0][0])[1] if t != "g")
+        pitch = strips[1] - strips[0]
+        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1300
+        for index, row in enumerate(rows):
+            count = sum(u.ng + 2 for u, _ in row)
+            first = -(count - 1) * pitch // 2
+            shift = pitch // 2 if index else 0
+            j = 0
+            for unit, mirror in row:
+                item = put_first(replace(unit, gate_pitch=pitch), mirror,
+                                 first + j * pitch + (shift if mirror else -shift), depth if index else 0)
+                core = item.trans * kit.unit(item.unit)[2]
+                half = max(half, core.right, -core.left)
+                j += unit.ng + 2
     left_edge, right_edge = -half, half
 
     # MIRRORED PAIRS
@@ -483,25 +506,34 @@ def columns(units, related):
 
 
 def centroid_group(units, bulk):
-    """ABBA order of the input units with a dummy at each end. The right half is mirrored."""
+    """The input units in common-centroid order with a dummy at each end of every row, as
+    (unit, mirrored) lists: ABBA on one row, or with four or more units a side in multiples
+    of four, ABBA above BAAB. The right half of each row is mirrored."""
     a_side = [u for u in units if u.nets["g"] == "INP"]
     b_side = [u for u in units if u.nets["g"] == "INN"]
     if not a_side:
         return []
     if len(a_side) != len(b_side):
         raise LayoutError("the input pair has unequal units on its two sides")
-    order = []
-    for k in range(len(a_side) // 2):
-        order += [a_side[2 * k], b_side[2 * k], b_side[2 * k + 1], a_side[2 * k + 1]]
-    if len(a_side) % 2:
-        order += [a_side[-1], b_side[-1]]
-    sample = order[0]
+    sample = a_side[0]
     finger = sample.w / sample.ng
     dummy = dict(d=bulk, g=bulk, s=bulk, b=bulk)
-    order = [Unit("dummy_left", sample.kind, dummy, finger, sample.l, 1)] + order + \
-            [Unit("dummy_right", sample.kind, dummy, finger, sample.l, 1)]
-    half = len(order) // 2
-    return [(unit, k >= half) for k, unit in enumerate(order)]
+
+    def row(first, second):
+        order = []
+        for k in range(len(first) // 2):
+            order += [first[2 * k], second[2 * k], second[2 * k + 1], first[2 * k + 1]]
+        if len(first) % 2:
+            order += [first[-1], second[-1]]
+        order = [Unit("dummy", sample.kind, dummy, finger, sample.l, 1)] + order + \
+                [Unit("dummy", sample.kind, dummy, finger, sample.l, 1)]
+        half = len(order) // 2
+        return [(unit, k >= half) for k, unit in enumerate(order)]
+
+    count = len(a_side)
+    if count % 4 == 0:
+        return [row(a_side[:count // 2], b_side[:count // 2]), row(b_side[count // 2:], a_side[count // 2:])]
+    return [row(a_side, b_side)]
 
 
 # RINGS

@@ -58,11 +58,17 @@ def test_single_input_device_splits_into_four_units(devices):
     assert sorted({u.nets["g"] for u in units}) == ["INN", "INP"]
 
 
-def test_centroid_order_is_abba_with_dummies(devices):
-    group = generator.centroid_group(generator.input_units(devices), "VSS")
-    gates = [u.nets["g"] for u, _ in group]
-    assert gates == ["VSS", "INP", "INN", "INN", "INP", "INP", "INN", "INN", "INP", "VSS"]
-    assert [mirror for _, mirror in group] == [False] * 5 + [True] * 5
+def test_four_units_a_side_stand_in_two_rows(devices):
+    upper, lower = generator.centroid_group(generator.input_units(devices), "VSS")
+    assert [u.nets["g"] for u, _ in upper] == ["VSS", "INP", "INN", "INN", "INP", "VSS"]
+    assert [u.nets["g"] for u, _ in lower] == ["VSS", "INN", "INP", "INP", "INN", "VSS"]
+    assert [mirror for _, mirror in upper] == [False] * 3 + [True] * 3
+
+
+def test_two_units_a_side_stand_in_one_abba_row(devices):
+    units = [u for u in generator.input_units(devices)][:2] + [u for u in generator.input_units(devices)][4:6]
+    row, = generator.centroid_group(units, "VSS")
+    assert [u.nets["g"] for u, _ in row] == ["VSS", "INP", "INN", "INN", "INP", "VSS"]
 
 
 def test_unknown_model_fails(tmp_path):
