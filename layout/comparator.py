@@ -758,6 +758,11 @@ def build(netlist, name, output):
         kit.box(top, "Metal3.pin", x, y - TRACK // 2, x + 600, y + TRACK // 2)
         top.shapes(kit.layers["Metal3.text"]).insert(pya.Text(net, pya.Trans(x + 300, y)))
 
+    # Cells made only to measure a unit are dropped, so that the file has one top cell.
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            layout.prune_cell(cell.cell_index(), -1)
+
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     box = top.bbox()
