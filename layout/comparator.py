@@ -430,33 +430,11 @@ def place_rows(kit, centers, pair_columns, single_columns):
         left = -core.right if mirror else core.left
         return put(unit, mirror, x_first - lowest + left, depth)
 
-    # CENTER GROUPS
-    # Every strap of an input row stands on one grid of the strip pitch, the gate column
-    # included. A second row below the first is shifted by half a pitch, away from the axis
-    # on both sides, so that its straps climb between those of the first row.
-    half = 0
-    for rows in centers:
-        if not rows:
-            continue
-        strips = sorted(x for t, x, _ in kit.unit(rows[0][0][0])[1] if t != "g")
-        pitch = strips[1] - strips[0]
-        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1300
-        for index, row in enumerate(rows):
-            count = sum(u.ng + 2 for u, _ in row)
-            first = -(count - 1) * pitch // 2
-            shift = pitch // 2 if index else 0
-            j = 0
-            for unit, mirror in row:
-                item = put_first(replace(unit, gate_pitch=pitch), mirror,
-                                 first + j * pitch + (shift if mirror else -shift), depth if index else 0)
-                core = item.trans * kit.unit(item.unit)[2]
-                half = max(half, core.right, -core.left)
-                j += unit.ng + 2
-    left_edge, right_edge = -half, half
-
     # MIRRORED PAIRS
-    # The left member is placed against the axis side of its column and its partner is
-    # its mirror image, so the two halves are exact mirrors whatever the column holds.
+    # The pairs stand next to the axis, so that the latch and the nets that cross between
+    # its halves stay short. The left member is placed against the axis side of its column
+    # and its partner is its mirror image.
+    left_edge, right_edge = -DEVICE_GAP // 2, DEVICE_GAP // 2
     for column in pair_columns:
         span = max(width(left) for left, _ in column)
         for left, right in column:
@@ -464,6 +442,36 @@ def place_rows(kit, centers, pair_columns, single_columns):
             put(right, True, right_edge + DEVICE_GAP)
         left_edge -= DEVICE_GAP + span
         right_edge += DEVICE_GAP + span
+
+    # INPUT ROWS
+    # Each input row is split at its middle, and its halves stand outside the pairs. Every
+    # strap of a half stands on one grid of the strip pitch, the gate column included, and
+    # a second row below the first is shifted half a pitch outwards, so that its straps
+    # climb between those of the first row. The halves are mirror images.
+    reach = right_edge
+    for rows in centers:
+        if not rows:
+            continue
+        strips = sorted(x for t, x, _ in kit.unit(rows[0][0][0])[1] if t != "g")
+        pitch = strips[1] - strips[0]
+        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1300
+        inner = right_edge + DEVICE_GAP + 200     # grid point nearest the axis, right half
+        for index, row in enumerate(rows):
+            shift = pitch // 2 if index else 0
+            middle = len(row) // 2
+            points = sum(u.ng + 2 for u, _ in row[:middle])
+            j = 0
+            for unit, mirror in row[middle:]:
+                item = put_first(replace(unit, gate_pitch=pitch), True, inner + shift + j * pitch,
+                                 depth if index else 0)
+                reach = max(reach, (item.trans * kit.unit(item.unit)[2]).right)
+                j += unit.ng + 2
+            j = 0
+            for unit, mirror in row[:middle]:
+                put_first(replace(unit, gate_pitch=pitch), False,
+                          -(inner + shift + (points - 1) * pitch) + j * pitch, depth if index else 0)
+                j += unit.ng + 2
+    left_edge, right_edge = -reach, reach
 
     # SINGLE DEVICES
     # In netlist order, the first half of the width outwards on the right and the rest
