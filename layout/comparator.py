@@ -375,12 +375,27 @@ class Kit:
         terminals = [("g", x_gate, y_gate)]
 
         # SOURCE AND DRAIN
-        y_via = activ.top - 150
-        for k, (left, right) in enumerate(strips):
-            x = (left + right) // 2
-            self.box(cell, "Metal1", x - 105, y_via - 225, x + 105, y_via + 225)  # 0.094 um2 for M1.d
-            self.stack(cell, x, y_via, top)
-            terminals.append(("s" if k % 2 == 0 else "d", x, y_via))
+        # A net with one strip takes its via on the strip. Several drain strips are joined
+        # by a Metal1 bar beyond the channel side of the active area and several source
+        # strips by one over the gate bar, so that each takes one strap, not one a finger.
+        centers = [(left + right) // 2 for left, right in strips]
+        for name, xs in (("s", centers[0::2]), ("d", centers[1::2])):
+            if len(xs) == 1:
+                x, y = xs[0], activ.top - 150
+                self.box(cell, "Metal1", x - 105, y - 225, x + 105, y + 225)  # 0.094 um2 for M1.d
+            else:
+                if name == "d":
+                    y0, y1 = activ.top + 230, activ.top + 530
+                    reach = (activ.top - 10, y0 + 10)
+                else:
+                    y0, y1 = gate_bottom - 340, gate_bottom - 40
+                    reach = (y1 - 10, activ.bottom + 10)
+                self.box(cell, "Metal1", xs[0] - 105, y0, xs[-1] + 105, y1)
+                for x in xs:
+                    self.box(cell, "Metal1", x - 80, min(reach), x + 80, max(reach))
+                x, y = xs[len(xs) // 2], (y0 + y1) // 2
+            self.stack(cell, x, y, top)
+            terminals.append((name, x, y))
 
         core = pya.Region()
         for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"):
@@ -425,8 +440,9 @@ def place_rows(kit, centers, pair_columns, single_columns):
         return item
 
     def put_first(unit, mirror, x_first, depth):
-        _, terminals, core, _ = kit.unit(unit)
-        lowest = min(-x if mirror else x for _, x, _ in terminals)
+        _, terminals, core, activ = kit.unit(unit)
+        gate = next(x for t, x, _ in terminals if t == "g")
+        lowest = -gate if mirror else activ.left + 150     # gate column or first strip
         left = -core.right if mirror else core.left
         return put(unit, mirror, x_first - lowest + left, depth)
 
@@ -452,9 +468,9 @@ def place_rows(kit, centers, pair_columns, single_columns):
     for rows in centers:
         if not rows:
             continue
-        strips = sorted(x for t, x, _ in kit.unit(rows[0][0][0])[1] if t != "g")
-        pitch = strips[1] - strips[0]
-        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1300
+        sample = rows[0][0][0]
+        pitch = (kit.unit(sample)[3].width() - 300) // sample.ng    # strip pitch of the PCell
+        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1900
         inner = right_edge + DEVICE_GAP + 200     # grid point nearest the axis, right half
         for index, row in enumerate(rows):
             shift = pitch // 2 if index else 0
