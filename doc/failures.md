@@ -63,3 +63,6 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **pSD notches between PMOS.** Each PMOS PCell draws its own pSD 0.18 um around its active area, and two of them left a gap under 0.31 um (pSD.b). One pSD rectangle now covers the whole PMOS row.
 - **Noise estimate of 1724 uV on the extracted netlist.** The schematic gave 289 uV at slow_hot. The extracted DP and DN coupled unequally to their neighbours (4.4 fF from DP to V1 against 0.6 fF from DN, 3.8 fF from DN to TAIL2 against 0.5 fF from DP), so the differential preamplifier output peaked early at 9 mV for 1 mV of input, and the testbench took its gain peak with DP and DN still at 1.09 V, where the latch noise referred to the input is largest. The mirror map had been built without the input devices, so it never learned DP and DN, no pair was found, and every device was placed as a single. The map now starts from the whole netlist, the nets of each mirrored pair run between VSS shields over the same x range, and their straps reach the same height. The same run then gave 226.9 uV, and the wiring capacitance of DP and DN differs by under 1%.
 - **No pairs with four-unit input devices.** With the input devices drawn as four parallel instances a side, each unit matched four candidates, so the pair search stopped at once and the latch was again placed without symmetry, although LVS and DRC passed. Parallel copies with the same nets are now taken as one candidate.
+- **Three top cells in the GDS.** The unit cells made only to measure a device's size stayed in the file as top cells, so the rule check refused it. The generator now prunes them, and the bench names its top cell.
+- **Second input row on the wrong grid.** The lower input row was aligned by its lowest strap, which after the strip bars was no longer the first strip, so a dummy's gate contact landed on a strip of the next unit (M1.b, and INP, INN and VSS shorted in LVS). It is now aligned by its first strip, and each bar reaches 0.105 um beyond its outer via (V1.c1).
+- **Extracted comparator twice as slow.** The first layouts put 35 to 60 fF of wiring on most signal nets, because every net ran the width of the layout and every finger took its own strap across the channel. Common columns, the pairs next to the axis with the input rows split outside them, a two-row input centroid and strip bars brought the total from 675 fF to 487 fF, but at tt the extracted decision still takes 1.09 ns against 0.50 ns and RDY comes 3.50 ns after the clock. This is open.
