@@ -25,7 +25,7 @@ On the extracted netlist of the present circuit, the wiring capacitance of DP an
 
 ## Results
 
-From `signoff run signoff/comparator.toml` at commit 3aecbf6 (the circuit of commit ddfd494, 56 devices, two dummies added):
+From `signoff run signoff/comparator.toml` at commit 3aecbf6 (the circuit of commit 2e07a06, 56 devices, two dummies added):
 
 | check | result |
 |---|---|
