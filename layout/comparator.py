@@ -31,6 +31,7 @@ STRAP = 200            # Metal2 and Metal4 straps
 PAD_LENGTH = 760       # Metal2 and Metal3 landing pads, 0.152 um2 for Mn.d
 TRACK = 260            # Metal3 tracks
 TRACK_PITCH = 560
+TRACK_SPACE = 400      # between track ends that share a track
 DEVICE_GAP = 300
 GATE_OFFSET = 350      # gate contact column beyond the active edge
 RING_ACTIV = 400
@@ -649,25 +650,6 @@ def build(netlist, name, output):
     nets = {t[0] for row in rows.values() for item in row for t in item.terminals} | set(PORTS)
     nets |= {net for cap in capacitors for net in cap.nets.values()}
 
-    # TRACK ORDER
-    # Each net of a mirrored pair (DP and DN) runs between two VSS shields, so that no
-    # switching neighbour couples into one side more than the other.
-    def pmos_share(net):
-        count = [sum(1 for item in rows[k] for t in item.terminals if t[0] == net) for k in ("nmos", "pmos")]
-        return count[1] / max(1, sum(count))
-
-    differential = sorted({tuple(sorted((n, m))) for n, m in sigma.items() if n != m and n in nets},
-                          key=lambda pair: (pmos_share(pair[0]) + pmos_share(pair[1]), pair))
-    mirrored = {n for pair in differential for n in pair}
-    plain = sorted((n for n in nets if n not in SUPPLIES and n not in mirrored), key=lambda n: (pmos_share(n), n))
-    lower = [n for n in plain if pmos_share(n) <= 0.5]
-    upper = [n for n in plain if pmos_share(n) > 0.5]
-    block = ["VSS"]
-    for first, second in differential:
-        block += [first, "VSS", second, "VSS"]
-    ordered = ["VSS"] + lower + block + upper + ["VDD"]
-
-    # VERTICAL STACK
     # CAPACITOR PLACEMENT
     # The MIMs stand in the NWell beside the PMOS row, where the NMOS row leaves room, and
     # drop their plates in Metal4 straight down to their tracks.
@@ -681,13 +663,113 @@ def build(netlist, name, output):
         well_extent += trans * plate
         cursor += plate.width() + 1500
 
+    # NET SPANS
+    points, sides = {}, {}
+    for kind in ("nmos", "pmos"):
+        for item in rows[kind]:
+            for net, x, _ in item.terminals:
+                points.setdefault(net, []).append(x)
+                sides.setdefault(net, [0, 0])[kind == "pmos"] += 1
+    for cap, _, trans, top_landing, bottom_landings in mims:
+        for net, landing in [(cap.nets["t"], top_landing)] + [(cap.nets["b"], b) for b in bottom_landings]:
+            points.setdefault(net, []).append((trans * pya.Point(*landing)).x)
+            sides.setdefault(net, [0, 0])[1] += 1
+    for net in nets:
+        if net not in points:
+            raise LayoutError(f"net {net} has no terminal")
+
+    def pmos_share(net):
+        count = sides.get(net, [0, 0])
+        return count[1] / max(1, sum(count))
+
+    def span(net):
+        return min(points[net]), max(points[net])
+
+    def segment(x0, x1):
+        if x1 - x0 < 300:                       # 0.7 um of track for M3.d and the pin
+            x0, x1 = (x0 + x1) // 2 - 150, (x0 + x1) // 2 + 150
+        return x0 - 200, x1 + 200
+
+    # MIRRORED PAIRS
+    # A pair whose nets stay on their own sides of the axis shares one track, the left
+    # net on the left and its partner as its mirror image. Pairs that cross the axis are
+    # nested around these shared tracks (OUTN, LA and SETN, OUTP), the pair with the most
+    # straps innermost, so that every net sees the mirror image of its partner's
+    # neighbours. VSS shields the block.
+    differential = sorted({tuple(sorted((n, m))) for n, m in sigma.items() if n != m and n in nets})
+    mirrored = {n for pair in differential for n in pair}
+    spans, split, crossing = {}, [], []
+    for first, second in differential:
+        (a0, a1), (b0, b1) = span(first), span(second)
+        x0, x1 = min(a0, -b1), max(a1, -b0)
+        spans[first], spans[second] = (x0, x1), (-x1, -x0)
+        if segment(x0, x1)[1] + TRACK_SPACE // 2 <= 0:
+            split.append((first, second))
+        elif segment(x0, x1)[0] - TRACK_SPACE // 2 >= 0:
+            split.append((second, first))
+        else:
+            crossing.append((first, second))
+    plain = [n for n in nets if n not in SUPPLIES and n not in mirrored]
+    for net in plain:
+        spans[net] = span(net)
+
+    # TRACK ASSIGNMENT
+    # Nets whose spans do not overlap share a track (first fit, most NMOS-bound nets
+    # first). Groups of tracks then stand in the order that makes the straps shortest:
+    # by NMOS straps less PMOS straps over height, largest first.
+    def fits(track, left, right):
+        return all(right + TRACK_SPACE <= l or r + TRACK_SPACE <= left for _, l, r in track)
+
+    def pack(names):
+        tracks = []
+        for net in names:
+            left, right = segment(*spans[net])
+            for track in tracks:
+                if fits(track, left, right):
+                    break
+            else:
+                track = []
+                tracks.append(track)
+            track.append((net, left, right))
+            for other in ([] if net in plain else [image for n, image in split if n == net]):
+                track.append((other, -right, -left))
+        return tracks
+
+    groups = [([track], False) for track in pack(sorted(plain, key=lambda n: (pmos_share(n), n)))]
+    block = pack(sorted((left for left, _ in split), key=lambda n: (pmos_share(n) + pmos_share(sigma[n]), n)))
+    crossing.sort(key=lambda pair: -sum(sum(sides[n]) for n in pair))
+    for first, second in crossing:
+        block = [[(first, *segment(*spans[first]))]] + block + [[(second, *segment(*spans[second]))]]
+    if block:
+        groups.append((block, True))
+
+    def weight(group):
+        tracks, _ = group
+        counts = [sides.get(net, [0, 0]) for track in tracks for net, _, _ in track]
+        return (sum(c[0] for c in counts) - sum(c[1] for c in counts)) / len(tracks)
+
+    groups.sort(key=weight, reverse=True)
+    tracks = [[("VSS", None, None)]]
+    for k, (group, shielded) in enumerate(groups):
+        if shielded and tracks[-1][0][0] not in SUPPLIES:
+            tracks.append([("VSS", None, None)])
+        tracks += group
+        if shielded and k + 1 < len(groups):
+            tracks.append([("VSS", None, None)])
+    tracks.append([("VDD", None, None)])
+
+    # VERTICAL STACK
     reach = max(nmos_box.right, well_extent.right, -nmos_box.left, -well_extent.left)
     column = reach + 700                     # supply columns, clear of every device strap
     half_width = column + 700
     tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
     channel_bottom = tie_box.top + RING_ACTIV + 900
-    track_y = [channel_bottom + k * TRACK_PITCH + TRACK // 2 for k in range(len(ordered))]
-    channel_top = channel_bottom + len(ordered) * TRACK_PITCH
+    track_y = [channel_bottom + k * TRACK_PITCH + TRACK // 2 for k in range(len(tracks))]
+    channel_top = channel_bottom + len(tracks) * TRACK_PITCH
+    net_tracks = {}
+    for y, track in zip(track_y, tracks):
+        for net, _, _ in track:
+            net_tracks.setdefault(net, []).append(y)
     well_inner_bottom = channel_top + 900 + RING_ACTIV
     pmos_shift = well_inner_bottom + RING_CLEARANCE - pmos_local.bottom
     for item in rows["pmos"]:
@@ -712,7 +794,7 @@ def build(netlist, name, output):
     # One pSD over the PMOS row, because the PCells' own pSD left notches under 0.31 um (pSD.b).
     implant = pmos_box.enlarged(180, 180)
     kit.box(top, "pSD", implant.left, implant.bottom, implant.right, implant.top)
-    supply_tracks = {net: [y for y, n in zip(track_y, ordered) if n == net] for net in SUPPLIES}
+    supply_tracks = {net: net_tracks[net] for net in SUPPLIES}
     for x in (-column, column):
         y = tie_ring.top - RING_ACTIV // 2
         kit.square(top, "Via1", x, y, VIA)
@@ -726,26 +808,21 @@ def build(netlist, name, output):
             kit.square(top, "Via3", x, yt, VIA)
 
     # STRAPS AND TRACKS
-    main_track = {}
-    for net, y in zip(ordered, track_y):
-        main_track.setdefault(net, y)
+    main_track = {net: min(ys) for net, ys in net_tracks.items()}
 
     # CAPACITORS
-    spans_from_caps = {}
     for cap, cell, trans, top_landing, bottom_landings in mims:
         trans = pya.Trans(0, False, 0, pmos_shift) * trans
         top.insert(pya.CellInstArray(cell.cell_index(), trans))
         drops = [(cap.nets["t"], top_landing, STRAP)] + [(cap.nets["b"], b, 2 * STRAP) for b in bottom_landings]
         for net, landing, width in drops:
             point = trans * pya.Point(*landing)
-            yt = max(y for y, n in zip(track_y, ordered) if n == net)   # nearest of its tracks
+            yt = max(net_tracks[net])   # nearest of its tracks
             kit.box(top, "Metal4", point.x - width // 2, yt - 145, point.x + width // 2, point.y)
             kit.square(top, "Via3", point.x, yt, VIA)
-            spans_from_caps.setdefault(net, []).append(point.x)
 
     # The straps of both nets of a mirrored pair reach the farther of their two tracks, so
     # that DP and DN carry the same strap length and crossings whatever their track order.
-    spans = {net: list(spans_from_caps.get(net, [])) for net in set(SUPPLIES) | set(spans_from_caps)}
     for kind, metal, via in (("nmos", "Metal2", "Via2"), ("pmos", "Metal4", "Via3")):
         for item in rows[kind]:
             for net, x, y in item.terminals:
@@ -757,28 +834,18 @@ def build(netlist, name, output):
                 low, high = sorted((y, end))
                 kit.box(top, metal, x - STRAP // 2, low - 145, x + STRAP // 2, high + 145)
                 kit.square(top, via, x, yt, VIA)
-                spans.setdefault(net, []).append(x)
     track_left = {}
-    for net, y in zip(ordered, track_y):
-        if net in SUPPLIES:
-            x0, x1 = -column, column
-        elif spans.get(net):
-            x0, x1 = min(spans[net]), max(spans[net])
-            image = spans.get(sigma.get(net, net), [])
-            if net in mirrored and image:
-                x0, x1 = min(x0, -max(image)), max(x1, -min(image))
-        else:
-            raise LayoutError(f"net {net} has no terminal")
-        if x1 - x0 < 300:                       # 0.7 um of track for M3.d and the pin
-            x0, x1 = (x0 + x1) // 2 - 150, (x0 + x1) // 2 + 150
-        kit.box(top, "Metal3", x0 - 200, y - TRACK // 2, x1 + 200, y + TRACK // 2)
-        track_left.setdefault(net, x0 - 200)
-    track_y = main_track
+    for y, track in zip(track_y, tracks):
+        for net, left, right in track:
+            if net in SUPPLIES:
+                left, right = -column - 200, column + 200
+            kit.box(top, "Metal3", left, y - TRACK // 2, right, y + TRACK // 2)
+            track_left.setdefault(net, left)
 
     # PORT LABELS
     for net in PORTS:
         x = track_left[net]
-        y = track_y[net]
+        y = main_track[net]
         kit.box(top, "Metal3.pin", x, y - TRACK // 2, x + 600, y + TRACK // 2)
         top.shapes(kit.layers["Metal3.text"]).insert(pya.Text(net, pya.Trans(x + 300, y)))
 
