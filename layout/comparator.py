@@ -694,8 +694,8 @@ def build(netlist, name, output):
     # A pair whose nets stay on their own sides of the axis shares one track, the left
     # net on the left and its partner as its mirror image. Pairs that cross the axis are
     # nested around these shared tracks (OUTN, LA and SETN, OUTP), the pair with the most
-    # straps innermost, so that every net sees the mirror image of its partner's
-    # neighbours. VSS shields the block.
+    # straps innermost and the inputs outermost, so that every net sees the mirror image
+    # of its partner's neighbours. VSS shields the block.
     differential = sorted({tuple(sorted((n, m))) for n, m in sigma.items() if n != m and n in nets})
     mirrored = {n for pair in differential for n in pair}
     spans, split, crossing = {}, [], []
@@ -737,7 +737,7 @@ def build(netlist, name, output):
 
     groups = [([track], False) for track in pack(sorted(plain, key=lambda n: (pmos_share(n), n)))]
     block = pack(sorted((left for left, _ in split), key=lambda n: (pmos_share(n) + pmos_share(sigma[n]), n)))
-    crossing.sort(key=lambda pair: -sum(sum(sides[n]) for n in pair))
+    crossing.sort(key=lambda pair: (pair[0] in INPUTS, -sum(sum(sides[n]) for n in pair)))
     for first, second in crossing:
         block = [[(first, *segment(*spans[first]))]] + block + [[(second, *segment(*spans[second]))]]
     if block:
