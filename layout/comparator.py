@@ -37,6 +37,8 @@ GATE_OFFSET = 350      # gate contact column beyond the active edge
 RING_ACTIV = 400
 RING_METAL = 300       # kept at 0.3 um so that M1.e does not apply
 RING_CLEARANCE = 900
+RING_GAP = 1800        # tie ring to well ring, active to active
+CHANNEL_MARGIN = 100
 CONTACT = 160
 CONTACT_PITCH = 500
 WELL_MARGIN = 400
@@ -763,15 +765,19 @@ def build(netlist, name, output):
     column = reach + 700                     # supply columns, clear of every device strap
     half_width = column + 700
     tie_box = pya.Box(-half_width, nmos_box.bottom - RING_CLEARANCE, half_width, nmos_box.top + RING_CLEARANCE)
-    channel_bottom = tie_box.top + RING_ACTIV + 900
+
+    # The Metal3 channel lies over the inner edges of both rows and over the rings, which
+    # carry no Metal3, so the rows stand only as far apart as the rings need.
+    channel_bottom = nmos_box.top + CHANNEL_MARGIN
     track_y = [channel_bottom + k * TRACK_PITCH + TRACK // 2 for k in range(len(tracks))]
     channel_top = channel_bottom + len(tracks) * TRACK_PITCH
+    pmos_bottom = max(channel_top + CHANNEL_MARGIN, tie_box.top + 2 * RING_ACTIV + RING_GAP + RING_CLEARANCE)
     net_tracks = {}
     for y, track in zip(track_y, tracks):
         for net, _, _ in track:
             net_tracks.setdefault(net, []).append(y)
-    well_inner_bottom = channel_top + 900 + RING_ACTIV
-    pmos_shift = well_inner_bottom + RING_CLEARANCE - pmos_local.bottom
+    well_inner_bottom = pmos_bottom - RING_CLEARANCE
+    pmos_shift = pmos_bottom - pmos_local.bottom
     for item in rows["pmos"]:
         item.trans = pya.Trans(0, False, 0, pmos_shift) * item.trans
         item.terminals = [(n, x, y + pmos_shift) for n, x, y in item.terminals]
@@ -795,15 +801,21 @@ def build(netlist, name, output):
     implant = pmos_box.enlarged(180, 180)
     kit.box(top, "pSD", implant.left, implant.bottom, implant.right, implant.top)
     supply_tracks = {net: net_tracks[net] for net in SUPPLIES}
-    for x in (-column, column):
+    # VDD lands on a side of the well ring above the channel, so that its landing keeps
+    # clear of the tracks that run over the ring's lower side.
+    for side in (-1, 1):
+        x = side * column
         y = tie_ring.top - RING_ACTIV // 2
         kit.square(top, "Via1", x, y, VIA)
-        kit.box(top, "Metal2", x - STRAP // 2, y - 145, x + STRAP // 2, max(supply_tracks["VSS"]) + 145)
+        ys = supply_tracks["VSS"] + [y]
+        kit.box(top, "Metal2", x - STRAP // 2, min(ys) - 145, x + STRAP // 2, max(ys) + 145)
         for yt in supply_tracks["VSS"]:
             kit.square(top, "Via2", x, yt, VIA)
-        y = well_ring.bottom + RING_ACTIV // 2
+        x = side * (half_width + RING_ACTIV // 2)
+        y = max(channel_top + 800, well_ring.bottom + RING_ACTIV // 2)
         kit.stack(top, x, y, 4)
-        kit.box(top, "Metal4", x - STRAP // 2, min(supply_tracks["VDD"]) - 145, x + STRAP // 2, y + 145)
+        ys = supply_tracks["VDD"] + [y]
+        kit.box(top, "Metal4", x - STRAP // 2, min(ys) - 145, x + STRAP // 2, max(ys) + 145)
         for yt in supply_tracks["VDD"]:
             kit.square(top, "Via3", x, yt, VIA)
 
@@ -838,7 +850,8 @@ def build(netlist, name, output):
     for y, track in zip(track_y, tracks):
         for net, left, right in track:
             if net in SUPPLIES:
-                left, right = -column - 200, column + 200
+                reach = (half_width + RING_ACTIV if net == "VDD" else column + 200)
+                left, right = -reach, reach
             kit.box(top, "Metal3", left, y - TRACK // 2, right, y + TRACK // 2)
             track_left.setdefault(net, left)
 
