@@ -850,7 +850,7 @@ def build(netlist, name, output):
     for y, track in zip(track_y, tracks):
         for net, left, right in track:
             if net in SUPPLIES:
-                reach = (half_width + RING_ACTIV if net == "VDD" else column + 200)
+                reach = half_width + RING_ACTIV if net == "VDD" else column + 200
                 left, right = -reach, reach
             kit.box(top, "Metal3", left, y - TRACK // 2, right, y + TRACK // 2)
             track_left.setdefault(net, left)
