@@ -654,16 +654,29 @@ def build(netlist, name, output):
 
     # CAPACITOR PLACEMENT
     # The MIMs stand in the NWell beside the PMOS row, where the NMOS row leaves room, and
-    # drop their plates in Metal4 straight down to their tracks.
+    # drop their plates in Metal4 straight down to their tracks. A MIM whose nets map onto
+    # another's under the mirror (one on each input) stands on the right and its partner
+    # at the mirrored place on the left. The MIM cell is symmetric, so a shift mirrors it.
     mims = []
     well_extent = pya.Box(pmos_local)
-    cursor = pmos_local.right + 1500
+    cursor = {1: pmos_local.right + 1500, -1: pmos_local.left - 1500}
+    placed_caps = set()
     for cap in capacitors:
+        if cap.name in placed_caps:
+            continue
+        image = next((c for c in capacitors if c.name not in placed_caps and c is not cap
+                      and (c.w, c.l) == (cap.w, cap.l)
+                      and all(sigma.get(n, n) == c.nets[t] for t, n in cap.nets.items())
+                      and any(sigma.get(n, n) != n for n in cap.nets.values())), None)
         cell, top_landing, bottom_landings, plate = kit.mim(cap.w, cap.l)
-        trans = pya.Trans(0, False, cursor - plate.left, pmos_local.bottom - plate.bottom)
-        mims.append((cap, cell, trans, top_landing, bottom_landings))
-        well_extent += trans * plate
-        cursor += plate.width() + 1500
+        start = max(cursor[1], -cursor[-1]) if image else cursor[1]
+        for member, side in ((cap, 1), (image, -1)) if image else ((cap, 1),):
+            left = start if side == 1 else -start - plate.width()
+            trans = pya.Trans(0, False, left - plate.left, pmos_local.bottom - plate.bottom)
+            mims.append((member, cell, trans, top_landing, bottom_landings))
+            well_extent += trans * plate
+            cursor[side] = side * (start + plate.width() + 1500)
+            placed_caps.add(member.name)
 
     # NET SPANS
     points, sides = {}, {}
