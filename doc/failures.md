@@ -65,4 +65,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **No pairs with four-unit input devices.** With the input devices drawn as four parallel instances a side, each unit matched four candidates, so the pair search stopped at once and the latch was again placed without symmetry, although LVS and DRC passed. Parallel copies with the same nets are now taken as one candidate.
 - **Three top cells in the GDS.** The unit cells made only to measure a device's size stayed in the file as top cells, so the rule check refused it. The generator now prunes them, and the bench names its top cell.
 - **Second input row on the wrong grid.** The lower input row was aligned by its lowest strap, which after the strip bars was no longer the first strip, so a dummy's gate contact landed on a strip of the next unit (M1.b, and INP, INN and VSS shorted in LVS). It is now aligned by its first strip, and each bar reaches 0.105 um beyond its outer via (V1.c1).
-- **Extracted comparator twice as slow.** The first layouts put 35 to 60 fF of wiring on most signal nets, because every net ran the width of the layout and every finger took its own strap across the channel. Common columns, the pairs next to the axis with the input rows split outside them, a two-row input centroid and strip bars brought the total from 675 fF to 487 fF, but at tt the extracted decision still takes 1.09 ns against 0.50 ns and RDY comes 3.50 ns after the clock. This is open.
+- **Extracted comparator twice as slow.** The first layouts put 35 to 60 fF of wiring on most signal nets, because every net ran the width of the layout and every finger took its own strap across the channel. Common columns, the pairs next to the axis with the input rows split outside them, a two-row input centroid and strip bars brought the total from 675 fF to 487 fF, but at tt the extracted decision still took 1.09 ns against 0.50 ns and RDY came 3.50 ns after the clock. A track of its own for every net and two VSS shields around every mirrored net had made the channel 35 tracks (21 um) high. Packing the channel (nets that do not overlap share a track, mirrored pairs nested around their shared tracks inside one shielded block) and laying it over the row edges and the rings brought the same circuit to 338 fF, 23.5 fF on OUTP and OUTN and 7 fF on D1 to D4, and the extracted decision at tt to 0.87 ns with RDY at 2.27 ns. At slow RDY comes 3.6 ns after the clock against 1.5 ns, so the circuit must be sized against the extracted loads. This is open.
+- **Clock devices on the axis.** Placing the single devices of the latch clock and tail (CLKL, CLKC, LT) on the axis between the latch halves cut CLKL from 28 to 20 fF, but the clock nets then coupled unevenly into the mirrored nets (1.4 fF from CLKL to DN, less than 1.2 fF to DP), and the extracted comparator never raised DEC for 1 mV at tt. The single devices stay outside the input rows, so only mirrored pairs stand near the axis.
+- **Both input MIMs on one side.** With the reservoir split into MIMs from RES to INP and to INN, both stood on the right of the PMOS row, and the extracted comparator did not decide in the noise testbench at slow_hot. The MIMs of a mirrored pair now stand at mirrored places, and the noise estimate is 207.7 uV.
+- **Wider track pitch.** At 0.64 um in place of 0.56 um the total wiring fell from 338 to 328 fF, but OUTP and OUTN rose from 23.5 to 24.0 fF and D1 to D4 from 7.0 to 7.4 fF, because their straps grew longer than their tracks' coupling fell. The pitch stays at 0.56 um.
