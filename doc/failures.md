@@ -74,3 +74,16 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
 - **Operating point with the logic at zero.** The whole-ADC benches were moved from `uic` to an operating point. The logic's outputs in d_cosim are 0 at the operating point and take their reset values only after their 0.23 ns delay, so the operating point had the top switch open, the drivers off and the top plates floating at 0.13 V. When the top switch closed, the top plates pulled VCMT 95 mV low, and it was still 6 mV low at the first sampling instant (first run of the new start, tt). Holding the boundary cells at their reset levels and the floating top and bottom plates at theirs for the operating point (benches/adc_start.inc) left a dip of under 1 mV, and VCMT is 0.1 mV from 0.8 VREFP at the first sampling instant (ladder at tt).
 - **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending.
+
+## Layout
+
+- **Metal1 under its least area.** The first comparator layout failed M1.d (0.09 um2) in 16 places on the PMOS of 0.3 and 0.5 um fingers, where the via landing on a source or drain strip left less than 0.09 um2 of Metal1. The landings are now 0.45 um long.
+- **pSD notches between PMOS.** Each PMOS PCell draws its own pSD 0.18 um around its active area, and two of them left a gap under 0.31 um (pSD.b). One pSD rectangle now covers the whole PMOS row.
+- **Noise estimate of 1724 uV on the extracted netlist.** The schematic gave 289 uV at slow_hot. The extracted DP and DN coupled unequally to their neighbours (4.4 fF from DP to V1 against 0.6 fF from DN, 3.8 fF from DN to TAIL2 against 0.5 fF from DP), so the differential preamplifier output peaked early at 9 mV for 1 mV of input, and the testbench took its gain peak with DP and DN still at 1.09 V, where the latch noise referred to the input is largest. The mirror map had been built without the input devices, so it never learned DP and DN, no pair was found, and every device was placed as a single. The map now starts from the whole netlist, the nets of each mirrored pair run between VSS shields over the same x range, and their straps reach the same height. The same run then gave 226.9 uV, and the wiring capacitance of DP and DN differs by under 1%.
+- **No pairs with four-unit input devices.** With the input devices drawn as four parallel instances a side, each unit matched four candidates, so the pair search stopped at once and the latch was again placed without symmetry, although LVS and DRC passed. Parallel copies with the same nets are now taken as one candidate.
+- **Three top cells in the GDS.** The unit cells made only to measure a device's size stayed in the file as top cells, so the rule check refused it. The generator now prunes them, and the bench names its top cell.
+- **Second input row on the wrong grid.** The lower input row was aligned by its lowest strap, which after the strip bars was no longer the first strip, so a dummy's gate contact landed on a strip of the next unit (M1.b, and INP, INN and VSS shorted in LVS). It is now aligned by its first strip, and each bar reaches 0.105 um beyond its outer via (V1.c1).
+- **Extracted comparator twice as slow.** The first layouts put 35 to 60 fF of wiring on most signal nets, because every net ran the width of the layout and every finger took its own strap across the channel. Common columns, the pairs next to the axis with the input rows split outside them, a two-row input centroid and strip bars brought the total from 675 fF to 487 fF, but at tt the extracted decision still took 1.09 ns against 0.50 ns and RDY came 3.50 ns after the clock. A track of its own for every net and two VSS shields around every mirrored net had made the channel 35 tracks (21 um) high. Packing the channel (nets that do not overlap share a track, mirrored pairs nested around their shared tracks inside one shielded block) and laying it over the row edges and the rings brought the same circuit to 338 fF, 23.5 fF on OUTP and OUTN and 7 fF on D1 to D4, and the extracted decision at tt to 0.87 ns with RDY at 2.27 ns. At slow RDY comes 3.6 ns after the clock against 1.5 ns, so the circuit must be sized against the extracted loads. This is open.
+- **Clock devices on the axis.** Placing the single devices of the latch clock and tail (CLKL, CLKC, LT) on the axis between the latch halves cut CLKL from 28 to 20 fF, but the clock nets then coupled unevenly into the mirrored nets (1.4 fF from CLKL to DN, less than 1.2 fF to DP), and the extracted comparator never raised DEC for 1 mV at tt. The single devices stay outside the input rows, so only mirrored pairs stand near the axis.
+- **Both input MIMs on one side.** With the reservoir split into MIMs from RES to INP and to INN, both stood on the right of the PMOS row, and the extracted comparator did not decide in the noise testbench at slow_hot. The MIMs of a mirrored pair now stand at mirrored places, and the noise estimate is 207.7 uV.
+- **Wider track pitch.** At 0.64 um in place of 0.56 um the total wiring fell from 338 to 328 fF, but OUTP and OUTN rose from 23.5 to 24.0 fF and D1 to D4 from 7.0 to 7.4 fF, because their straps grew longer than their tracks' coupling fell. The pitch stays at 0.56 um.
