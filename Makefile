@@ -9,9 +9,11 @@ all: cosim
 
 -include rtl/rtl.mk
 
-# The project's own tests, then the whole sign-off run, then what is still open.
+# The project's own tests, then the whole sign-off run of each configuration,
+# then what is still open.
 check: cosim layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
@@ -19,6 +21,7 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim layout
+	signoff run signoff/comparator.toml
 	signoff run $(CONFIG)
 
 pending:
