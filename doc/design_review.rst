@@ -102,6 +102,21 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - A step with q(k) = 0 may carry 0.25 LSB. Every set is derived again under that rule, with the comparator noise and top-plate attenuation of the corners where it is used.
      - tests/test_sets.py: set C exists at 1.4 ns, every set meets the sum rule and its derivation rule, and no set exists at 1.9 ns. The logic testbench passes every set (logic.failures = 0). The static DNL of every set is in the mismatch bench (dnl row); the model's SNDR of each set waits for the model.
+   * - R13
+     - Cold slow corner: the comparator's .noise estimate of 568 uV, referred through a = 0.80, fails the model's thermal-noise row there while the locked row at slow_hot passes.
+     - serious
+     - Comparator noise of 300 uV or less at every corner, as row comparator_noise_every_corner.
+     - Not met. The new comparator gives 354, 265, 344 and 480 uV at tt, slow, slow_hot and fast on the schematic (signoff sim comparator_noise), so the cold slow corner is mended but the fast one is the worst now; 207.7 uV at slow_hot on the extracted layout (signoff run signoff/comparator.toml). Open in signoff/pending.
+   * - R14
+     - Offset sigma of 4.7 mV over 30 seeds, about 3 LSB at the input.
+     - serious
+     - Integrating preamplifier into a StrongARM latch, input devices of 80 um2 each.
+     - Row comparator_offset over 30 fixed seeds at tt: 1.19 mV sigma against 0.9 mV, with a preamplifier gain of 1.8 to 2.0 when the latch fires against 10 (row comparator_preamp_gain). Open in signoff/pending.
+   * - R15
+     - The comparator's common-mode kick turns differential through the code-dependent bottom-plate impedance, and the 1 pF top-plate capacitors that cured it lowered a to 0.80.
+     - serious
+     - The preamplifier's reservoir is two MIM capacitors from its tail to the inputs, which return the input pair's clock-edge charge to the top plates. The top-plate capacitors are removed, and a is 0.95 (dac_tau).
+     - Row comparator_kick (benches/comparator_kick.sp, the DAC top plates at codes 960 and 64): 0.98, 0.72, 0.59 and 1.29 mV at tt, slow, slow_hot and fast against 0.5 mV, open in signoff/pending. The ladder without top-plate capacitors reads 0, 0, 0 and 1 LSB at tt, slow, slow_hot and fast (signoff sim ladder, schematic comparator).
    * - R16
      - The VCMT divider draws 100 uA from VREFP at all times, as much as the macro draws from VDD.
      - minor
@@ -117,3 +132,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - Every whole-ADC bench starts from the operating point in reset, with the boundary cells and the floating top and bottom plates held at their reset levels for it (benches/adc_start.inc). The power-up from zero is a bench of its own outside CI.
      - Row vcmt_start from the ladder: 0.10 mV at tt. benches/powerup.sp (make powerup, tt): VCMT within 2 mV after 2.58 us, recorded in doc/crossings.md.
+   * - R20
+     - The kit's per-instance length and width errors do not shrink with area, so a 50 um2 pair drawn as one instance has about 1 mV of offset.
+     - serious
+     - Each input device is four instances of 25/0.8 um (80 um2 in all), the units of the common-centroid layout.
+     - comparator_offset over 30 seeds at tt: 1.19 mV sigma with four instances a side, 1.35 mV with the same pair as one instance (signoff sim comparator_offset --samples 30 on a copy). The remainder comes from the latch behind a preamplifier gain of about 2, open with R14.
