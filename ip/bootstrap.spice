@@ -14,10 +14,10 @@
 * phase cannot pull it below VSS.
 xmck_p clkb CLKD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmck_n clkb CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmd1_p d1 clkb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xmd1_n d1 clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmd2_p d2 d1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xmd2_n d2 d1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmd1_p d1 clkb VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ three times minimum, also drives xcga
+xmd1_n d1 clkb VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+xmd2_p d2 d1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u $ three times minimum, also drives xcgb
+xmd2_n d2 d1 VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 xmd3_p d3 d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmd3_n d3 d2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
@@ -31,14 +31,18 @@ xmnb_n1 ckb cka nbm VSS sg13_lv_nmos w=1.5u l=0.13u
 xmnb_n2 nbm d3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * refill enables, high only while the clock and the own phase are both low
+* The device gated by the own phase is wide, because it alone holds the
+* enable while the pump node falls and kicks it down through xmga_p or
+* xmgb_p. The clock-gated device sets the fall at the end of the refill and
+* stays minimum, because a faster fall kicks the refill gate further below VSS.
 xmra_p1 ram CLKD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmra_p2 ra cka ram VDD sg13_lv_pmos w=0.6u l=0.13u
 xmra_n1 ra CLKD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmra_n2 ra cka VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmra_n2 ra cka VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 xmrb_p1 rbm clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xmrb_p2 rb ckb rbm VDD sg13_lv_pmos w=0.6u l=0.13u
 xmrb_n1 rb clkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmrb_n2 rb ckb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmrb_n2 rb ckb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * DOUBLER
 * The pump nodes are refilled by LV PMOS switches, because an HV NMOS refill
@@ -53,6 +57,12 @@ xmga_p rga ra pa pa sg13_hv_pmos w=1u l=0.45u
 xmga_n rga ra VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmgb_p rgb rb pb pb sg13_hv_pmos w=1u l=0.45u
 xmgb_n rgb rb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+
+* The fall of the refill enable kicks the refill gate below VSS through the
+* HV inverter (0.17 V at fast). d1 and d2 rise on the same edges as ra and
+* rb fall, so these capacitors cancel most of that kick.
+xcga rga d1 cap_cmim w=1.14u l=1.14u
+xcgb rgb d2 cap_cmim w=1.14u l=1.14u
 
 * TRANSFER SWITCHES
 * The gate of each transfer switch (ta, tb) is held between VDD and VDD2: it
