@@ -26,6 +26,7 @@ At the start of tracking TOPON rises first, DRVEN falls once the top switch is c
   - CLKD is gated at the top level, so the pump runs only in reset and in the hold cycles. In steady state it only has to replace the charge that the switch gates take each frame, so every pump device is small.
   - The pump capacitors (0.4 pF each) are driven by cross-coupled NANDs, whose outputs are never low together, so the other phase always lifts before a pump node falls. The cross-coupled input drives the upper device of each NAND stack, so the stack node is charged before the lower device turns off.
   - The pump nodes are refilled by LV PMOS switches. Their gates follow the pump node through an HV inverter, which pulls them to VSS only while a refill enable (a NOR of CLKD and the own phase) is high. A three-gate delay line in front of the NANDs makes each enable fall before its pump node is lifted. An HV NMOS refill needs about 1 V of threshold at slow and never reached VDD within the reset cycles.
+  - An enable falls in about 40 ps at fast, and the HV inverter couples that edge into the refill gate. A 2 fF capacitor from the delay line (d1 for rga, d2 for rgb), which rises on the same clock edge, cancels most of that kick, so the refill gate stays within 60 mV of VSS. d1 and d2 are three times minimum width so that the swing of the refill gate does not kick them in turn. While its pump node falls, an enable is held only by the NOR NMOS gated by the own phase, so that device is 1.2 um wide. The clock-gated NMOS, which sets the fall at the end of the refill, stays minimum.
   - The LV PMOS transfer switches have their own gate nodes (ta, tb), held between VDD and VDD2. A gate is pulled to VDD2 while its own pump node is down and to VDD while the other pump node is down, and a 20 fF capacitor from the other pump node turns the switch off as soon as that node lifts. The gate therefore never follows a pump node that dips below VDD, which the earlier gating from the other pump node did after every turn-off. A 0.4 pF capacitor on VDD2 takes part of the sag when the bootstrap capacitor is reconnected at turn-off, so the parked pump node dips less and the next lift raises VDD2 less, which keeps the transfer switches within VDD from drain to source.
   - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch is pulled low through a cascode, so the TRACK edge cannot kick it below VSS.
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
@@ -58,35 +59,36 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench). dac_tau at tt, slow and fast, sampler_hd3 at tt, slow_hot and fast, and clkgen_bbm were run before the 0.4 pF VDD2 capacitor was added. The capacitor changes only the gate drive while tracking, and dac_tau at slow_hot gave the same 0.63 ns after it.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench). sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and clkgen_bbm does not contain the bootstrap.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
 | DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.43 | 0.64 | 0.63 | 0.26 | 1.25 or less at slow_hot |
-| smallest switch VGS, first frame (V) | sampler_ron | | 1.71 | 1.62 | 2.14 | 1.6 or more |
-| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.78 | 0.18 | 0.5 or less at slow |
-| highest boosted gate (V) | sampler_ron | | 2.83 | 2.82 | 3.15 | 3.3 or less |
-| largest HV node pair (V) | sampler_ron | | 2.94 | 2.92 | 3.29 | 3.3 or less |
-| largest LV node pair after reset (V) | sampler_ron | | 1.35 | 1.28 | 1.49 | 1.32 or less at fast |
-| largest LV node pair with power-up (V) | sampler_ron | | 1.35 | 1.28 | 1.49 | |
+| smallest switch VGS, first frame (V) | sampler_ron | | 1.70 | 1.603 | 2.14 | 1.6 or more |
+| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.79 | 0.18 | 0.5 or less at slow |
+| highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
+| largest HV node pair (V) | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
+| largest LV node pair after reset (V) | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
+| largest LV node pair with power-up (V) | sampler_ron | | 1.29 | 1.18 | 1.40 | |
 | highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
 | top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
-| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.6 | -97.0 | -122.8 | -70 or less at slow |
-| VDD current of one half, frames 3 and 4 (uA) | dac_supply | 16.1 | | | | 7.5 (15 for both halves) |
+| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.3 | -97.0 | -122.8 | -70 or less at slow |
+| VDD current of one half, frames 3 and 4 (uA) | dac_supply | 17.8 | | | | 7.5 (15 for both halves) |
 
-With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 82.6 uA of supply current (signoff sim ladder at tt).
+With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 85.6 uA of supply current (signoff sim ladder at tt).
 
-The supply current was 47.7 uA per half with the first doubler and the gated clock, and 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half now, 143 then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner.
+The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half now, 143 then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner.
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.49 V). The transfer switches of the doubler, 1.60 V in the earlier design, are now at 1.31 V, and the power-up in reset no longer adds a larger pair. In order of size:
-  - The refill gates go 0.17 V below VSS when their enables fall (1.49 V on the refill PMOS), and the refill enables are kicked outside the rails by the pump nodes through the gates of the HV inverters (1.49 V).
-  - The pump NAND outputs rise up to 0.09 V above VDD when the other phase rises (1.41 V).
-  - The remaining 10 to 70 mV are Miller overshoots at fast edges: in the pump's delay line, in the drivers' gate logic at DRVEN's edges, and on DRVEN and DRVENB themselves, whose clkgen buffers drive both halves with edges of about 70 ps at fast. The termination driver's enable PMOS, 1.45 V before the top switch was ordered ahead of the drivers, is now at 1.36 V from DRVENB's overshoot.
-- The largest HV pair is 3.29 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
-- The first-frame gate drive at slow_hot is 1.62 V, 17 mV above its 1.6 V row, since the VDD2 capacitor took about 25 mV of it.
-- The supply current is about twice its budget. Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.395 V). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
+  - The refill enables still go 75 mV below VSS when their pump node falls (1.40 V).
+  - The pump NAND outputs rise up to 75 mV above VDD when the other phase rises (1.39 V).
+  - CLKD overshoots by 68 mV and undershoots by 48 mV at each edge (1.39 V on the clock inverter and the enable NOR). The overshoot comes from the input edge of clkgen's final inverter through its own channel, so a smaller inverter makes it worse.
+  - The drivers' gate logic overshoots at DRVEN's edges (1.38 V on bit 4), and DRVEN and DRVENB overshoot by 34 mV themselves. The termination driver's enable PMOS is at 1.36 V. The delay line of the pump is at 1.37 V.
+- The largest HV pair is 3.28 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
+- The first-frame gate drive at slow_hot is 1.603 V, 3 mV above its 1.6 V row. The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
+- The supply current is more than twice its budget (17.8 uA a half against 7.5 uA). Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
-- Bit 9 Ron C is 0.78 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
+- Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.

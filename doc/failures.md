@@ -10,6 +10,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **VCMT held by a leaking capacitor.** With the divider cut to about 24 kohm a unit (9 uA from VREFP), the gate leakage of the 2,000 um2 thin-oxide NMOS decoupling pulled VCMT 1.3 mV low at tt and 2.5 mV low at fast (vcm_level). A 9.6 pF cap_cmim replaced it, and the error is now below 1 uV at every corner.
 - **Doubler clocked every cycle.** Pumping at 200 MHz through the whole frame cost about 40% of the whole-ADC simulation time and most of the bootstrap current. clkgen now gates the pump clock with TRACK, so the doublers run in reset and in the hold cycles only.
 - **Top switch closed after the drivers were off.** At the start of tracking TOP and the drive enable switched on the same edge, and the slower top phase (two halves of 80 um gates) closed the top switch after the drivers were three-stated. Its gate edge then kicked the floating bottom plates about 0.13 V below VSS, and the termination driver's enable PMOS saw 1.45 V at fast. The drive enable now falls only once TOPONB has fallen. The first version held the enable on whenever the top switch was open, so after the sampling instant the drivers turned on as soon as TRACK fell, 2 ns ahead of their request. The sampler_ron bench, which runs through clkgen, showed it, and the hold now applies only while the top switch is requested and not yet closed.
+- **Smaller final drivers for CLKD and the drive enables.** To slow the edges that overshoot the rails in the DAC half, CLKD was driven from inv1 in place of inv2 and DRVEN and DRVENB from inv4 in place of inv8 (sampler_ron deck by hand at fast). The drivers' gate nodes then overshot by 45 mV in place of 61 mV, but CLKD overshot by 77 mV in place of 68 mV. The overshoot comes from the input edge of the final inverter through its own channel, and the smaller inverter loads that input less, so its input edge is faster. Reverted.
 
 ## Comparator
 
@@ -42,6 +43,12 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Transfer switches held off while tracking.** To keep the parked pump node out of the sag, an HV PMOS from VDD2, gated by the bootstrap's control node x (at VSS while tracking), pulled both transfer gates to VDD2 while tracking. The other gate pull-up, gated by a pump node at VDD, then conducted from VDD2 to VDD, so VDD2 fell to 1.70 V during tracking and the transfer switch saw 1.66 V at fast. Reverted.
 - **Transfer switches still 1.55 V from drain to source.** A 0.4 pF capacitor on VDD2 takes part of the sag at turn-off and slows the rise of VDD2 at the next lift, which brought the transfer switches to 1.31 V at fast (sampler_ron deck by hand, and 1.35 V with 0.2 pF). It costs first-frame gate drive: 1.71 V at slow and 1.62 V at slow_hot against 1.73 V and 1.64 V without it. The 0.4 pF capacitor is in the design.
 - **Larger refill switches.** 4 um refill PMOS with doubled HV gate inverters brought the transfer switches to 1.51 V at fast, but the larger inverters kicked the refill enables to 1.58 V, and the drive at slow fell to 1.70 V. Reverted.
+- **Thin-oxide stress at the refill gates and enables.** After the transfer switches were fixed, the largest LV pair at fast was 1.49 V (sampler_ron at fast). Each refill enable falls in about 40 ps, and the HV inverter couples that edge into the refill gate, which went 0.17 V below VSS while the refill PMOS still held VDD. Each enable was also pulled 0.16 V below VSS when its pump node fell, because the NOR device gated by the falling phase was then its only hold, and the on HV PMOS of the refill-gate inverter couples the pump node into its gate. Every try below was first run on the sampler_ron deck by hand at fast and slow_hot:
+  - All eight NOR devices as sg13_hv (1 um PMOS, 0.5 um NMOS): the refills started so late that the first-frame gate drive at slow_hot fell to 1.35 V.
+  - 10 fF on each refill enable: the kicks fell to 87 mV on the enable and 65 mV on the refill gate, but the slower fall left the refill PMOS on while its pump node lifted at the restart after tracking (1.50 V), and the gate drive at slow_hot fell to 1.54 V. With 20 fF it was 1.53 V at fast. Two more delay inverters in front of the NANDs brought it to 1.46 V (long-channel inverters 1.44 V), but the drive at slow_hot fell to 1.56 V (1.59 V) and the long-channel version raised the HV pair to 3.31 V. Doubled NOR PMOS on top of the extra inverters gave back little of the drive (1.57 V at slow_hot).
+  - A cascode HV NMOS gated by VDD in the refill-gate pull-down, as on x: the refill gates still went 0.13 V below VSS (1.45 V on the refill PMOS), and the slower pull-down cost 50 mV of gate drive at fast. With a half-width refill-gate PMOS and a 2 um stack, the refill gate no longer reached its pump node before the lift, and the drive at slow_hot fell to 1.35 V.
+  - A capacitor from a node rising on the same edge to each refill gate: from two HV inverters it came too late (0.21 V below VSS), and from d1 and d2 at minimum size it cancelled most of the kick (1.38 V on the refill PMOS) but the swing of the refill gate then kicked d1 and d2 (1.44 V).
+  The design now has the d1 and d2 capacitors (1.14 um cap_cmim), d1 and d2 at three times minimum width, and 1.2 um for the NOR NMOS gated by the own phase. The refill PMOS is at 1.38 V and the enables at 1.40 V. The largest LV pair is 1.395 V at fast (sampler_ron at fast), now shared by the enables, the pump NANDs and CLKD, with 1.603 V of gate drive at slow_hot (sampler_ron at slow_hot).
 
 ## Logic
 
