@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Comparator offset sigma of 5 mV misses the ladder on most dice.
      - serious
      - About 50 um2 per input device, preamplifier gain over the latch.
-     - benches/comparator_offset.sp over 30 seeds at tt gave 4.7 mV sigma for the comparator in the macro, which is open in signoff/pending with the two other designs tried.
+     - Row comparator_offset over 30 seeds at tt: 1.19 mV sigma with the new comparator (4.7 mV before), open in signoff/pending with R14. One ladder run at tt with the kit's mismatch models and seed 7 (the ladder deck run by hand, schematic comparator) read codes 63, 287, 511, 734 and 958 for 64, 288, 512, 736 and 960, so 2 LSB: on such a die a code-centre level still misses 1 LSB.
    * - R6
      - DEC settles only 50 ps before RDY, so the register takes the wrong sum.
      - serious
