@@ -80,7 +80,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
 - **Operating point with the logic at zero.** The whole-ADC benches were moved from `uic` to an operating point. The logic's outputs in d_cosim are 0 at the operating point and take their reset values only after their 0.23 ns delay, so the operating point had the top switch open, the drivers off and the top plates floating at 0.13 V. When the top switch closed, the top plates pulled VCMT 95 mV low, and it was still 6 mV low at the first sampling instant (first run of the new start, tt). Holding the boundary cells at their reset levels and the floating top and bottom plates at theirs for the operating point (benches/adc_start.inc) left a dip of under 1 mV, and VCMT is 0.1 mV from 0.8 VREFP at the first sampling instant (ladder at tt).
-- **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending.
+- **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending. A sixth change left the time step to the truncation-error control with a largest step of 200 ps: the ladder at tt took 333 s for 1060 ns in place of 799 s (63 s a conversion). With the new comparator the same run takes 417 s (79 s a conversion), and the figure stays open.
 
 ## Layout
 
