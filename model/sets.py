@@ -23,10 +23,11 @@ LSB_V = 2 * VREFP / 2**N  # 1.953 mV, full scale 2 V differential
 
 # NOISE
 # Comparator input noise (comparator_noise, estimate from .noise) and the
-# top-plate attenuation (dac_tau, top-plate step over its ideal 250 mV) at each
-# corner. A set takes the largest sigma of the corners where it is used.
-COMPARATOR_NOISE_V = {"tt": 300e-6, "slow": 300e-6, "slow_hot": 300e-6, "fast": 300e-6}
-TOP_PLATE_ATTENUATION = {"tt": 0.93, "slow": 0.93, "slow_hot": 0.93, "fast": 0.93}
+# top-plate attenuation (dac_tau) at each corner, from signoff sim of both
+# benches on the schematic comparator. A set takes the largest sigma of the
+# corners where it is used.
+COMPARATOR_NOISE_V = {"tt": 354.4e-6, "slow": 264.8e-6, "slow_hot": 344.4e-6, "fast": 480.2e-6}
+TOP_PLATE_ATTENUATION = {"tt": 0.9239, "slow": 0.9285, "slow_hot": 0.9284, "fast": 0.9183}
 NOISE_SIGMAS = 3
 
 # SETTLING
