@@ -44,12 +44,12 @@ The Python model, the trim procedure, the mismatch run, the logic's flow, the dr
 
 | TRIM | set | steps | derived for DAC tau | p(k) |
 |---|---|---|---|---|
-| 00 | C (unprogrammed part) | 13 | 1.25 ns | 512 255 116 63 35 19 10 6 3 1 1 1 1 |
-| 01 | B | 12 | 1.1 ns | 512 256 118 63 33 18 10 5 4 2 1 1 |
-| 10 | A | 11 | 0.8 ns | 512 256 121 62 32 16 12 6 3 2 1 |
+| 00 | C (unprogrammed part) | 13 | 1.4 ns | 512 255 112 62 35 20 11 6 3 3 2 1 1 |
+| 01 | B | 12 | 1.1 ns | 512 256 116 62 33 17 10 5 6 3 2 1 |
+| 10 | A | 11 | 0.8 ns | 512 256 119 61 31 16 14 7 4 2 1 |
 | 11 | binary | 10 | | 512 256 128 64 32 16 8 4 2 1 |
 
-Set C cannot be derived at 1.4 ns under the derivation rule (doc/sar_logic.md gives the reason), so it is derived at 1.25 ns. Until the trim procedure exists, every bench runs set B.
+A step with no redundancy may carry 0.25 LSB of settling error, and each set takes the comparator noise of the corners where it is used (doc/sar_logic.md). Until the trim procedure exists, every bench runs set B.
 
 ## Ports
 

@@ -48,18 +48,18 @@ model/sets.py derives the sets and writes rtl/sar_sets_pkg.sv. Every set has p(1
 A set meets its rule when:
 
 - q(k) - e(k) exceeds three comparator noise sigmas at every step where e(k) is above 0.5 LSB,
-- every step with q(k) = 0 has e(k) of 0.1 LSB or less.
+- every step with q(k) = 0 has e(k) of 0.25 LSB or less.
 
-The noise sigma is the comparator's 300 uV rms over the top-plate attenuation of 0.93, so 0.165 LSB. Errors of later steps count as thermal noise. Among the sets of a given length that meet the rule, a deterministic search keeps the one with the largest smallest margin.
+A step with q(k) = 0 cannot correct, so its residue moves the code transitions near its level by up to e(k). A quarter LSB leaves the other quarter of the 0.5 LSB DNL limit to capacitor mismatch. Such a step always follows unit steps and carries at least x / (1 - x) LSB with x = exp(-3 ns / tau), 0.13 LSB at 1.4 ns, so every set exists at its specified tau. An earlier rule of 0.1 LSB admitted no set above 1.251 ns, and set C was then derived at 1.25 ns.
 
-A step with q(k) = 0 always follows unit steps, so it carries at least x / (1 - x) LSB with x = exp(-3 ns / tau). This stays at or below 0.1 LSB only for tau up to 3 ns / ln 11 = 1.251 ns, and no set of any length meets the rule beyond it. Set C is therefore derived at 1.25 ns, which is also the DAC budget at slow_hot, and not at 1.4 ns.
+The noise sigma is the comparator noise (comparator_noise, an estimate from .noise) over the top-plate attenuation (dac_tau) at the corners where the set is used: slow and slow_hot for C, tt for B and fast for A. The figures in model/sets.py come from `signoff sim` of both benches on the schematic comparator. Errors of later steps count as thermal noise. Among the sets of a given length that meet the rule, a deterministic search keeps the one with the largest smallest margin.
 
-| TRIM | set | M | tau | p(k) | smallest margin |
-|---|---|---|---|---|---|
-| 00 | C | 13 | 1.25 ns | 512 255 116 63 35 19 10 6 3 1 1 1 1 | 0.410 LSB (step 7) |
-| 01 | B | 12 | 1.1 ns | 512 256 118 63 33 18 10 5 4 2 1 1 | 2.166 LSB (step 6) |
-| 10 | A | 11 | 0.8 ns | 512 256 121 62 32 16 12 6 3 2 1 | 6.976 LSB (step 4) |
-| 11 | binary | 10 | | 512 256 128 64 32 16 8 4 2 1 | not derived |
+| TRIM | set | M | tau | sigma | p(k) | smallest margin |
+|---|---|---|---|---|---|---|
+| 00 | C | 13 | 1.4 ns | 0.190 LSB | 512 255 112 62 35 20 11 6 3 3 2 1 1 | 2.24 LSB (step 5) |
+| 01 | B | 12 | 1.1 ns | 0.196 LSB | 512 256 116 62 33 17 10 5 6 3 2 1 | 6.14 LSB (step 6) |
+| 10 | A | 11 | 0.8 ns | 0.268 LSB | 512 256 119 61 31 16 14 7 4 2 1 | 11.18 LSB (step 2) |
+| 11 | binary | 10 | | | 512 256 128 64 32 16 8 4 2 1 | not derived |
 
 `python3 -m model.sets --write` rewrites the package and `--check` fails if the committed package differs from the generator or a set breaks a rule. Both print every step's p(k), q(k), e(k) and margin.
 
