@@ -59,7 +59,7 @@ A step with no redundancy may carry 0.25 LSB of settling error, and each set tak
 | VREFP, VREFN | reference | 1.0 V and 0 V |
 | INP, INN | analog in | differential input, each 0 to VREFP |
 | CLK | in | 200 MHz |
-| RST_N | in | asynchronous assertion, released on CLK, active low; hold it for 8 clock cycles with the clock running |
+| RST_N | in | asynchronous assertion, released on CLK, active low; hold it for 8 clock cycles with the clock running, and for 3 us after the supplies and the reference come up |
 | TRIM1, TRIM0 | in | set select, static, read at frame cycle 0 |
 | DOUT9 to DOUT0 | out | code, valid while DONE is high |
 | DONE | out | one cycle per conversion |
@@ -68,17 +68,24 @@ A step with no redundancy may carry 0.25 LSB of settling error, and each set tak
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/ihp-sg13g2`.
+The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout, Magic and Netgen, Python 3 with numpy, pytest, gdstk and the klayout module, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/ihp-sg13g2`, and the layout generator runs with `$PYTHON_EXE` where it is set.
 
 One conversion at the typical corner (the five-level ladder, which converts from reset):
 
     make conversion CORNER=tt
 
-The tests (the project's own tests, the whole sign-off run, then the open items):
+The drawn comparator into build/gds/, and its picture into doc/:
+
+    make layout
+    make render
+
+The tests (the project's own tests, the whole sign-off run of the comparator's and the macro's configurations, then the open items):
 
     make check
 
 `.ci/run` installs what is missing and runs `make check`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
+
+Two runs lie outside CI, and their results are in doc/crossings.md: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make powerup` starts the whole ADC from 0 V.
 
 ## Layout of the project
 
@@ -86,10 +93,11 @@ The tests (the project's own tests, the whole sign-off run, then the open items)
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top level ip/una_sarcode.spice |
 | rtl/ | sar_logic.sv, its clock gate, the generated package of step sets and the d_cosim wrapper |
-| model/ | sets.py, which derives the step sets and writes rtl/sar_sets_pkg.sv |
-| benches/ | ngspice decks of the benches |
+| model/ | sets.py, which derives the step sets and writes rtl/sar_sets_pkg.sv; converter.py, the static DAC and redundant search; mismatch.py, the mismatch bench |
+| layout/ | the comparator's layout generator and its picture renderer |
+| benches/ | ngspice decks of the benches, and the configuration of the runs outside CI |
 | tb/ | the logic testbenches and their runner |
-| tools/ | measurement and run scripts, and the gm/ID sizing sweep (`make sizing`, into build/sizing/) |
-| tests/ | pytest tests of the measurement scripts, the sets and the logic |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | block notes, the design review and the design failures |
+| tools/ | measurement and run scripts, our own rule check of the drawn layout, and the gm/ID sizing sweep (`make sizing`, into build/sizing/) |
+| tests/ | pytest tests of the measurement scripts, the model, the rule check, the layout generator and the logic; tests/cases/ holds their inputs and tests/faults/ the planted faults |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| doc/ | block notes, the layout note and picture, the crossings, the design review and the design failures |
