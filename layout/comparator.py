@@ -753,8 +753,16 @@ def build(netlist, name, output):
     groups = [([track], False) for track in pack(sorted(plain, key=lambda n: (pmos_share(n), n)))]
     block = pack(sorted((left for left, _ in split), key=lambda n: (pmos_share(n) + pmos_share(sigma[n]), n)))
     crossing.sort(key=lambda pair: (pair[0] in INPUTS, -sum(sum(sides[n]) for n in pair)))
+    # A latch output pair moves on one side only until the next decision, so its tracks
+    # are shielded from their neighbours. Coupled to OUTN and DN, DEC made the latch
+    # lean towards its last decision.
+    shield = [("VSS", None, None)]
     for first, second in crossing:
-        block = [[(first, *segment(*spans[first]))]] + block + [[(second, *segment(*spans[second]))]]
+        inner, outer = [(first, *segment(*spans[first]))], [(second, *segment(*spans[second]))]
+        if first in PORTS and first not in INPUTS or second in PORTS and second not in INPUTS:
+            block = [shield, inner, shield] + block + [shield, outer, shield]
+        else:
+            block = [inner] + block + [outer]
     if block:
         groups.append((block, True))
 
