@@ -1,8 +1,8 @@
 .subckt comparator INP INN CLKC DEC RDY VDD VSS
 
 * CLOCK PHASES
-xmcbp CLKCB CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-xmcbn CLKCB CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmcbp CLKCB CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmcbn CLKCB CLKC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xmclp CLKL CLKCB VDD VDD sg13_lv_pmos w=1u l=0.2u ng=2
 xmcln CLKL CLKCB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1
 
@@ -34,24 +34,24 @@ xmpre2 DN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * StrongARM on DP and DN, clocked a slow inverter after CLKC so that the
 * preamplifier gain has built up when it fires.
 xmlt LT CLKL VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
-xmli1 LA DP LT VSS sg13_lv_nmos w=12u l=0.3u ng=2
-xmli2 LB DN LT VSS sg13_lv_nmos w=12u l=0.3u ng=2
-xmln1 OUTP OUTN LA VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmln2 OUTN OUTP LB VSS sg13_lv_nmos w=4u l=0.13u ng=1
-xmlp1 OUTP OUTN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmlp2 OUTN OUTP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
-xmrs1 OUTP CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmrs2 OUTN CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmli1 LA DP LT VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xmli2 LB DN LT VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xmln1 OUTP OUTN LA VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xmln2 OUTN OUTP LB VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xmlp1 OUTP OUTN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xmlp2 OUTN OUTP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+xmrs1 OUTP CLKL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xmrs2 OUTN CLKL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmrs3 LA CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmrs4 LB CLKL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * OUTPUT BUFFERS
 * The SR latch loads the latch outputs only through these inverters, whose state
 * in reset never depends on the last decision.
-xmobp1 SETN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmobn1 SETN OUTP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmobp2 SETP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmobn2 SETP OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmobp1 SETN OUTP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmobn1 SETN OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xmobp2 SETP OUTN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+xmobn2 SETP OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OUTPUT LATCH
 * DEC is set straight from OUTN and cleared from the buffered OUTP, which saves
@@ -61,12 +61,12 @@ xmobn2 SETP OUTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * its drain is high, so each output also carries a gate-only dummy on the other
 * side's node. Without them the latch leaned towards the opposite of the last
 * decision, and the first decision after power-up was wrong at fast.
-xmsp1 DEC OUTN VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-xmsn1 DEC SETN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmsp2 DECB OUTP VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
-xmsn2 DECB SETP VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmsd1 DECB OUTN DECB VDD sg13_lv_pmos w=0.7u l=0.13u ng=1    $ dummy of xmsp1
-xmsd2 DEC OUTP DEC VDD sg13_lv_pmos w=0.7u l=0.13u ng=1      $ dummy of xmsp2
+xmsp1 DEC OUTN VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xmsn1 DEC SETN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xmsp2 DECB OUTP VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2
+xmsn2 DECB SETP VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+xmsd1 DECB OUTN DECB VDD sg13_lv_pmos w=1.4u l=0.13u ng=1    $ dummy of xmsp1
+xmsd2 DEC OUTP DEC VDD sg13_lv_pmos w=1.4u l=0.13u ng=1      $ dummy of xmsp2
 xmkp1 DEC DECB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
 xmkn1 DEC DECB VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 xmkp2 DECB DEC VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1
@@ -75,20 +75,20 @@ xmkn2 DECB DEC VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 * READY DELAY
 * V1 falls once either buffer output is high. The PMOS stack is doubled in both
 * orders so that SETP and SETN see the same gates.
-xmv1 V1 SETP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xmv2 V1 SETN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xmv3 V2 SETP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmv4 V1 SETN V2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmv5 V3 SETN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmv6 V1 SETP V3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmd1p D1 V1 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1          $ L sets the DEC to RDY lead
-xmd1n D1 V1 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
-xmd2p D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
-xmd2n D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
-xmd3p D3 D2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
-xmd3n D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
-xmd4p D4 D3 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
-xmd4n D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
+xmv1 V1 SETP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmv2 V1 SETN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xmv3 V2 SETP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmv4 V1 SETN V2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmv5 V3 SETN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmv6 V1 SETP V3 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xmd1p D1 V1 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1          $ L sets the DEC to RDY lead
+xmd1n D1 V1 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
+xmd2p D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
+xmd2n D2 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
+xmd3p D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
+xmd3n D3 D2 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
+xmd4p D4 D3 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
+xmd4n D4 D3 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
 xmrdyp RDY D4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmrdyn RDY D4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
