@@ -34,8 +34,8 @@ xmpre2 DN CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * StrongARM on DP and DN, clocked a slow inverter after CLKC so that the
 * preamplifier gain has built up when it fires.
 xmlt LT CLKL VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
-xmli1 LA DP LT VSS sg13_lv_nmos w=24u l=0.3u ng=4
-xmli2 LB DN LT VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xmli1 LA DP LT VSS sg13_lv_nmos w=12u l=0.3u ng=2
+xmli2 LB DN LT VSS sg13_lv_nmos w=12u l=0.3u ng=2
 xmln1 OUTP OUTN LA VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmln2 OUTN OUTP LB VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xmlp1 OUTP OUTN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
@@ -81,14 +81,14 @@ xmv3 V2 SETP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmv4 V1 SETN V2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmv5 V3 SETN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 xmv6 V1 SETP V3 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-xmd1p D1 V1 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1          $ L sets the DEC to RDY lead
-xmd1n D1 V1 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
-xmd2p D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
-xmd2n D2 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
-xmd3p D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
-xmd3n D3 D2 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
-xmd4p D4 D3 VDD VDD sg13_lv_pmos w=0.6u l=0.35u ng=1
-xmd4n D4 D3 VSS VSS sg13_lv_nmos w=0.6u l=0.35u ng=1
+xmd1p D1 V1 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1          $ L sets the DEC to RDY lead
+xmd1n D1 V1 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
+xmd2p D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
+xmd2n D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
+xmd3p D3 D2 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
+xmd3n D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
+xmd4p D4 D3 VDD VDD sg13_lv_pmos w=0.3u l=0.35u ng=1
+xmd4n D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.35u ng=1
 xmrdyp RDY D4 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xmrdyn RDY D4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
