@@ -16,31 +16,31 @@ The comparator is a dynamic integrating preamplifier driving an NMOS StrongARM l
 
 While CLKC is low, DP and DN are precharged to VDD, the reservoir node RES is emptied to VSS, and the pair's common source TAIL floats up to the cut-off level of the input pair (about 0.63 V at tt). The latch outputs OUTP and OUTN and its inner nodes LA and LB are precharged to VDD.
 
-When CLKC rises, TAIL is connected to RES. Charge sharing pulls TAIL down by about 0.2 V, and the input pair discharges DP and DN at rates set by the input difference. The charge it moves ends up on RES, so TAIL climbs back towards cut-off and the current fades. RES is held only by two 8 x 8 um cap_cmim, one to INP and one to INN. Most of the charge that TAIL sheds into RES at the edge was drawn from the top plates by the forming channel of the pair, and RES rising pushes it back into both plates with the same time course. The charge drawn from the supply is that of RES and of DP and DN, and the pair's gate area only sets how far TAIL first drops. CLKL rises one slow inverter later (about 0.13 ns at tt and 0.2 ns at the slow corners) and turns on the latch tail. The side whose preamplifier output has fallen further discharges its inner node more slowly, so the opposite latch output falls and the cross-coupled pairs regenerate.
+When CLKC rises, TAIL is connected to RES. Charge sharing pulls TAIL down by about 0.2 V, and the input pair discharges DP and DN at rates set by the input difference. The charge it moves ends up on RES, so TAIL climbs back towards cut-off and the current fades. RES is held only by two 8 x 8 um cap_cmim, one to INP and one to INN. Most of the charge that TAIL sheds into RES at the edge was drawn from the top plates by the forming channel of the pair, and RES rising pushes it back into both plates with the same time course. The charge drawn from the supply is that of RES and of DP and DN, and the pair's gate area only sets how far TAIL first drops. CLKL rises one slow inverter later and turns on the latch tail. The side whose preamplifier output has fallen further discharges its inner node more slowly, so the opposite latch output falls and the cross-coupled pairs regenerate.
 
 Each input device is drawn as four separate instances (xmin1a to xmin1d, xmin2a to xmin2d) of W = 25 um, L = 0.8 um, the units of a common-centroid quad, so each device has 80 um2. Every unit has its own mismatch draw, including the per-instance length and width errors, which average over the four.
 
-OUTN falling sets DEC directly through a PMOS, and OUTP falling clears it through an inverter and an NMOS. DECB is set and cleared the same way from the other side, so both latch outputs carry the same gates, and weak keepers hold DEC and DECB through reset. A set PMOS loads its latch output with its whole channel only while its drain is high, so each latch output also drives a gate-only 0.7 um PMOS on the other side's node (DECB for OUTN, DEC for OUTP). The load on each latch output then no longer depends on the last decision. V1 falls once either buffered latch output is high and starts the ready delay, four inverters of L = 0.35 um and a driver.
+OUTN falling sets DEC directly through a PMOS, and OUTP falling clears it through an inverter and an NMOS. DECB is set and cleared the same way from the other side, so both latch outputs carry the same gates, and weak keepers hold DEC and DECB through reset. A set PMOS loads its latch output with its whole channel only while its drain is high, so each latch output also drives a gate-only 1.4 um PMOS on the other side's node (DECB for OUTN, DEC for OUTP). The load on each latch output then no longer depends on the last decision. V1 falls once either buffered latch output is high and starts the ready delay, four inverters of 0.6/0.35 um and a driver.
 
 ## Results
 
-Schematic with estimated loads. The timing figures come from `signoff sim comparator_timing` at each corner: 1 mV of each sign from 50 ohm with 5 pF on each input, DEC and RDY each driving 15 fF, and CLKC through two inverters from a 50 ohm source with 100 ps edges. Noise and gain come from `signoff sim comparator_noise`, the kick from `signoff sim comparator_kick`, and recovery from `signoff sim comparator_recovery`.
+Schematic at commit 9660eb3. The timing figures come from `signoff sim comparator_timing` at each corner: 1 mV of each sign from 50 ohm with 5 pF on each input, DEC and RDY each driving 15 fF, and CLKC through two inverters from a 50 ohm source with 100 ps edges. Noise and gain come from `signoff sim comparator_noise`, the kick from `signoff sim comparator_kick`, and recovery from `signoff sim comparator_recovery`.
 
 | figure | tt | slow | slow_hot | fast | goal |
 |---|---|---|---|---|---|
-| decision_ns (CLKC to DEC, worst sign) | 0.50 | 0.93 | 0.84 | 0.32 | 0.6 slow and slow_hot |
-| dec_to_rdy_ns (DEC settled to RDY, smaller sign) | 0.39 | 0.48 | 0.61 | 0.26 | 0.25, 0.45 slow and slow_hot |
-| rdy_ns (CLKC to RDY, worst sign) | 0.92 | 1.46 | 1.49 | 0.61 | 1.5 slow and slow_hot |
-| frame_current_ua (13 of 40 cycles clocked) | 24.3 | 20.6 | 22.7 | 26.6 | 20 tt |
+| decision_ns (CLKC to DEC, worst sign) | 0.50 | 0.94 | 0.83 | 0.32 | 0.6 slow and slow_hot |
+| dec_to_rdy_ns (DEC settled to RDY, smaller sign) | 0.39 | 0.47 | 0.62 | 0.27 | 0.25, 0.45 slow and slow_hot |
+| rdy_ns (CLKC to RDY, worst sign) | 0.92 | 1.48 | 1.49 | 0.60 | 1.5 slow and slow_hot |
+| frame_current_ua (13 of 40 cycles clocked) | 28.9 | 23.8 | 26.6 | 32.1 | 20 tt |
 | wrong_decisions (7 alternating decisions) | 0 | 0 | 0 | 0 | 0 |
-| kickback_mv (one top plate, 5 pF from 50 ohm) | 1.6 | 1.5 | 1.5 | 1.6 | |
-| kick_diff_mv (DAC top plates, codes 960 and 64) | 0.98 | 0.72 | 0.59 | 1.29 | 0.5 |
-| kick_cm_mv (DAC top plates, codes 960 and 64) | 6.9 | 5.4 | 5.8 | 7.9 | |
-| preamp_gain (where the latch outputs leave reset) | 1.97 | 1.95 | 1.85 | 1.83 | 10 |
-| noise_uv (estimate from .noise) | 354 | 265 | 344 | 480 | 300, limit 400 at slow_hot |
+| kickback_mv (one top plate, 5 pF from 50 ohm) | 1.7 | 1.5 | 1.5 | 1.7 | |
+| kick_diff_mv (DAC top plates, codes 960 and 64) | 1.10 | 0.74 | 0.93 | 1.23 | 0.5 |
+| kick_cm_mv (DAC top plates, codes 960 and 64) | 6.4 | 5.4 | 5.6 | 7.4 | |
+| preamp_gain (where the latch outputs leave reset) | 2.03 | 1.92 | 1.88 | 1.88 | 10 |
+| noise_uv (estimate from .noise) | 217 | 175 | 239 | 238 | 300, limit 400 at slow_hot |
 | recovery_errors | 0 | 0 | 0 | 0 | 0 |
 
-`signoff sim comparator_offset --samples 30` at tt (seeds 1 to 30 of the kit's mismatch library) gave offsets from -3.1 to +2.3 mV with a sigma of 1.19 mV, against the 0.9 mV goal. The half-width of the bracket was 0.02 to 0.16 mV.
+Before the latch was resized for its wiring, `signoff sim comparator_offset --samples 30` at tt (seeds 1 to 30 of the kit's mismatch library) gave offsets from -3.1 to +2.3 mV with a sigma of 1.19 mV, against the 0.9 mV goal. The half-width of the bracket was 0.02 to 0.16 mV.
 
 `signoff sim ladder --corner tt` reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 72.4 uA of supply current for the whole ADC, without top-plate capacitors.
 
@@ -52,7 +52,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - A preamplifier copy with CLKC high, TAIL held at its level half way through the window and DP and DN held through inductors half way between VDD and their level at the end of the window gives the input-referred density. It is integrated over 1/(2 Tint), the noise bandwidth of an integrator of window Tint. The dynamic-bias current falls during the window, so one bias point is an approximation.
 - A latch copy with DP and DN driven at their level at the end of the window and the latch outputs held at their common mode there gives the latch density. The noise current into the holding sources is sensed by noiseless controlled sources and referred to DP. It is integrated over 1/(2 Tregen) and divided by the square of the preamplifier gain.
 
-Both densities are read at 100 MHz. At slow_hot the preamplifier gives 189 uV, the latch 288 uV and the sum 344 uV. At fast the regeneration window is short (0.14 ns), so the latch term reaches 458 uV and the sum 480 uV. The latch term is large because the preamplifier gain is below 2 where the latch fires. The testbench reaches DP, DN, TAIL, CLKL, OUTP and OUTN by their hierarchical names, so the extracted netlist must keep these names.
+Both densities are read at 100 MHz. Before the latch was resized for its wiring, at slow_hot the preamplifier gave 189 uV, the latch 288 uV and the sum 344 uV, and at fast, with a regeneration window of 0.14 ns, the latch term reached 458 uV. The latch term is large because the preamplifier gain is below 2 where the latch fires. The resized circuit gives 239 uV at slow_hot and 238 uV at fast. The testbench reaches DP, DN, TAIL, CLKL, OUTP and OUTN by their hierarchical names, so the extracted netlist must keep these names.
 
 ## Kickback
 
@@ -60,12 +60,13 @@ Both densities are read at 100 MHz. At slow_hot the preamplifier gives 189 uV, t
 
 The pair's channel, which forms as TAIL drops at the clock edge, draws charge from both top plates. Without the reservoir capacitors to the inputs this kicked both plates down by 21 to 32 mV. A top plate is held by the bottom plates only through their drivers, which are mostly PMOS on the side at code 960 and mostly NMOS on the other, so within the first 100 ps the two plates answer a common-mode charge differently, and 12 to 15% of every common-mode step appears between them.
 
-With RES on the inputs the edge is mostly cancelled, and the common-mode kick is 5 to 8 mV. What is left comes from three places: the clock edge itself (CLKC through the tail switch into RES, and DP and DN rising above VDD), the integration, where the pair's gate-drain capacitance and RES do not quite balance, and the moment the latch fires, when the latch tail falls and pulls DP and DN down through the latch input devices. The last one sets the 1.29 mV at fast and the 0.98 mV at tt. The goal of 0.5 mV needs every common-mode step below about 4 mV.
+With RES on the inputs the edge is mostly cancelled, and the common-mode kick is 5 to 8 mV. What is left comes from three places: the clock edge itself (CLKC through the tail switch into RES, and DP and DN rising above VDD), the integration, where the pair's gate-drain capacitance and RES do not quite balance, and the moment the latch fires, when the latch tail falls and pulls DP and DN down through the latch input devices. The last one sets the 1.23 mV at fast and the 1.10 mV at tt. With latch input devices of 24 um in place of 12 um the kick rose to 1.84 mV at tt and 1.73 mV at fast. The goal of 0.5 mV needs every common-mode step below about 4 mV.
 
 ## Open points
 
-- The kick is 0.59 to 1.29 mV against the 0.5 mV goal. The ladder at tt has no code error without top-plate capacitors, so the whole-ADC limit is met with this margin.
-- The decision time (0.93 ns at slow), the frame current (24.3 uA at tt), the preamplifier gain (1.8 to 2.0), the offset (1.19 mV sigma) and the noise at tt and fast (354 and 480 uV against 300 uV) miss their goals. The locked noise row (400 uV at slow_hot) is met with 344 uV.
+- The kick is 0.74 to 1.23 mV against the 0.5 mV goal. The ladder at tt has no code error without top-plate capacitors, so the whole-ADC limit is met with this margin.
+- The decision time (0.94 ns at slow), the frame current (28.9 uA at tt), the preamplifier gain (1.9 to 2.0) and the offset (1.19 mV sigma before the resizing) miss their goals. The locked noise row (400 uV at slow_hot) is met with 239 uV.
+- The extracted comparator is much slower than the schematic, and RDY comes 3.0 ns after the clock at slow. The circuit is sized so that every ready row still holds on the schematic, and the comparator is simulated in the macro from its schematic until the extracted timing holds (see the comparator layout note, section Timing of the extracted comparator).
 - A larger reservoir buys gain and noise with decision time. With 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow and the lead fell to 0.44 ns. With 8.5 x 8.5 um RDY came at 1.51 ns at slow. The ready rows have no margin left at 8 x 8 um (1.49 ns at slow_hot).
 - The preamplifier gain where the latch outputs leave reset is near 2. The gain of an integrator is its gm/ID times the fall of its outputs, which is 13 to 20 per volt here, and the NMOS latch inputs stop working once DP and DN fall below about 0.6 V, so more gain needs a later latch and the decision time is already above its goal.
 - At 1.08 V both cross-coupled pairs of the latch are near threshold around mid-rail at -40 C, and regeneration there takes about 0.45 ns.

@@ -39,6 +39,13 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Delayed precharge clock.** Releasing the precharge devices one inverter after CLKC, so that they still hold DP and DN while the pair's channel forms, lowered the peak of DP at fast from 1.38 to 1.35 V and the differential kick from 1.28 to 1.24 mV. A 0.6 um precharge device on top of it gave 1.36 V, and a 4 um latch tail device left the peak at 1.38 V. The rest of the rise comes with the fall of TAIL, when part of the forming channel's charge is taken from the drains (timing testbench at fast, run by hand). Neither change was kept.
 - **First decision after the operating point.** A set PMOS whose drain is high loads its latch output with its whole channel, so the latch output whose set device had fired last was the heavier one, and the latch leaned towards the opposite of the last decision. At fast this turned the first decision after the operating point. A gate-only dummy PMOS of 0.7 um on each latch output, with its source and drain on the other side's node (DECB for OUTN, DEC for OUTP), balances the load and corrects it at every corner. Dummies of 0.8, 1 and 1.25 um also corrected it, and 2.5 um slowed the decision at fast from 0.32 to 0.36 ns. With 1 um RDY came 1.4996 ns after the clock at slow_hot, so 0.7 um was kept.
 - **Sixth design (in the macro).** The fifth design with its reservoir as two 8 x 8 um cap_cmim from RES to the inputs and the dummy set PMOS. comparator_kick gives 0.98, 0.72, 0.59 and 1.29 mV at tt, slow, slow_hot and fast (from 5.1, 3.2, 2.7 and 4.8 mV), the ladder at tt reads every level exactly, and every decision is right at every corner. The reservoir to ground shrank from 144 to 128 um2 of cap_cmim, so the preamplifier gain fell to 1.8 to 2.0 and the noise estimate rose to 344 uV at slow_hot (from 279 uV) and 480 uV at fast. The kick, decision time, frame current, gain, offset (1.19 mV sigma over 30 seeds at tt) and the noise at tt and fast still miss their goals, and a 9 x 9 um pair, which meets the noise, breaks the ready time at slow (1.63 ns).
+- **Sized for the extracted loads, first pass.** With the layout key set, `comparator_timing` was run at slow and fast on each trial (scratch copies with the VSS shields on DEC and DECB). The slow corner is set by the latch: when it fires, DP and DN are near 0.55 V, the latch inputs are close to threshold at -40 C, and OUTN needs 0.37 ns to fall from half the supply to 30% against 0.24 ns on the schematic. The extracted figures at slow, as decision, DEC to RDY and RDY:
+  - CLKL pull-up 3 um, CLKC inverter doubled, latch inputs 24 um, latch cross pairs 8 and 6 um, set devices 5 and 3 um with 1.4 um dummies, latch buffers 4/1 um, NOR pull-downs 2 um: 1.05, 0.58 and 1.72 ns, and 0.22 ns of lead at fast. A pull-up of 4 um, a latch tail of 24 um gained 0.01 ns, and latch cross pairs of 12 and 9 um lost 0.02 ns.
+  - With the ready delay as four inverters of 1/0.35 um the lead was 0.77 ns at slow and 0.40 ns at fast, and with 1.5/0.3 um 0.58 and 0.29 ns. A delay of long devices keeps a smaller ratio of slow to fast (1.8 to 2.0 against 2.7 for 0.6/0.13 um).
+  - The best pass, with the ready delay as two inverters of 1.5/0.5 um, gave 1.05, 0.51 and 1.66 ns at slow, 0.94, 0.64 and 1.68 ns at slow_hot, 0.55, 0.41 and 1.03 ns at tt and 0.35, 0.28 and 0.66 ns at fast, so RDY still missed 1.5 ns by 0.16 ns. On the schematic this circuit made a wrong first decision at slow, because of the 3 um CLKL pull-up, and its lead fell to 0.36 ns at slow and 0.20 ns at fast. With the pull-up back at 1 um and two inverters of 1/0.65 um, the schematic held at slow and fast but RDY came at 1.53 ns at slow_hot.
+  - The circuit of commit a2dca2f kept the 1 um pull-up, the 24 um latch inputs and four ready inverters of 0.6/0.35 um. It held every ready row on the schematic with a little more margin than before (0.465 ns of lead at slow, 0.262 ns at fast, RDY at 1.43 ns at slow_hot), and extracted it gave RDY at 2.40 ns at slow and 2.54 ns at slow_hot. The doubled latch inputs raised the schematic kick_diff_mv to 1.84, 0.83, 1.25 and 1.73 mV at tt, slow, slow_hot and fast (0.98, 0.72, 0.59 and 1.29 mV before), so they were taken back.
+  - The circuit of commit 9660eb3 keeps the latch inputs at 12 um and the ready delay at 0.3/0.35 um and resizes the rest. Extracted it gives RDY at 3.03 ns at slow and 3.28 ns at slow_hot, and the decision at 1.38 and 1.29 ns. The decision must gain about 0.5 ns at slow, and the ready delay must be resized for its wiring, before RDY can meet 1.5 ns with a lead of 0.45 ns. This is open.
+- **Extracted recovery at slow.** `comparator_recovery` on the extracted netlist gives 2 wrong 1 mV decisions after 0.4 V ones at slow, on the layout of commit a25a739 and on commit a2dca2f alike, and none at fast. The schematic gives none at either corner. This is open.
 
 ## DAC half
 
@@ -87,3 +94,4 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Clock devices on the axis.** Placing the single devices of the latch clock and tail (CLKL, CLKC, LT) on the axis between the latch halves cut CLKL from 28 to 20 fF, but the clock nets then coupled unevenly into the mirrored nets (1.4 fF from CLKL to DN, less than 1.2 fF to DP), and the extracted comparator never raised DEC for 1 mV at tt. The single devices stay outside the input rows, so only mirrored pairs stand near the axis.
 - **Both input MIMs on one side.** With the reservoir split into MIMs from RES to INP and to INN, both stood on the right of the PMOS row, and the extracted comparator did not decide in the noise testbench at slow_hot. The MIMs of a mirrored pair now stand at mirrored places, and the noise estimate is 207.7 uV.
 - **Wider track pitch.** At 0.64 um in place of 0.56 um the total wiring fell from 338 to 328 fF, but OUTP and OUTN rose from 23.5 to 24.0 fF and D1 to D4 from 7.0 to 7.4 fF, because their straps grew longer than their tracks' coupling fell. The pitch stays at 0.56 um.
+- **Latch leaning towards its last decision, extracted.** In the nested block the DEC track lay between DN and OUTN (4.0 fF to DN, 4.3 fF to OUTN, and DECB the same on the other side). Both latch outputs fall together after the clock edge, so the set PMOS on the side whose latch output was low starts to raise it, and the coupling holds that side's latch output up. With the CLKL pull-up at 2 um the extracted comparator decided 0 in every cycle at fast (`comparator_timing`, scratch copy of commit a25a739 with the later ready-delay sizing), and it decided correctly once those six couplings were moved to ground in the extracted netlist. DEC and DECB now run between VSS shields, which leaves 0.7 fF to OUTN and 0.1 fF to DN and costs four tracks (DP and DN from 35 to 40 fF, OUTP and OUTN from 27 to 30 fF). With the shields a 2 um pull-up decides correctly at fast (0.49 ns). On the unchanged circuit (commit 11e2136) RDY came at 3.51, 3.70, 2.20 and 1.39 ns at slow, slow_hot, tt and fast (3.68, 3.90, 2.32 and 1.47 ns before), and the decision at 1.78, 1.65, 0.96 and 0.59 ns (1.72, 1.54, 0.89 and 0.56 ns before).
