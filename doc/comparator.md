@@ -42,7 +42,7 @@ Schematic at commit 9660eb3. The timing figures come from `signoff sim comparato
 
 Before the latch was resized for its wiring, `signoff sim comparator_offset --samples 30` at tt (seeds 1 to 30 of the kit's mismatch library) gave offsets from -3.1 to +2.3 mV with a sigma of 1.19 mV, against the 0.9 mV goal. The half-width of the bracket was 0.02 to 0.16 mV.
 
-`signoff sim ladder --corner tt` reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 72.4 uA of supply current for the whole ADC, without top-plate capacitors.
+`signoff sim ladder --corner tt` with the extracted comparator of commit 9660eb3 reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 92.7 uA of supply current for the whole ADC, without top-plate capacitors.
 
 ## Noise estimate
 

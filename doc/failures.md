@@ -44,7 +44,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
   - With the ready delay as four inverters of 1/0.35 um the lead was 0.77 ns at slow and 0.40 ns at fast, and with 1.5/0.3 um 0.58 and 0.29 ns. A delay of long devices keeps a smaller ratio of slow to fast (1.8 to 2.0 against 2.7 for 0.6/0.13 um).
   - The best pass, with the ready delay as two inverters of 1.5/0.5 um, gave 1.05, 0.51 and 1.66 ns at slow, 0.94, 0.64 and 1.68 ns at slow_hot, 0.55, 0.41 and 1.03 ns at tt and 0.35, 0.28 and 0.66 ns at fast, so RDY still missed 1.5 ns by 0.16 ns. On the schematic this circuit made a wrong first decision at slow, because of the 3 um CLKL pull-up, and its lead fell to 0.36 ns at slow and 0.20 ns at fast. With the pull-up back at 1 um and two inverters of 1/0.65 um, the schematic held at slow and fast but RDY came at 1.53 ns at slow_hot.
   - The circuit of commit a2dca2f kept the 1 um pull-up, the 24 um latch inputs and four ready inverters of 0.6/0.35 um. It held every ready row on the schematic with a little more margin than before (0.465 ns of lead at slow, 0.262 ns at fast, RDY at 1.43 ns at slow_hot), and extracted it gave RDY at 2.40 ns at slow and 2.54 ns at slow_hot. The doubled latch inputs raised the schematic kick_diff_mv to 1.84, 0.83, 1.25 and 1.73 mV at tt, slow, slow_hot and fast (0.98, 0.72, 0.59 and 1.29 mV before), so they were taken back.
-  - The circuit of commit 9660eb3 keeps the latch inputs at 12 um and the ready delay at 0.3/0.35 um and resizes the rest. Extracted it gives RDY at 3.03 ns at slow and 3.28 ns at slow_hot, and the decision at 1.38 and 1.29 ns. The decision must gain about 0.5 ns at slow, and the ready delay must be resized for its wiring, before RDY can meet 1.5 ns with a lead of 0.45 ns. This is open.
+  - The circuit of commit 9660eb3 keeps the latch inputs at 12 um and the ready delay at 0.3/0.35 um and resizes the rest. Extracted it gives RDY at 3.03 ns at slow and 3.28 ns at slow_hot, and the decision at 1.38 and 1.29 ns. The decision must gain about 0.5 ns at slow, and the ready delay must be resized for its wiring, before RDY can meet 1.5 ns with a lead of 0.45 ns. The whole-ADC ladder at tt with this extracted comparator still reads every code right. This is open.
 - **Extracted recovery at slow.** `comparator_recovery` on the extracted netlist gives 2 wrong 1 mV decisions after 0.4 V ones at slow, on the layout of commit a25a739 and on commit a2dca2f alike, and none at fast. The schematic gives none at either corner. This is open.
 
 ## DAC half
