@@ -42,7 +42,7 @@ Schematic at commit 9660eb3. The timing figures come from `signoff sim comparato
 
 Before the latch was resized for its wiring, `signoff sim comparator_offset --samples 30` at tt (seeds 1 to 30 of the kit's mismatch library) gave offsets from -3.1 to +2.3 mV with a sigma of 1.19 mV, against the 0.9 mV goal. The half-width of the bracket was 0.02 to 0.16 mV.
 
-`signoff sim ladder --corner tt` with the extracted comparator of commit 9660eb3 reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 92.7 uA of supply current for the whole ADC, without top-plate capacitors.
+`signoff sim ladder --corner tt` with the extracted comparator of commit 9660eb3 reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 92.7 uA of supply current for the whole ADC, without top-plate capacitors. With the schematic of the same commit it reads 65, 288, 512, 736 and 959 (1 LSB of code error, at its limit), with 77.0 uA. Before the resizing the schematic read every code right.
 
 ## Noise estimate
 
@@ -64,7 +64,7 @@ With RES on the inputs the edge is mostly cancelled, and the common-mode kick is
 
 ## Open points
 
-- The kick is 0.74 to 1.23 mV against the 0.5 mV goal. The ladder at tt has no code error without top-plate capacitors, so the whole-ADC limit is met with this margin.
+- The kick is 0.74 to 1.23 mV against the 0.5 mV goal. The ladder at tt reads the end codes 1 LSB inwards on the schematic, so the whole-ADC limit is met with no margin left.
 - The decision time (0.94 ns at slow), the frame current (28.9 uA at tt), the preamplifier gain (1.9 to 2.0) and the offset (1.19 mV sigma before the resizing) miss their goals. The locked noise row (400 uV at slow_hot) is met with 239 uV.
 - The extracted comparator is much slower than the schematic, and RDY comes 3.0 ns after the clock at slow. The circuit is sized so that every ready row still holds on the schematic, and the comparator is simulated in the macro from its schematic until the extracted timing holds (see the comparator layout note, section Timing of the extracted comparator).
 - A larger reservoir buys gain and noise with decision time. With 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow and the lead fell to 0.44 ns. With 8.5 x 8.5 um RDY came at 1.51 ns at slow. The ready rows have no margin left at 8 x 8 um (1.49 ns at slow_hot).
