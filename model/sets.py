@@ -26,7 +26,7 @@ LSB_V = 2 * VREFP / 2**N  # 1.953 mV, full scale 2 V differential
 # top-plate attenuation (dac_tau) at each corner, from signoff sim of both
 # benches on the schematic comparator. A set takes the largest sigma of the
 # corners where it is used.
-COMPARATOR_NOISE_V = {"tt": 354.4e-6, "slow": 264.8e-6, "slow_hot": 344.4e-6, "fast": 480.2e-6}
+COMPARATOR_NOISE_V = {"tt": 217.1e-6, "slow": 174.5e-6, "slow_hot": 239.3e-6, "fast": 238.4e-6}
 TOP_PLATE_ATTENUATION = {"tt": 0.9239, "slow": 0.9285, "slow_hot": 0.9284, "fast": 0.9183}
 NOISE_SIGMAS = 3
 

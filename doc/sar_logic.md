@@ -56,9 +56,9 @@ The noise sigma is the comparator noise (comparator_noise, an estimate from .noi
 
 | TRIM | set | M | tau | sigma | p(k) | smallest margin |
 |---|---|---|---|---|---|---|
-| 00 | C | 13 | 1.4 ns | 0.190 LSB | 512 255 112 62 35 20 11 6 3 3 2 1 1 | 2.24 LSB (step 5) |
-| 01 | B | 12 | 1.1 ns | 0.196 LSB | 512 256 116 62 33 17 10 5 6 3 2 1 | 6.14 LSB (step 6) |
-| 10 | A | 11 | 0.8 ns | 0.268 LSB | 512 256 119 61 31 16 14 7 4 2 1 | 11.18 LSB (step 2) |
+| 00 | C | 13 | 1.4 ns | 0.132 LSB | 512 255 112 62 35 20 11 6 3 3 2 1 1 | 2.42 LSB (step 5) |
+| 01 | B | 12 | 1.1 ns | 0.120 LSB | 512 256 116 62 33 17 10 5 6 3 2 1 | 6.37 LSB (step 6) |
+| 10 | A | 11 | 0.8 ns | 0.133 LSB | 512 256 119 61 31 16 14 7 4 2 1 | 11.58 LSB (step 2) |
 | 11 | binary | 10 | | | 512 256 128 64 32 16 8 4 2 1 | not derived |
 
 `python3 -m model.sets --write` rewrites the package and `--check` fails if the committed package differs from the generator or a set breaks a rule. Both print every step's p(k), q(k), e(k) and margin.
