@@ -30,18 +30,18 @@ The comparator (schematic, comparator_timing and comparator_noise):
 
 | figure | limit | fast_hot_low | fast_hot_high | slow_hot_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| noise (uV, estimate from .noise) | 400 at slow_hot, 300 goal | 470 | 604 | 512 | 323 |
-| preamplifier gain | 10 goal | 1.62 | 1.48 | 1.43 | 2.27 |
-| decision (ns) | 0.6 goal at slow | 0.52 | 0.37 | 0.83 | 0.32 |
-| clock to ready (ns) | 1.5 or less at slow | 1.00 | 0.73 | 1.49 | 0.61 |
-| DEC ahead of RDY (ns) | 0.25 or more, 0.45 at slow | 0.44 | 0.34 | 0.61 | 0.26 |
-| frame current (uA) | 20 goal at tt | 24.9 | 30.2 | 21.8 | 27.4 |
+| noise (uV, estimate from .noise) | 400 at slow_hot, 300 every corner | 286 | 332 | 316 | 179 |
+| preamplifier gain | 10 | 1.67 | 1.53 | 1.42 | 2.37 |
+| decision (ns) | 0.6 at slow | 0.51 | 0.36 | 0.81 | 0.32 |
+| clock to ready (ns) | 1.5 or less at slow | 0.98 | 0.72 | 1.48 | 0.60 |
+| DEC ahead of RDY (ns) | 0.25 or more, 0.45 at slow | 0.44 | 0.34 | 0.62 | 0.27 |
+| frame current (uA) | 20 at tt | 30.4 | 38.1 | 25.7 | 32.9 |
 | wrong decisions | 0 | 0 | 0 | 0 | 0 |
 
 What the crossings show:
 
-- The comparator's noise grows hot, where its preamplifier gain falls to 1.4 to 1.6: 604 uV at fast_hot_high and 512 uV at slow_hot_bcs against the 344 uV of the CI corner slow_hot. The locked 400 uV holds at slow_hot only, but these dice exist, so the case stands in signoff/pending (crossing_comparator_noise) with the gain that causes it.
-- Ready time and the DEC lead hold at every crossing, with 11 ps of margin on the ready time at slow_hot_bcs.
+- The comparator's noise grows hot, where its preamplifier gain falls to 1.4 to 1.5: 332 uV at fast_hot_high and 316 uV at slow_hot_bcs. Both lie under the 400 uV of the specification but above the 300 uV that every CI corner meets, so the case stands in signoff/pending (crossing_comparator_noise) with the gain that causes it.
+- Ready time and the DEC lead hold at every crossing, with 23 ps of margin on the ready time at slow_hot_bcs.
 
 - The thick-oxide pairs of the bootstrap reach 3.36 V with fast transistors and worst-case (largest) passives at 1.32 V and -40 C, above the 3.3 V that the fast corner meets at 3.28 V. The boosted gate reaches 3.19 V there against 3.10 V at fast_hot_high; the pair that exceeds 3.3 V has not been traced further. It is not mended yet and stands in signoff/pending (crossing_hv_pairs).
 - The thin-oxide pairs at fast_hot_high and fast_wcs (1.37 and 1.39 V) miss as they do at the fast corner, for the same overshoots, and stay with that row in signoff/pending.
