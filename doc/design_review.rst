@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Slow corner, VIN = 1.0 V: a plain bootstrap leaves the HV switch with less gate drive than its threshold with 1 V of source-bulk bias.
      - serious
      - Bootstrap capacitor charged to about 2 VDD by a clocked doubler; HV devices on every node pair above 1.32 V.
-     - Rows switch_drive, switch_ron_c, lv_node_pairs and hv_node_pairs from benches/sampler_ron.sp. Sign-off run: gate drive 1.68 V at slow and 1.63 V at slow_hot, MSB Ron times C 0.39 ns at slow, HV pairs 3.23 V at fast. Thin-oxide pairs reach 1.60 V at fast, which is open in signoff/pending.
+     - Rows switch_drive, switch_ron_c, lv_node_pairs and hv_node_pairs from benches/sampler_ron.sp. CI run: gate drive 1.70 V at slow and 1.60 V at slow_hot, MSB Ron times C 0.38 ns at slow, HV pairs 3.28 V at fast. Thin-oxide pairs reach 1.40 V at fast after three passes, which is open in signoff/pending.
    * - R2
      - VCMT of 0.5 V with a full-scale or shifted input puts a top plate near -0.1 V.
      - serious
@@ -26,12 +26,12 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Power-up and reset: the first conversion samples nothing, and a reset mid-frame shorts VREFP to the input.
      - serious
      - Reset holds the conversion state, release on a CLK edge, break-before-make in clkgen.
-     - The ladder counts the first conversion after reset (code error 0, 0, 0 and 1 LSB at tt, slow, slow_hot and fast). The logic testbench resets mid-frame (0 failures). Rows break_before_make (0.54 ns or more) and drive_enable_complement from benches/clkgen_bbm.sp, with both requests switching together as at reset release.
+     - The ladder counts the first conversion after reset (code error 1, 0, 0 and 1 LSB at tt, slow, slow_hot and fast in the CI run). The logic testbench resets mid-frame (0 failures). Rows break_before_make (0.54 ns or more) and drive_enable_complement from benches/clkgen_bbm.sp, with both requests switching together as at reset release.
    * - R4
      - DAC tau at ss, 1.08 V, 105 C grows past what a 13-step set can absorb.
      - serious
      - Corner slow_hot, DAC tau budget of 1.25 ns there.
-     - Row dac_tau_budget from benches/dac_tau.sp: 0.43, 0.64, 0.63 and 0.26 ns at tt, slow, slow_hot and fast.
+     - Row dac_tau_budget from benches/dac_tau.sp: 0.44, 0.66, 0.65 and 0.27 ns at tt, slow, slow_hot and fast (CI run).
    * - R5
      - Comparator offset sigma of 5 mV misses the ladder on most dice.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - DEC settles only 50 ps before RDY, so the register takes the wrong sum.
      - serious
      - RDY delayed inside the comparator to cover DEC's fan-out, select and setup with 30% margin.
-     - Rows ready_lead and ready_lead_slow from benches/comparator_timing.sp: 0.29 ns at fast and 0.52 ns at slow in the sign-off run. The logic testbench checks alternating decisions for every set.
+     - Rows ready_lead and ready_lead_slow from benches/comparator_timing.sp: 0.27 ns at fast and 0.47 ns at slow in the CI run. The logic testbench checks alternating decisions for every set.
    * - R7
      - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Slow corner: signal-dependent sampling error near VIN = 0.9 V lowers SNDR, while the ladder (DC) and the typical sine pass.
      - serious
      - Sampler distortion bench at the slow corner; its error enters the model when the model is built.
-     - Row sampler_hd3 from benches/sampler_hd3.sp: -101.2 dBc at slow. The error does not enter the model yet, because the model is not built.
+     - Row sampler_hd3 from benches/sampler_hd3.sp: -101.3 dBc at slow (CI run). The error does not enter the model yet, because the model is not built.
    * - S2
      - The code register's sum is captured by RDY while the step index changes at the CLK edge, which no zero-delay bench can show.
      - serious
@@ -95,7 +95,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - S6
      - Found in the first whole-ADC runs: the comparator's kickback lands on top plates whose impedance in the first 100 ps depends on the code, so the common-mode kick turns into a differential error that grows with the input (2 LSB at codes 64 and 960).
      - serious
-     - 1 pF cap_cmim on each top plate; a comparator with less kickback is listed as open.
+     - 1 pF cap_cmim on each top plate at first; since R15 the comparator returns its kick through its reservoir and the capacitors are removed.
      - The ladder at every corner (ladder.code_error_lsb), and row comparator_recovery from benches/comparator_recovery.sp, whose top plates float as in the DAC.
    * - R12
      - Set C at tau = 1.4 ns: under the rule of R8 a step with q(k) = 0 may carry 0.1 LSB, but the trailing unit steps carry x/(1 - x) LSB, 0.13 LSB at 1.4 ns, so no set exists.
@@ -106,17 +106,17 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Cold slow corner: the comparator's .noise estimate of 568 uV, referred through a = 0.80, fails the model's thermal-noise row there while the locked row at slow_hot passes.
      - serious
      - Comparator noise of 300 uV or less at every corner, as row comparator_noise_every_corner.
-     - Not met. The new comparator gives 354, 265, 344 and 480 uV at tt, slow, slow_hot and fast on the schematic (signoff sim comparator_noise), so the cold slow corner is mended but the fast one is the worst now; 207.7 uV at slow_hot on the extracted layout (signoff run signoff/comparator.toml). Open in signoff/pending.
+     - Met at the CI corners: 217, 175, 239 and 238 uV at tt, slow, slow_hot and fast on the schematic, and 231.5 uV at slow_hot on the extracted layout (CI run). At the crossings it reaches 332 uV (ff, 1.32 V, 105 C), listed in signoff/pending with doc/crossings.md.
    * - R14
      - Offset sigma of 4.7 mV over 30 seeds, about 3 LSB at the input.
      - serious
      - Integrating preamplifier into a StrongARM latch, input devices of 80 um2 each.
-     - Row comparator_offset over 30 fixed seeds at tt: 1.19 mV sigma against 0.9 mV, with a preamplifier gain of 1.8 to 2.0 when the latch fires against 10 (row comparator_preamp_gain). Open in signoff/pending.
+     - Row comparator_offset over 30 fixed seeds at tt: 1.24 mV sigma against 0.9 mV, with a preamplifier gain of 1.88 to 2.03 when the latch fires against 10 (row comparator_preamp_gain, CI run). Open in signoff/pending.
    * - R15
      - The comparator's common-mode kick turns differential through the code-dependent bottom-plate impedance, and the 1 pF top-plate capacitors that cured it lowered a to 0.80.
      - serious
      - The preamplifier's reservoir is two MIM capacitors from its tail to the inputs, which return the input pair's clock-edge charge to the top plates. The top-plate capacitors are removed, and a is 0.95 (dac_tau).
-     - Row comparator_kick (benches/comparator_kick.sp, the DAC top plates at codes 960 and 64): 0.98, 0.72, 0.59 and 1.29 mV at tt, slow, slow_hot and fast against 0.5 mV, open in signoff/pending. The ladder without top-plate capacitors reads 0, 0, 0 and 1 LSB at tt, slow, slow_hot and fast (signoff sim ladder, schematic comparator).
+     - Row comparator_kick (benches/comparator_kick.sp, the DAC top plates at codes 960 and 64): 1.09, 0.73, 0.95 and 1.23 mV at tt, slow, slow_hot and fast against 0.5 mV, open in signoff/pending. The ladder without top-plate capacitors reads 1, 0, 0 and 1 LSB at tt, slow, slow_hot and fast (CI run, schematic comparator).
    * - R16
      - The VCMT divider draws 100 uA from VREFP at all times, as much as the macro draws from VDD.
      - minor
@@ -136,4 +136,4 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The kit's per-instance length and width errors do not shrink with area, so a 50 um2 pair drawn as one instance has about 1 mV of offset.
      - serious
      - Each input device is four instances of 25/0.8 um (80 um2 in all), the units of the common-centroid layout.
-     - comparator_offset over 30 seeds at tt: 1.19 mV sigma with four instances a side, 1.35 mV with the same pair as one instance (signoff sim comparator_offset --samples 30 on a copy). The remainder comes from the latch behind a preamplifier gain of about 2, open with R14.
+     - comparator_offset over 30 seeds at tt, before the latch was sized for its wiring: 1.19 mV sigma with four instances a side and 1.35 mV with the same pair as one instance (signoff sim comparator_offset --samples 30 on a copy). The CI run gives 1.24 mV with four. The remainder comes from the latch behind a preamplifier gain of about 2, open with R14.

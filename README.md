@@ -14,31 +14,45 @@ VREFP -> [refcap]       VREFP -> [vcm] -> VCMT (top-plate level)
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, simulated on transistors in ngspice. "signoff run" is the whole sign-off run of 2026-12-23 in a fresh clone on this 8-core machine, whose spec check took 731 s. The logic runs in Verilator through d_cosim in every whole-ADC figure.
+"CI run" is `.ci/run` on a fresh clone of 2026-12-24 on this 8-core machine, in which the macro's spec check took 791 s. Every figure of the macro's configuration comes from the schematic with estimated wire loads, simulated on transistors in ngspice, with the logic in Verilator through d_cosim in every whole-ADC figure. The comparator is drawn, and the figures marked extracted come from its extracted layout in its own configuration. The extracted comparator is still too slow for the ADC (RDY 3.03 ns after the clock at slow against 1.5 ns), so the whole ADC simulates its schematic.
 
-| figure | limit | tt | slow | slow_hot | fast | run |
+| figure | limit | tt | slow | slow_hot | fast | netlist |
 |---|---|---|---|---|---|---|
-| ladder code error, set B, first conversion after reset counted (LSB) | 1 or less | 0 | 0 | 0 | 1 | signoff run |
-| supply current, VDDA plus VDDD, reference excluded (uA) | 100 or less at tt | 81.8 | 75.6 | 74.2 | 90.1 | signoff run |
-| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit (dB) | 57 or more at tt | 60.8 | | | | signoff run |
-| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 289 | | signoff run |
-| DAC half time constant (ns) | 1.25 or less | 0.43 | 0.64 | 0.63 | 0.26 | signoff run |
-| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.68 | 1.63 | | signoff run |
-| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.39 | | | signoff run |
-| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.60, unmet | signoff run |
-| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.23 | signoff run |
-| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.28 | signoff run |
-| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.2 | | | signoff run |
-| comparator clock to ready (ns) | 1.5 or less at slow | | 1.42 | 1.39 | | signoff run |
-| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | | 0.52 | 0.68 | 0.29 | signoff run |
-| break-before-make gap, drive enable to tracking (ns) | 0.2 or more | 0.80 | 1.01 | 1.24 | 0.54 | signoff run |
-| VCMT against 0.8 VREFP (mV) | 20 or less | 0.14 | | | 0.27 | signoff run (worst at fast) |
-| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | | 202 pF | 223 pF, 0.92 | signoff run |
-| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | signoff run |
+| ladder code error, set B, first conversion after reset counted (LSB) | 1 or less | 1 | 0 | 0 | 1 | schematic |
+| supply current, VDDA plus VDDD, reference excluded (uA) | 100 or less at tt | 80.1 | 71.5 | 72.5 | 89.8 | schematic |
+| reference current into VREFP over whole frames (uA) | | 57.1 | 57.8 | 57.6 | 56.8 | schematic |
+| VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.11 | 0.17 | 0.18 | 0.07 | schematic |
+| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit (dB) | 57 or more at tt | 61.1 | | | | schematic |
+| DNL over 30 mismatch samples, worst set (LSB) | 0.5 or less | 0.29 worst sample | | | | schematic cdac |
+| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 231.5 | | extracted |
+| comparator input noise, estimate from .noise (uV rms) | 300 or less | 217 | 175 | 239 | 238 | schematic |
+| comparator offset sigma, 30 seeds (mV) | 0.9 or less | 1.24, unmet | | | | schematic |
+| comparator preamplifier gain when the latch fires | 10 or more | 2.03, unmet | 1.92, unmet | 1.88, unmet | 1.88, unmet | schematic |
+| comparator decision for 1 mV (ns) | 0.6 or less at slow | | 0.94, unmet | 0.83, unmet | | schematic |
+| comparator current, 13 decisions a frame (uA) | 20 or less at tt | 28.9, unmet | | | | schematic |
+| differential kick on the DAC top plates at full scale (mV) | 0.5 or less | 1.09, unmet | 0.73, unmet | 0.95, unmet | 1.23, unmet | schematic |
+| comparator clock to ready (ns) | 1.5 or less at slow | | 1.48 | 1.49 | | schematic |
+| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | 0.39 | 0.47 | 0.62 | 0.27 | schematic |
+| wrong 1 mV decisions after 0.4 V ones | 0 | 0 | 0 | 0 | 0 | schematic |
+| DAC half time constant (ns) | 1.25 or less | 0.44 | 0.66 | 0.65 | 0.27 | schematic |
+| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.70 | 1.60 | | schematic |
+| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.38 | | | schematic |
+| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.40, unmet | schematic |
+| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.28 | schematic |
+| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.28 | schematic |
+| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.3 | | | schematic |
+| break-before-make gap, drive enable to tracking (ns) | 0.2 or more | 0.80 | 1.01 | 1.24 | 0.54 | schematic |
+| VCMT against 0.8 VREFP, divider alone (mV) | 20 or less | 0.0003 | 0.0003 | 0.0003 | 0.0003 | schematic |
+| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | 208 pF, 0.80 | 202 pF, 0.55 | 223 pF, 0.92 | schematic |
+| comparator layout: DRC, LVS, area | clean, match | clean, match, 4912 um2 | | | | drawn |
+| LU.b tie distance and wide-metal spacing violations, our own check | 20 um or less, 0 | 7.68 um, 0 | | | | drawn |
+| logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL |
 
-One whole-ADC conversion takes about 150 s of CPU at tt on one thread of this 8-core machine (the ladder bench took 799 s of CPU for its 1060 ns, which hold 5.3 frames), against the 60 s aimed for. The sine bench therefore runs its 16 conversions as four runs of four, each from reset, in parallel.
+The planted layout fault (supply tracks widened past 0.39 um at the same pitch) is caught by the spacing row in the same run. The crossings of the ranges and the power-up from zero were run outside CI and are in doc/crossings.md: after power-up, RST_N must stay low for 3 us while VCMT charges.
 
-The Python model, the trim procedure, the mismatch run, the logic's flow, the drawn comparator and the planted faults are not built yet, so the rows that need them are not measured. Every such row, and every figure above that is unmet, stands in signoff/pending with its reason, and CI prints that list at the end of every run.
+One whole-ADC conversion takes about 79 s of CPU at tt on one thread of this 8-core machine (the ladder took 417 s for its 1060 ns, which hold 5.3 frames, `signoff sim` on the schematic before the comparator's last resizing), against the 60 s aimed for. Every whole-ADC deck now gives the transient a largest step of 200 ps and starts from the operating point in reset. The sine bench runs its 16 conversions as four runs of four, each from reset, in parallel.
+
+The model's settling and noise, the trim procedure, the logic's flow and three of the four planted faults are not built yet, so the rows that need them are not measured. Every such row, and every figure above that is unmet, stands in signoff/pending with its reason, and CI prints that list at the end of every run.
 
 ## Step sets
 
