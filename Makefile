@@ -28,7 +28,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Five conversions of the ladder at one corner, with the CPU time they took.
+# Five conversions of the ladder at one corner; `time make conversion` gives its CPU time.
 conversion: cosim
 	signoff sim $(CONFIG) ladder --corner $(CORNER)
 

@@ -24,9 +24,8 @@ vinn inn_src 0 pwl(0 {0.5-vd0/2} 260n {0.5-vd0/2} 261n {0.5-vd1/2} 460n {0.5-vd1
 
 .control
 * The print step is not the largest step: left to itself, tran would cap the
-* step at 20 ps, which costs a third more CPU time for the same decisions.
+* step at 20 ps, which takes half as much CPU time again for the same decisions.
 tran 20p 1060n 0 200p
-rusage totcputime
 
 * VCMT AT THE FIRST SAMPLING INSTANT
 let tsample = -1
