@@ -462,39 +462,12 @@ def place_rows(kit, centers, pair_columns, single_columns):
         left_edge -= DEVICE_GAP + span
         right_edge += DEVICE_GAP + span
 
-    # INPUT ROWS
-    # Each input row is split at its middle, and its halves stand outside the pairs. Every
-    # strap of a half stands on one grid of the strip pitch, the gate column included, and
-    # a second row below the first is shifted half a pitch outwards, so that its straps
-    # climb between those of the first row. The halves are mirror images.
-    reach = right_edge
-    for rows in centers:
-        if not rows:
-            continue
-        sample = rows[0][0][0]
-        pitch = (kit.unit(sample)[3].width() - 300) // sample.ng    # strip pitch of the PCell
-        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1900
-        inner = right_edge + DEVICE_GAP + 200     # grid point nearest the axis, right half
-        for index, row in enumerate(rows):
-            shift = pitch // 2 if index else 0
-            middle = len(row) // 2
-            points = sum(u.ng + 2 for u, _ in row[:middle])
-            j = 0
-            for unit, mirror in row[middle:]:
-                item = put_first(replace(unit, gate_pitch=pitch), True, inner + shift + j * pitch,
-                                 depth if index else 0)
-                reach = max(reach, (item.trans * kit.unit(item.unit)[2]).right)
-                j += unit.ng + 2
-            j = 0
-            for unit, mirror in row[:middle]:
-                put_first(replace(unit, gate_pitch=pitch), False,
-                          -(inner + shift + (points - 1) * pitch) + j * pitch, depth if index else 0)
-                j += unit.ng + 2
-    left_edge, right_edge = -reach, reach
-
     # SINGLE DEVICES
     # In netlist order, the first half of the width outwards on the right and the rest
-    # outwards on the left, so chains stay together.
+    # outwards on the left, so chains stay together. They stand between the pairs and the
+    # input rows: the clock inverters, the latch tail and the ready delay drive the pairs,
+    # and their nets are shorter there than beyond the input rows (the extracted decision
+    # at slow came 0.06 ns earlier).
     spans = [max(width(u) for u in column) for column in single_columns]
     total, running = sum(spans), 0
     for column, span in zip(single_columns, spans):
@@ -507,6 +480,35 @@ def place_rows(kit, centers, pair_columns, single_columns):
                 put(unit, False, left_edge - DEVICE_GAP - width(unit))
             left_edge -= DEVICE_GAP + span
         running += span
+
+    # INPUT ROWS
+    # Each input row is split at its middle, and its halves stand outside the single
+    # devices, both at the distance of the wider side, so they stay mirror images. Every
+    # strap of a half stands on one grid of the strip pitch, the gate column included, and
+    # a second row below the first is shifted half a pitch outwards, so that its straps
+    # climb between those of the first row.
+    edge = max(right_edge, -left_edge)
+    for rows in centers:
+        if not rows:
+            continue
+        sample = rows[0][0][0]
+        pitch = (kit.unit(sample)[3].width() - 300) // sample.ng    # strip pitch of the PCell
+        depth = max(kit.unit(u)[3].height() for u, _ in rows[0]) + 1900
+        inner = edge + DEVICE_GAP + 200     # grid point nearest the axis, right half
+        for index, row in enumerate(rows):
+            shift = pitch // 2 if index else 0
+            middle = len(row) // 2
+            points = sum(u.ng + 2 for u, _ in row[:middle])
+            j = 0
+            for unit, mirror in row[middle:]:
+                put_first(replace(unit, gate_pitch=pitch), True, inner + shift + j * pitch,
+                          depth if index else 0)
+                j += unit.ng + 2
+            j = 0
+            for unit, mirror in row[:middle]:
+                put_first(replace(unit, gate_pitch=pitch), False,
+                          -(inner + shift + (points - 1) * pitch) + j * pitch, depth if index else 0)
+                j += unit.ng + 2
     return placed
 
 

@@ -24,10 +24,10 @@ LSB_V = 2 * VREFP / 2**N  # 1.953 mV, full scale 2 V differential
 # NOISE
 # Comparator input noise (comparator_noise, estimate from .noise) and the
 # top-plate attenuation (dac_tau) at each corner, from signoff sim of both
-# benches on the schematic comparator. A set takes the largest sigma of the
+# benches with the extracted comparator. A set takes the largest sigma of the
 # corners where it is used.
-COMPARATOR_NOISE_V = {"tt": 217.1e-6, "slow": 174.5e-6, "slow_hot": 239.3e-6, "fast": 238.4e-6}
-TOP_PLATE_ATTENUATION = {"tt": 0.9239, "slow": 0.9285, "slow_hot": 0.9284, "fast": 0.9183}
+COMPARATOR_NOISE_V = {"tt": 219.6e-6, "slow": 209.7e-6, "slow_hot": 238.1e-6, "fast": 244.2e-6}
+TOP_PLATE_ATTENUATION = {"tt": 0.9145, "slow": 0.9198, "slow_hot": 0.9197, "fast": 0.9082}
 NOISE_SIGMAS = 3
 
 # SETTLING
