@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - DAC tau at ss, 1.08 V, 105 C grows past what a 13-step set can absorb.
      - serious
      - Corner slow_hot, DAC tau budget of 1.25 ns there.
-     - Row dac_tau_budget from benches/dac_tau.sp: 0.44, 0.66, 0.65 and 0.27 ns at tt, slow, slow_hot and fast (CI run).
+     - Row dac_tau_budget from benches/dac_tau.sp: 0.44, 0.66, 0.66 and 0.27 ns at tt, slow, slow_hot and fast (signoff sim dac_tau at commit 4f6aa61, extracted comparator on the top plates).
    * - R5
      - Comparator offset sigma of 5 mV misses the ladder on most dice.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - DEC settles only 50 ps before RDY, so the register takes the wrong sum.
      - serious
      - RDY delayed inside the comparator to cover DEC's fan-out, select and setup with 30% margin.
-     - Rows ready_lead and ready_lead_slow from benches/comparator_timing.sp: 0.27 ns at fast and 0.47 ns at slow in the CI run. The logic testbench checks alternating decisions for every set.
+     - Rows ready_lead and ready_lead_slow from benches/comparator_timing.sp on the extracted comparator: 0.33 ns at fast and 0.80 ns at slow (signoff sim comparator_timing at commit 4f6aa61). The ready delay that keeps this lead brings RDY 2.18 ns after the clock at slow, against 1.5 ns (row ready_time_slow, open in signoff/pending). The logic testbench checks alternating decisions for every set.
    * - R7
      - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
      - serious
@@ -106,22 +106,22 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Cold slow corner: the comparator's .noise estimate of 568 uV, referred through a = 0.80, fails the model's thermal-noise row there while the locked row at slow_hot passes.
      - serious
      - Comparator noise of 300 uV or less at every corner, as row comparator_noise_every_corner.
-     - Met at the CI corners: 217, 175, 239 and 238 uV at tt, slow, slow_hot and fast on the schematic, and 231.5 uV at slow_hot on the extracted layout (CI run). At the crossings it reaches 332 uV (ff, 1.32 V, 105 C), listed in signoff/pending with doc/crossings.md.
+     - Met at the CI corners on the extracted comparator: 220, 210, 238 and 244 uV at tt, slow, slow_hot and fast (signoff sim comparator_noise at commit 4f6aa61), and 238.1 uV at slow_hot in `signoff run signoff/comparator.toml`. The schematic gave 217, 175, 239 and 238 uV. At the crossings it reaches 332 uV (ff, 1.32 V, 105 C), listed in signoff/pending with doc/crossings.md.
    * - R14
      - Offset sigma of 4.7 mV over 30 seeds, about 3 LSB at the input.
      - serious
      - Integrating preamplifier into a StrongARM latch, input devices of 80 um2 each.
-     - Row comparator_offset over 30 fixed seeds at tt: 1.24 mV sigma against 0.9 mV, with a preamplifier gain of 1.88 to 2.03 when the latch fires against 10 (row comparator_preamp_gain, CI run). Open in signoff/pending.
+     - Row comparator_offset over 30 fixed seeds at tt on the extracted comparator: 1.33 mV sigma against 0.9 mV, with a preamplifier gain of 1.63 to 2.02 when the latch fires against 10 (row comparator_preamp_gain; signoff sim at commit 4f6aa61). The schematic gave 1.24 mV. Open in signoff/pending.
    * - R15
      - The comparator's common-mode kick turns differential through the code-dependent bottom-plate impedance, and the 1 pF top-plate capacitors that cured it lowered a to 0.80.
      - serious
      - The preamplifier's reservoir is two MIM capacitors from its tail to the inputs, which return the input pair's clock-edge charge to the top plates. The top-plate capacitors are removed, and a is 0.95 (dac_tau).
-     - Row comparator_kick (benches/comparator_kick.sp, the DAC top plates at codes 960 and 64): 1.09, 0.73, 0.95 and 1.23 mV at tt, slow, slow_hot and fast against 0.5 mV, open in signoff/pending. The ladder without top-plate capacitors reads 1, 0, 0 and 1 LSB at tt, slow, slow_hot and fast (CI run, schematic comparator).
+     - Row comparator_kick (benches/comparator_kick.sp, the DAC top plates at codes 960 and 64): 1.64, 1.20, 1.21 and 1.62 mV at tt, slow, slow_hot and fast against 0.5 mV on the extracted comparator (1.09 to 1.23 mV on the schematic), open in signoff/pending. The ladder without top-plate capacitors reads 1, 0, 1 and 1 LSB at tt, slow, slow_hot and fast (signoff sim ladder at commit 4f6aa61, extracted comparator).
    * - R16
      - The VCMT divider draws 100 uA from VREFP at all times, as much as the macro draws from VDD.
      - minor
      - Divider units of about 24 kohm (9 uA), with a 9.6 pF MIM decoupling in place of the MOS capacitor, whose gate leakage would have pulled VCMT 2.5 mV low through the weaker divider.
-     - Row vcm_level: 8.5 uA from VREFP and an error below 1 uV at every corner and at the crossings (signoff sim vcm_level). The ladder prints reference_current_ua, 52.5 uA at tt with the divider and the DAC switching.
+     - Row vcm_level: 8.5 uA from VREFP and an error below 1 uV at every corner and at the crossings (signoff sim vcm_level). The ladder prints reference_current_ua, 56.3 uA at tt with the divider and the DAC switching (signoff sim ladder at commit 4f6aa61).
    * - R17
      - `tran 20p` also makes 20 ps the largest time step.
      - minor
@@ -131,9 +131,9 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Under uic the reference and VCMT networks start at 0 V, and VCMT is still 20 mV low at the first sampling instant.
      - serious
      - Every whole-ADC bench starts from the operating point in reset, with the boundary cells and the floating top and bottom plates held at their reset levels for it (benches/adc_start.inc). The power-up from zero is a bench of its own outside CI.
-     - Row vcmt_start from the ladder: 0.10 mV at tt. benches/powerup.sp (make powerup, tt): VCMT within 2 mV after 2.58 us, recorded in doc/crossings.md.
+     - Row vcmt_start from the ladder: 0.11 mV at tt (signoff sim ladder at commit 4f6aa61). benches/powerup.sp (make powerup, tt): VCMT within 2 mV after 2.58 us, recorded in doc/crossings.md.
    * - R20
      - The kit's per-instance length and width errors do not shrink with area, so a 50 um2 pair drawn as one instance has about 1 mV of offset.
      - serious
      - Each input device is four instances of 25/0.8 um (80 um2 in all), the units of the common-centroid layout.
-     - comparator_offset over 30 seeds at tt, before the latch was sized for its wiring: 1.19 mV sigma with four instances a side and 1.35 mV with the same pair as one instance (signoff sim comparator_offset --samples 30 on a copy). The CI run gives 1.24 mV with four. The remainder comes from the latch behind a preamplifier gain of about 2, open with R14.
+     - comparator_offset over 30 seeds at tt, before the latch was sized for its wiring: 1.19 mV sigma with four instances a side and 1.35 mV with the same pair as one instance (signoff sim comparator_offset --samples 30 on a copy). The CI run of commit 2570ade gave 1.24 mV with four on the schematic, and the extracted comparator of commit 4f6aa61 gives 1.33 mV. The remainder comes from the latch behind a preamplifier gain of about 2, open with R14.

@@ -14,43 +14,43 @@ VREFP -> [refcap]       VREFP -> [vcm] -> VCMT (top-plate level)
 
 ## Results
 
-"CI run" is `.ci/run` on a fresh clone of 2026-12-24 on this 8-core machine, in which the macro's spec check took 791 s. Every figure of the macro's configuration comes from the schematic with estimated wire loads, simulated on transistors in ngspice, with the logic in Verilator through d_cosim in every whole-ADC figure. The comparator is drawn, and the figures marked extracted come from its extracted layout in its own configuration. The extracted comparator is still too slow for the ADC (RDY 3.03 ns after the clock at slow against 1.5 ns), so the whole ADC simulates its schematic.
+Every figure below comes from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` on commit 4f6aa61, one bench at a time on this 8-core machine, unless its row names another run; `.ci/run` runs the same benches at the same corners with the same seeds. The analog blocks are simulated on transistors in ngspice, with the logic in Verilator through d_cosim in every whole-ADC figure. The comparator is drawn, and every figure that includes it, the whole ADC's too, comes from its extracted layout (netlist column "extracted comparator"); the other blocks are simulated from their schematics with estimated wire loads. The rows of benches that hold no comparator (DNL, break-before-make, the VCMT divider, the reference decoupling and the logic testbench) come from the CI run of commit 2570ade, and their blocks have not changed since.
 
 | figure | limit | tt | slow | slow_hot | fast | netlist |
 |---|---|---|---|---|---|---|
-| ladder code error, set B, first conversion after reset counted (LSB) | 1 or less | 1 | 0 | 0 | 1 | schematic |
-| supply current, VDDA plus VDDD, reference excluded (uA) | 100 or less at tt | 80.1 | 71.5 | 72.5 | 89.8 | schematic |
-| reference current into VREFP over whole frames (uA) | | 57.1 | 57.8 | 57.6 | 56.8 | schematic |
-| VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.11 | 0.17 | 0.18 | 0.07 | schematic |
-| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit (dB) | 57 or more at tt | 61.1 | | | | schematic |
+| ladder code error, set B, first conversion after reset counted (LSB) | 1 or less | 1 | 0 | 1 | 1 | extracted comparator |
+| supply current, VDDA plus VDDD, reference excluded (uA) | 100 or less at tt | 93.9 | 83.8 | 84.9 | 104.5 | extracted comparator |
+| reference current into VREFP over whole frames (uA) | | 56.3 | 57.1 | 57.3 | 56.0 | extracted comparator |
+| VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.11 | 0.17 | 0.18 | 0.07 | extracted comparator |
+| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit (dB) | 57 or more at tt | 62.0 | | | | extracted comparator |
 | DNL over 30 mismatch samples, worst set (LSB) | 0.5 or less | 0.29 worst sample | | | | schematic cdac |
-| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 231.5 | | extracted |
-| comparator input noise, estimate from .noise (uV rms) | 300 or less | 217 | 175 | 239 | 238 | schematic |
-| comparator offset sigma, 30 seeds (mV) | 0.9 or less | 1.24, unmet | | | | schematic |
-| comparator preamplifier gain when the latch fires | 10 or more | 2.03, unmet | 1.92, unmet | 1.88, unmet | 1.88, unmet | schematic |
-| comparator decision for 1 mV (ns) | 0.6 or less at slow | | 0.94, unmet | 0.83, unmet | | schematic |
-| comparator current, 13 decisions a frame (uA) | 20 or less at tt | 28.9, unmet | | | | schematic |
-| differential kick on the DAC top plates at full scale (mV) | 0.5 or less | 1.09, unmet | 0.73, unmet | 0.95, unmet | 1.23, unmet | schematic |
-| comparator clock to ready (ns) | 1.5 or less at slow | | 1.48 | 1.49 | | schematic |
-| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | 0.39 | 0.47 | 0.62 | 0.27 | schematic |
-| wrong 1 mV decisions after 0.4 V ones | 0 | 0 | 0 | 0 | 0 | schematic |
-| DAC half time constant (ns) | 1.25 or less | 0.44 | 0.66 | 0.65 | 0.27 | schematic |
-| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.70 | 1.60 | | schematic |
-| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.38 | | | schematic |
-| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.40, unmet | schematic |
-| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.28 | schematic |
-| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.28 | schematic |
-| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.3 | | | schematic |
+| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 238.1 | | extracted, `signoff run signoff/comparator.toml` |
+| comparator input noise, estimate from .noise (uV rms) | 300 or less | 220 | 210 | 238 | 244 | extracted comparator |
+| comparator offset sigma, 30 seeds (mV) | 0.9 or less | 1.33, unmet | | | | extracted comparator |
+| comparator preamplifier gain when the latch fires | 10 or more | 2.02, unmet | 1.63, unmet | 1.76, unmet | 2.00, unmet | extracted comparator |
+| comparator decision for 1 mV (ns) | 0.6 or less at slow | | 1.33, unmet | 1.25, unmet | | extracted comparator |
+| comparator current, 13 decisions a frame (uA) | 20 or less at tt | 44.9, unmet | | | | extracted comparator |
+| differential kick on the DAC top plates at full scale (mV) | 0.5 or less | 1.64, unmet | 1.20, unmet | 1.21, unmet | 1.62, unmet | extracted comparator |
+| comparator clock to ready (ns) | 1.5 or less at slow | | 2.18, unmet | 2.17, unmet | | extracted comparator |
+| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | 0.52 | 0.80 | 0.85 | 0.33 | extracted comparator |
+| wrong 1 mV decisions after 0.4 V ones | 0 | 0 | 2, unmet | 1, unmet | 0 | extracted comparator |
+| DAC half time constant (ns) | 1.25 or less | 0.44 | 0.66 | 0.66 | 0.27 | extracted comparator |
+| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.70 | 1.60 | | extracted comparator |
+| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.38 | | | extracted comparator |
+| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.40, unmet | extracted comparator |
+| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.28 | extracted comparator |
+| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.28 | extracted comparator |
+| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.3 | | | extracted comparator |
 | break-before-make gap, drive enable to tracking (ns) | 0.2 or more | 0.80 | 1.01 | 1.24 | 0.54 | schematic |
 | VCMT against 0.8 VREFP, divider alone (mV) | 20 or less | 0.0003 | 0.0003 | 0.0003 | 0.0003 | schematic |
 | reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | 208 pF, 0.80 | 202 pF, 0.55 | 223 pF, 0.92 | schematic |
-| comparator layout: DRC, LVS, area | clean, match | clean, match, 4912 um2 | | | | drawn |
+| comparator layout: DRC, LVS, area | clean, match | clean, match, 3944 um2 | | | | drawn, `signoff run signoff/comparator.toml` |
 | LU.b tie distance and wide-metal spacing violations, our own check | 20 um or less, 0 | 7.68 um, 0 | | | | drawn |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL |
 
-The planted layout fault (supply tracks widened past 0.39 um at the same pitch) is caught by the spacing row in the same run. The crossings of the ranges and the power-up from zero were run outside CI and are in doc/crossings.md: after power-up, RST_N must stay low for 3 us while VCMT charges.
+The planted layout fault (supply tracks widened past 0.39 um at the same pitch) is caught by the spacing row in the fault check of `signoff run signoff/una_sarcode.toml`. The crossings of the ranges and the power-up from zero were run outside CI and are in doc/crossings.md: after power-up, RST_N must stay low for 3 us while VCMT charges.
 
-One whole-ADC conversion takes about 79 s of CPU at tt on one thread of this 8-core machine (the ladder took 417 s for its 1060 ns, which hold 5.3 frames, `signoff sim` on the schematic before the comparator's last resizing), against the 60 s aimed for. Every whole-ADC deck now gives the transient a largest step of 200 ps and starts from the operating point in reset. The sine bench runs its 16 conversions as four runs of four, each from reset, in parallel.
+One whole-ADC conversion takes about 103 s of CPU at tt on one thread of this 8-core machine (the ladder took 545 s for its 1060 ns, which hold 5.3 frames, `signoff sim ladder --corner tt` with the extracted comparator; 417 s with the schematic one), against the 60 s aimed for. Every whole-ADC deck gives the transient a largest step of 200 ps and starts from the operating point in reset. The sine bench runs its 16 conversions as four runs of four, each from reset, in parallel.
 
 The model's settling and noise, the trim procedure, the logic's flow and three of the four planted faults are not built yet, so the rows that need them are not measured. Every such row, and every figure above that is unmet, stands in signoff/pending with its reason, and CI prints that list at the end of every run.
 

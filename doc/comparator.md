@@ -1,6 +1,6 @@
 # Comparator
 
-The comparator is a dynamic integrating preamplifier driving an NMOS StrongARM latch. The preamplifier is a dynamic-bias integrator: its tail is a small reservoir that is emptied in reset and fills with the pair's charge during the decision, so the integration ends by itself once the tail has climbed back to cut-off. The reservoir is two cap_cmim from RES to the inputs, which return most of the pair's kick to the top plates. The latch is clocked through a slow inverter after CLKC, so that it fires once the preamplifier has integrated for a while. An output latch holds DEC through the reset phase, and a delay line makes the ready edge. Every device is LV. The inputs stay within 0.3 to 1.3 V, but at fast the clock edges push DP and DN up to 1.38 V and OUTP to 1.33 V for a moment (see Open points).
+The comparator is a dynamic integrating preamplifier driving an NMOS StrongARM latch. The preamplifier is a dynamic-bias integrator: its tail is a small reservoir that is emptied in reset and fills with the pair's charge during the decision, so the integration ends by itself once the tail has climbed back to cut-off. The reservoir is two cap_cmim from RES to the inputs, which return most of the pair's kick to the top plates. The latch is clocked through a slow inverter after CLKC, so that it fires once the preamplifier has integrated for a while. An output latch holds DEC through the reset phase, and a delay line makes the ready edge. The macro simulates the comparator from its extracted layout (see the comparator layout note), and the figures below are those of the extracted netlist unless a row says otherwise. Every device is LV. The inputs stay within 0.3 to 1.3 V, but at fast the clock edges push DP and DN up to 1.38 V and OUTP to 1.33 V for a moment (see Open points).
 
 ## Ports
 
@@ -20,29 +20,31 @@ When CLKC rises, TAIL is connected to RES. Charge sharing pulls TAIL down by abo
 
 Each input device is drawn as four separate instances (xmin1a to xmin1d, xmin2a to xmin2d) of W = 25 um, L = 0.8 um, the units of a common-centroid quad, so each device has 80 um2. Every unit has its own mismatch draw, including the per-instance length and width errors, which average over the four.
 
-OUTN falling sets DEC directly through a PMOS, and OUTP falling clears it through an inverter and an NMOS. DECB is set and cleared the same way from the other side, so both latch outputs carry the same gates, and weak keepers hold DEC and DECB through reset. A set PMOS loads its latch output with its whole channel only while its drain is high, so each latch output also drives a gate-only 1.4 um PMOS on the other side's node (DECB for OUTN, DEC for OUTP). The load on each latch output then no longer depends on the last decision. V1 falls once either buffered latch output is high and starts the ready delay, four inverters of 0.6/0.35 um and a driver.
+OUTN falling sets DEC directly through a PMOS, and OUTP falling clears it through an inverter and an NMOS. DECB is set and cleared the same way from the other side, so both latch outputs carry the same gates, and weak keepers hold DEC and DECB through reset. A set PMOS loads its latch output with its whole channel only while its drain is high, so each latch output also drives a gate-only 1.4 um PMOS on the other side's node (DECB for OUTN, DEC for OUTP). The load on each latch output then no longer depends on the last decision. V1 falls once either buffered latch output is high and starts the ready delay, two inverters of 0.3/0.2 um and a driver. Each inverter drives about 8 fF of its drawn wiring, which sets most of its delay, so the delay is sized for the extracted layout: on the schematic it would be too short at fast.
 
 ## Results
 
-Schematic at commit 9660eb3. The timing figures come from `signoff sim comparator_timing` at each corner: 1 mV of each sign from 50 ohm with 5 pF on each input, DEC and RDY each driving 15 fF, and CLKC through two inverters from a 50 ohm source with 100 ps edges. Noise and gain come from `signoff sim comparator_noise`, the kick from `signoff sim comparator_kick`, and recovery from `signoff sim comparator_recovery`.
+Extracted comparator of commit 4f6aa61 (layout/comparator.py, extracted by signoff), each testbench run by `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` at the four corners. The timing figures come from `comparator_timing`: 1 mV of each sign from 50 ohm with 5 pF on each input, DEC and RDY each driving 15 fF, and CLKC through two inverters from a 50 ohm source with 100 ps edges. Noise and gain come from `comparator_noise`, the kick from `comparator_kick`, and recovery from `comparator_recovery`. The schematic column repeats the figures of the schematic at commit 9660eb3 with the ready delay of that time (four inverters of 0.3/0.35 um).
 
-| figure | tt | slow | slow_hot | fast | goal |
-|---|---|---|---|---|---|
-| decision_ns (CLKC to DEC, worst sign) | 0.50 | 0.94 | 0.83 | 0.32 | 0.6 slow and slow_hot |
-| dec_to_rdy_ns (DEC settled to RDY, smaller sign) | 0.39 | 0.47 | 0.62 | 0.27 | 0.25, 0.45 slow and slow_hot |
-| rdy_ns (CLKC to RDY, worst sign) | 0.92 | 1.48 | 1.49 | 0.60 | 1.5 slow and slow_hot |
-| frame_current_ua (13 of 40 cycles clocked) | 28.9 | 23.8 | 26.6 | 32.1 | 20 tt |
-| wrong_decisions (7 alternating decisions) | 0 | 0 | 0 | 0 | 0 |
-| kickback_mv (one top plate, 5 pF from 50 ohm) | 1.7 | 1.5 | 1.5 | 1.7 | |
-| kick_diff_mv (DAC top plates, codes 960 and 64) | 1.10 | 0.74 | 0.93 | 1.23 | 0.5 |
-| kick_cm_mv (DAC top plates, codes 960 and 64) | 6.4 | 5.4 | 5.6 | 7.4 | |
-| preamp_gain (where the latch outputs leave reset) | 2.03 | 1.92 | 1.88 | 1.88 | 10 |
-| noise_uv (estimate from .noise) | 217 | 175 | 239 | 238 | 300, limit 400 at slow_hot |
-| recovery_errors | 0 | 0 | 0 | 0 | 0 |
+| figure | tt | slow | slow_hot | fast | schematic, tt/slow/slow_hot/fast | goal |
+|---|---|---|---|---|---|---|
+| decision_ns (CLKC to DEC, worst sign) | 0.73 | 1.33 | 1.25 | 0.46 | 0.50/0.94/0.83/0.32 | 0.6 slow and slow_hot |
+| dec_to_rdy_ns (DEC settled to RDY, smaller sign) | 0.52 | 0.80 | 0.85 | 0.33 | 0.39/0.47/0.62/0.27 | 0.25, 0.45 slow and slow_hot |
+| rdy_ns (CLKC to RDY, worst sign) | 1.30 | 2.18 | 2.17 | 0.82 | 0.92/1.48/1.49/0.60 | 1.5 slow and slow_hot |
+| frame_current_ua (13 of 40 cycles clocked) | 44.9 | 38.3 | 41.3 | 49.3 | 28.9/23.8/26.6/32.1 | 20 tt |
+| wrong_decisions (7 alternating decisions) | 0 | 0 | 0 | 0 | 0/0/0/0 | 0 |
+| kickback_mv (one top plate, 5 pF from 50 ohm) | 1.7 | 1.5 | 1.5 | 1.7 | 1.7/1.5/1.5/1.7 | |
+| kick_diff_mv (DAC top plates, codes 960 and 64) | 1.64 | 1.20 | 1.21 | 1.62 | 1.10/0.74/0.93/1.23 | 0.5 |
+| kick_cm_mv (DAC top plates, codes 960 and 64) | 6.4 | 4.4 | 4.5 | 7.4 | 6.4/5.4/5.6/7.4 | |
+| preamp_gain (where the latch outputs leave reset) | 2.02 | 1.63 | 1.76 | 2.00 | 2.03/1.92/1.88/1.88 | 10 |
+| noise_uv (estimate from .noise) | 220 | 210 | 238 | 244 | 217/175/239/238 | 300, limit 400 at slow_hot |
+| recovery_errors | 0 | 2 | 1 | 0 | 0/0/0/0 | 0 |
 
-Before the latch was resized for its wiring, `signoff sim comparator_offset --samples 30` at tt (seeds 1 to 30 of the kit's mismatch library) gave offsets from -3.1 to +2.3 mV with a sigma of 1.19 mV, against the 0.9 mV goal. The half-width of the bracket was 0.02 to 0.16 mV.
+`signoff sim comparator_offset --corner tt` (30 samples, seeds 1 to 30 of the kit's mismatch library) gives offsets from -3.8 to +2.8 mV with a sigma of 1.33 mV, against the 0.9 mV goal (1.24 mV on the schematic). The half-width of the bracket was 0.02 to 0.18 mV, except sample 19, whose search stopped at -3.8 +- 1.25 mV because DEC did not change along its second ramp.
 
-`signoff sim ladder --corner tt` with the extracted comparator of commit 9660eb3 reads codes 64, 288, 512, 736 and 960 for the levels of those codes (no code error), with 92.7 uA of supply current for the whole ADC, without top-plate capacitors. With the schematic of the same commit it reads 65, 288, 512, 736 and 959 (1 LSB of code error, at its limit), with 77.0 uA. Before the resizing the schematic read every code right.
+The recovery errors are late decisions: after four decisions at 0.4 V the first 1 mV decision crosses half the supply 1.52 ns after the edge at slow, and the testbench reads DEC at 1.4 ns (doc/failures.md, Extracted recovery at slow).
+
+`signoff sim ladder` with this extracted comparator reads 1, 0, 1 and 1 LSB of code error at tt, slow, slow_hot and fast, with 93.9 uA of supply current at tt, without top-plate capacitors.
 
 ## Noise estimate
 
@@ -52,7 +54,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - A preamplifier copy with CLKC high, TAIL held at its level half way through the window and DP and DN held through inductors half way between VDD and their level at the end of the window gives the input-referred density. It is integrated over 1/(2 Tint), the noise bandwidth of an integrator of window Tint. The dynamic-bias current falls during the window, so one bias point is an approximation.
 - A latch copy with DP and DN driven at their level at the end of the window and the latch outputs held at their common mode there gives the latch density. The noise current into the holding sources is sensed by noiseless controlled sources and referred to DP. It is integrated over 1/(2 Tregen) and divided by the square of the preamplifier gain.
 
-Both densities are read at 100 MHz. Before the latch was resized for its wiring, at slow_hot the preamplifier gave 189 uV, the latch 288 uV and the sum 344 uV, and at fast, with a regeneration window of 0.14 ns, the latch term reached 458 uV. The latch term is large because the preamplifier gain is below 2 where the latch fires. The resized circuit gives 239 uV at slow_hot and 238 uV at fast. The testbench reaches DP, DN, TAIL, CLKL, OUTP and OUTN by their hierarchical names, so the extracted netlist must keep these names.
+Both densities are read at 100 MHz. Before the latch was resized for its wiring, at slow_hot the preamplifier gave 189 uV, the latch 288 uV and the sum 344 uV, and at fast, with a regeneration window of 0.14 ns, the latch term reached 458 uV. The latch term is large because the preamplifier gain is below 2 where the latch fires. The resized circuit gives 239 uV at slow_hot and 238 uV at fast on the schematic, and 238 and 244 uV extracted. The testbench reaches DP, DN, TAIL, CLKL, OUTP and OUTN by their hierarchical names, so the extracted netlist must keep these names.
 
 ## Kickback
 
@@ -64,10 +66,10 @@ With RES on the inputs the edge is mostly cancelled, and the common-mode kick is
 
 ## Open points
 
-- The kick is 0.74 to 1.23 mV against the 0.5 mV goal. The ladder at tt reads the end codes 1 LSB inwards on the schematic, so the whole-ADC limit is met with no margin left.
-- The decision time (0.94 ns at slow), the frame current (28.9 uA at tt), the preamplifier gain (1.9 to 2.0) and the offset (1.19 mV sigma before the resizing) miss their goals. The locked noise row (400 uV at slow_hot) is met with 239 uV.
-- The extracted comparator is much slower than the schematic, and RDY comes 3.0 ns after the clock at slow. The circuit is sized so that every ready row still holds on the schematic, and the comparator is simulated in the macro from its schematic until the extracted timing holds (see the comparator layout note, section Timing of the extracted comparator).
-- A larger reservoir buys gain and noise with decision time. With 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow and the lead fell to 0.44 ns. With 8.5 x 8.5 um RDY came at 1.51 ns at slow. The ready rows have no margin left at 8 x 8 um (1.49 ns at slow_hot).
-- The preamplifier gain where the latch outputs leave reset is near 2. The gain of an integrator is its gm/ID times the fall of its outputs, which is 13 to 20 per volt here, and the NMOS latch inputs stop working once DP and DN fall below about 0.6 V, so more gain needs a later latch and the decision time is already above its goal.
-- At 1.08 V both cross-coupled pairs of the latch are near threshold around mid-rail at -40 C, and regeneration there takes about 0.45 ns.
-- At fast (VDD = 1.32 V) DP and DN reach 1.38 V and OUTP and OUTN 1.33 V for a moment after the clock edge (timing testbench, comparator alone), so thin-oxide node pairs exceed 1.32 V. Part comes from the precharge devices and latch reset devices turning off, and most of the rise of DP and DN comes with the fall of TAIL, when the forming channel takes part of its charge from the drains. A precharge clock one inverter later lowered the peak to 1.35 V only.
+- The extracted comparator brings RDY 2.18 ns after the clock at slow and 2.17 ns at slow_hot, against 1.5 ns. Its decision takes 1.33 ns at slow, and the lead that the ready delay must keep at fast (0.25 ns) is 0.8 ns at slow. Scaling the extracted wiring shows that 1.5 ns needs about a third of it on the latch, clock and ready-delay nets (doc/failures.md). The ladder still converts within 1 LSB at every corner, with less settling time left than the plan's 3 ns at the slow corners.
+- The kick is 1.20 to 1.64 mV against the 0.5 mV goal.
+- The decision time, the frame current (44.9 uA at tt extracted, 28.9 uA on the schematic), the preamplifier gain (1.6 to 2.0), the offset (1.33 mV sigma) and recovery at slow and slow_hot miss their goals. The locked noise row (400 uV at slow_hot) is met with 238 uV.
+- A larger reservoir buys gain and noise with decision time. On the schematic with 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow against 1.48 ns with 8 x 8 um.
+- The preamplifier gain where the latch outputs leave reset is near 2. The gain of an integrator is its gm/ID times the fall of its outputs, which is 13 to 20 per volt here, and the NMOS latch inputs stop working once DP and DN fall below about 0.6 V, so more gain needs a later latch and the decision time is already above its goal. A PMOS-input latch, which would grow stronger as DP and DN fall, never turned on at slow, where the integration ends with DP and DN at 0.62 V.
+- At 1.08 V both cross-coupled pairs of the latch are near threshold around mid-rail at -40 C, and extracted, with 30 fF on each latch output, regeneration there takes about 0.45 ns at slow.
+- At fast (VDD = 1.32 V) DP and DN reach 1.38 V and OUTP and OUTN 1.33 V for a moment after the clock edge (timing testbench on the schematic, comparator alone), so thin-oxide node pairs exceed 1.32 V. Part comes from the precharge devices and latch reset devices turning off, and most of the rise of DP and DN comes with the fall of TAIL, when the forming channel takes part of its charge from the drains. A precharge clock one inverter later lowered the peak to 1.35 V only.

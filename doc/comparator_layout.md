@@ -21,68 +21,47 @@ The picture is written by layout/render.py (`make render`) and is committed with
 ## Matching
 
 - The input devices are found by their gates (INP and INN). With four units a side (the four instances of the netlist, or one instance split into four with a quarter of its fingers, which LVS merges back) they form a two-row common centroid, ABBA above BAAB, with a dummy of one finger at each end of each row whose gate, source and drain are tied to VSS. Every strap of an input row stands on a grid of the strip pitch, and the lower row is shifted by half a pitch, so that its straps climb between those of the upper row.
-- Mirrored pairs are found from the netlist. Starting from INP and INN, two devices of the same size whose nets map onto each other form a pair, and the map grows with every pair found (DP to DN, OUTP to OUTN, SETN to SETP and so on). The member on the INP side is placed left of the axis and its partner is mirrored on the right. The pairs stand next to the axis, so the nets that cross between the latch halves stay short, and the two halves of every input row stand outside them. Single devices stand outside the input rows, so nothing but mirrored pairs lies near the axis.
+- Mirrored pairs are found from the netlist. Starting from INP and INN, two devices of the same size whose nets map onto each other form a pair, and the map grows with every pair found (DP to DN, OUTP to OUTN, SETN to SETP and so on). The member on the INP side is placed left of the axis and its partner is mirrored on the right. The pairs stand next to the axis, so the nets that cross between the latch halves stay short. Single devices (the clock inverters, the latch tail, the preamplifier's tail switch and the ready delay) stand outside the pairs, and the two halves of every input row outside them, both at the distance of the wider side, so nothing but mirrored pairs lies near the axis and the input rows stay mirror images.
 - The two MIMs from RES to INP and INN stand at mirrored places on either side of the PMOS row.
 - A pair whose nets keep to their own sides of the axis (LA and LB, SETN and SETP) shares one track, each net as the mirror image of the other. Pairs that cross the axis are nested around these shared tracks, the pair with the most straps innermost and the inputs outermost. Every net then has the mirror image of its partner's neighbours.
 - DEC and DECB run between VSS shields (INN, V2, DN, VSS, DEC, VSS, OUTN, shared tracks, OUTP, VSS, DECB, VSS, DP, V3, INP from the bottom). Only one of them moves while both latch outputs fall after the clock edge, because the set PMOS on the side that was low starts to raise it, and without the shields its coupling of 4 fF to OUTN and to DN made the latch lean towards its last decision. The straps of both nets of a pair reach the farther of their two tracks, so they carry the same length and crossings, and VSS shields the block from the plain tracks.
 
-On the extracted netlist of the present circuit, the wiring capacitance of the two nets of a pair differs by 0.46% for DP and DN, 0.27% for OUTP and OUTN, 0.41% for LA and LB, 0.84% for DEC and DECB, 1.5% for V2 and V3, and 2.4% for INP and INN (1.3 fF against 5.3 pF of top plate). DEC couples 0.7 fF to OUTN and 0.1 fF to DN.
+On the extracted netlist of commit 4f6aa61, the wiring capacitance of the two nets of a pair differs by 0.55% for DP and DN, 0.02% for OUTP and OUTN, under 0.01% for LA and LB, 0.44% for DEC and DECB, 1.4% for V2 and V3, and 3.7% for INP and INN (2.1 fF against 5.3 pF of top plate). DEC couples 0.65 fF to OUTN and 0.1 fF to DN.
 
 ## Results
 
-From `signoff run signoff/comparator.toml` at commit 9660eb3 (59 devices):
+From `signoff run signoff/comparator.toml` at commit 4f6aa61 (55 devices):
 
 | check | result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
 | LVS, Magic and netgen | match |
-| extraction | 451.2 fF of wiring capacitance |
-| area | 117.1 x 42.0 um, 4912 um2 |
-| noise estimate at slow_hot, extracted | 231.5 uV (limit 400) |
-
-The schematic gives 239.3 uV at slow_hot (`signoff sim signoff/una_sarcode.toml comparator_noise --corner slow_hot --schematic`). The extracted preamplifier outputs carry more capacitance, so the integration window is longer.
+| extraction | 429.3 fF of wiring capacitance |
+| area | 94.0 x 42.0 um, 3944 um2 |
+| noise estimate at slow_hot, extracted | 238.1 uV (limit 400) |
 
 The wiring of each signal net, in fF, on the same extraction:
 
 | net | wiring | net | wiring |
 |---|---|---|---|
-| INP, INN | 56.3, 57.6 | LT | 27.1 |
-| TAIL | 53.9 | CLKC | 24.9 |
-| DP, DN | 41.0, 40.8 | V2, V3 | 17.4, 17.6 |
-| RES | 34.8 | SETP, SETN | 15.1, 15.0 |
-| OUTP, OUTN | 29.9, 30.0 | CLKCB | 14.5 |
-| DEC, DECB | 28.9, 29.1 | LA, LB | 10.8, 10.8 |
-| CLKL | 27.5 | D1 to D4 | 5.7 to 6.9 |
-| V1 | 26.4 | RDY | 3.6 |
+| INP, INN | 54.5, 56.6 | CLKL | 23.3 |
+| TAIL | 55.5 | LT | 21.6 |
+| DP, DN | 44.7, 44.4 | CLKC | 19.4 |
+| OUTP, OUTN | 29.9, 29.9 | V2, V3 | 17.4, 17.7 |
+| DEC, DECB | 29.0, 29.1 | SETP, SETN | 15.1, 15.1 |
+| RES | 27.3 | CLKCB | 14.2 |
+| V1 | 23.7 | LA, LB | 10.8, 10.8 |
+| D1, D2 | 8.1, 8.2 | RDY | 4.7 |
 
-The channel holds 25 tracks, 17 of them in the mirrored block with its shields, so a strap that crosses it is about 14 um long. Most of what remains on DP, DN, INP, INN and TAIL lies in the input rows, where the straps of the lower row climb between those of the upper row, and in tracks that span the input rows (82 um for DP and DN). The latch and logic nets are led by their crossing straps and by the tracks of the nets that cross the axis.
+The channel holds 25 tracks, 17 of them in the mirrored block with its shields, so a strap that crosses it is about 14 um long. Most of what remains on DP, DN, INP, INN and TAIL lies in the input rows, where the straps of the lower row climb between those of the upper row, and in the tracks that span the input rows. The latch and logic nets are led by their crossing straps and by the tracks of the nets that cross the axis.
 
 ## Timing of the extracted comparator
 
-The comparator_timing testbench of signoff/una_sarcode.toml was run on the extracted netlist at commit 9660eb3 (`signoff sim signoff/una_sarcode.toml comparator_timing --corner CORNER` in a working copy with `layout = "build/gds/{cell}.gds"` on the comparator's cell entry), and with `--schematic` for the schematic.
+The macro's configuration simulates the comparator from this layout, in every block testbench and in the whole ADC. The figures at each corner are in the comparator note (section Results). At slow the extracted decision takes 1.33 ns against 0.94 ns on the schematic, and RDY comes 2.18 ns after the clock against 1.5 ns; at slow_hot 1.25 and 2.17 ns. The whole-ADC ladder reads every level within 1 LSB at every corner with it.
 
-| corner | decision, extracted | decision, schematic | RDY, extracted | RDY, schematic | DEC to RDY, extracted | DEC to RDY, schematic |
-|---|---|---|---|---|---|---|
-| tt | 0.75 ns | 0.50 ns | 1.97 ns | 0.92 ns | 1.16 ns | 0.39 ns |
-| slow | 1.38 ns | 0.94 ns | 3.03 ns | 1.48 ns | 1.55 ns | 0.47 ns |
-| slow_hot | 1.29 ns | 0.83 ns | 3.28 ns | 1.49 ns | 1.89 ns | 0.62 ns |
-| fast | 0.47 ns | 0.32 ns | 1.25 ns | 0.60 ns | 0.74 ns | 0.27 ns |
+Two things set the slow corner:
 
-Every corner makes its seven decisions right on both netlists. The frame current is 47.0 uA at tt against 28.9 uA on the schematic, and 40.1, 43.2 and 51.6 uA at slow, slow_hot and fast (23.8, 26.6 and 32.1 uA).
+- When the latch fires, DP and DN have fallen to about 0.55 V, where the latch inputs are close to threshold at -40 C, and each latch output carries 30 fF of wiring, so the latch regenerates slowly from mid-rail.
+- The ready delay keeps a lead of 0.25 ns or more at fast, and its stages, which drive 8 fF of wiring each, are 2.4 times slower at slow, so the lead there is 0.8 ns.
 
-RDY at slow and slow_hot is still about twice its 1.5 ns, so the comparator's cell entry in signoff/una_sarcode.toml stays without its layout key. The circuit is sized so that every ready row still holds on the schematic, and the latch inputs are kept for the kick. Both parts of the path miss:
-
-- The decision at slow is 0.43 ns later than on the schematic. When the latch fires, DP and DN have fallen to about 0.55 V, where the latch inputs are close to threshold at -40 C, and the latch outputs carry 30 fF of wiring, so the latch regenerates slowly from mid-rail.
-- A faster latch clock (CLKL pull-up of 3 um) took the extracted decision at slow to 1.05 ns, but the schematic then made a wrong first decision at slow.
-- The ready delay, four inverters of 0.3/0.35 um, drives 6 to 7 fF of wiring at every stage, so the lead is three times its schematic value. Inverters sized for that wiring give too short a lead on the schematic.
-
-With the extracted lead at its 0.45 ns, RDY at slow would come about 1.9 ns after the clock, so the decision path must still gain about 0.5 ns at slow before the layout key can be set.
-
-## Rule check
-
-tools/rule_check.py measures two kit rules on the drawn GDS, with the layer numbers from the kit's layer properties and the limits from the kit's DRC rule table:
-
-- LU.b, the largest distance from any point of N+ active outside an NWell to a tied substrate tap (P+ active outside an NWell, with a contact). The taps are grown by a 128-sided polygon inscribed in a circle, and the radius at which they cover every N+ area is found by bisection to 2 nm.
-- The wide-metal spacing rules M1.e and M1.f, M2.e to M5.f, and TM2.bR. A line is wide where an opening by half the width leaves something of it, and the space is checked against every shape of the layer over the stated parallel run. A pair of wide lines counts once.
-
-The rule_check bench of signoff/una_sarcode.toml runs it on build/gds/comparator.gds (`signoff sim signoff/una_sarcode.toml rule_check`). At commit 9660eb3 it gives a tie distance of 7.68 um and no spacing violation. The kit's own deck finds no LU.b or wide-spacing error either. On the planted fault (supply tracks widened to 0.42 um) the rule check counts 20 spacing violations.
+A copy of the extracted netlist with every wiring capacitor scaled gives RDY at 1.70 ns at slow with half the wiring, 1.39 ns with a quarter and 1.07 ns with none (doc/failures.md, Sized for the extracted loads, second pass). The channel's straps set that wiring, so 1.5 ns needs a compact drawing of the latch, its clock and the ready delay with local routing.

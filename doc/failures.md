@@ -46,7 +46,15 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
   - The best pass, with the ready delay as two inverters of 1.5/0.5 um, gave 1.05, 0.51 and 1.66 ns at slow, 0.94, 0.64 and 1.68 ns at slow_hot, 0.55, 0.41 and 1.03 ns at tt and 0.35, 0.28 and 0.66 ns at fast, so RDY still missed 1.5 ns by 0.16 ns. On the schematic this circuit made a wrong first decision at slow, because of the 3 um CLKL pull-up, and its lead fell to 0.36 ns at slow and 0.20 ns at fast. With the pull-up back at 1 um and two inverters of 1/0.65 um, the schematic held at slow and fast but RDY came at 1.53 ns at slow_hot.
   - The circuit of commit a2dca2f kept the 1 um pull-up, the 24 um latch inputs and four ready inverters of 0.6/0.35 um. It held every ready row on the schematic with a little more margin than before (0.465 ns of lead at slow, 0.262 ns at fast, RDY at 1.43 ns at slow_hot), and extracted it gave RDY at 2.40 ns at slow and 2.54 ns at slow_hot. The doubled latch inputs raised the schematic kick_diff_mv to 1.84, 0.83, 1.25 and 1.73 mV at tt, slow, slow_hot and fast (0.98, 0.72, 0.59 and 1.29 mV before), so they were taken back.
   - The circuit of commit 9660eb3 keeps the latch inputs at 12 um and the ready delay at 0.3/0.35 um and resizes the rest. Extracted it gives RDY at 3.03 ns at slow and 3.28 ns at slow_hot, and the decision at 1.38 and 1.29 ns. The decision must gain about 0.5 ns at slow, and the ready delay must be resized for its wiring, before RDY can meet 1.5 ns with a lead of 0.45 ns. The whole-ADC ladder at tt with this extracted comparator still reads every code right. This is open.
-- **Extracted recovery at slow.** `comparator_recovery` on the extracted netlist gives 2 wrong 1 mV decisions after 0.4 V ones at slow, on the layout of commit a25a739 and on commit a2dca2f alike, and none at fast. The schematic gives none at either corner. This is open.
+- **Sized for the extracted loads, second pass (in the macro).** The schematic is no longer held to the ready rows: the whole ADC simulates the extracted comparator, and each trial was judged on it alone (`comparator_timing` at the four corners on scratch copies of commit 2570ade, decision, lead and RDY at slow):
+  - Single devices between the mirrored pairs and the input rows instead of beyond the input rows: 1.31 ns against 1.38 ns of decision, CLKL from 27.5 to 23.3 fF and the cell from 4912 to 4123 um2, but D1 to D4 from 6 to 8 fF, so RDY came at 3.41 ns. Kept.
+  - The ready delay as two inverters of 0.3/0.35 um in place of four: lead 1.04 ns at slow and 0.49 ns at fast, RDY 2.43 ns. With 0.3/0.2 um, 0.80 and 0.33 ns (kept); with 0.3/0.13 um, 0.71 and 0.25 ns, below the 0.25 ns lead at fast. The lead keeps a ratio of 2.4 to 2.6 between slow or slow_hot and fast, so a lead of 0.25 ns at fast brings 0.6 ns or more at slow.
+  - A faster latch clock: pull-up 1.5/0.13 um, decision 1.12 ns, but the preamplifier gain where the latch outputs leave reset fell to 0.99 at tt and the noise testbench refused it, and `comparator_recovery` gave 4 wrong decisions at fast; 3/0.13 um decided every cycle wrong at fast; 1.2/0.15 um, decision 1.20 ns and recovery met, but noise 295 to 345 uV against 300 at every corner; 1/0.17 um, decision 1.29 ns, noise 228 to 272 uV, recovery 1 at slow. The 1/0.2 um pull-up stays.
+  - Latch cross pairs of 12 and 8 um (from 8 and 6 um): 0.03 ns; latch inputs of 24 um: 0.04 ns; smaller set devices (3 um) and latch buffers (2/1 um): 0.05 ns slower.
+  - A PMOS-input StrongARM on DP and DN, clocked straight from CLKCB, whose inputs would grow stronger as DP and DN fall: at slow the integration ends with DP and DN at 0.62 V, less than a PMOS threshold below the supply, so the inputs never turned on and DEC never moved at any corner. Not kept.
+  - With all wiring capacitance of the extracted netlist halved (a copy of the extracted netlist with every capacitor scaled), RDY came at 1.70 ns at slow; at a quarter, 1.39 ns; with none, 1.07 ns. Zeroing one group at a time: the ready-delay nets moved RDY by 0.83 ns, the latch outputs by 0.26 ns and the clock nets by 0.34 ns, and zeroing DP, DN, TAIL and RES made the decision 0.43 ns later, because the preamplifier then outruns the latch clock. The channel router's 14 um straps are the floor: RDY at 1.5 ns needs about a third of the present wiring on the latch, clock and ready-delay nets, which means a compact drawing of the latch with local routing, not a resizing.
+  - The circuit of commit 4f6aa61: decision 0.73, 1.33, 1.25 and 0.46 ns at tt, slow, slow_hot and fast, lead 0.52, 0.80, 0.85 and 0.33 ns, RDY 1.30, 2.18, 2.17 and 0.82 ns, noise 220, 210, 238 and 244 uV, gain 2.02, 1.63, 1.76 and 2.00, frame current 44.9 uA at tt. The whole-ADC ladder with it reads 1, 0, 1 and 1 LSB of code error at tt, slow, slow_hot and fast (`signoff sim ladder`), so the macro takes the extracted comparator, and ready_time_slow stands unmet at 2.18 ns.
+- **Extracted recovery at slow.** `comparator_recovery` on the extracted netlist gives 2 wrong 1 mV decisions after 0.4 V ones at slow, on the layout of commit a25a739 and on commit a2dca2f alike, and none at fast. The schematic gives none at either corner. The wrong decisions are late, not wrong: on commit 4f6aa61 the first 1 mV decision after the 0.4 V ones crosses half the supply 1.52 ns and 1.42 ns after the edge at slow (the timing testbench gives 1.33 ns for 1 mV when the previous input was 1 mV), and the testbench reads DEC 1.4 ns after each edge, before the bottom plates move at 1.5 ns; every later decision reads right. Recovery met its limit with the 1.2/0.15 um latch clock pull-up of the pass above (decision 1.20 ns), which cost the noise row. This is open, with 2 errors at slow and 1 at slow_hot.
 
 ## DAC half
 
@@ -87,7 +95,7 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
 - **Operating point with the logic at zero.** The whole-ADC benches were moved from `uic` to an operating point. The logic's outputs in d_cosim are 0 at the operating point and take their reset values only after their 0.23 ns delay, so the operating point had the top switch open, the drivers off and the top plates floating at 0.13 V. When the top switch closed, the top plates pulled VCMT 95 mV low, and it was still 6 mV low at the first sampling instant (first run of the new start, tt). Holding the boundary cells at their reset levels and the floating top and bottom plates at theirs for the operating point (benches/adc_start.inc) left a dip of under 1 mV, and VCMT is 0.1 mV from 0.8 VREFP at the first sampling instant (ladder at tt).
-- **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending. A sixth change left the time step to the truncation-error control with a largest step of 200 ps: the ladder at tt took 333 s for 1060 ns in place of 799 s (63 s a conversion). With the new comparator the same run takes 417 s (79 s a conversion), and the figure stays open.
+- **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending. A sixth change left the time step to the truncation-error control with a largest step of 200 ps: the ladder at tt took 333 s for 1060 ns in place of 799 s (63 s a conversion). With the new comparator the same run takes 417 s (79 s a conversion), and with that comparator extracted 545 s (103 s a conversion, commit 4f6aa61), and the figure stays open.
 
 ## Layout
 

@@ -52,13 +52,13 @@ A set meets its rule when:
 
 A step with q(k) = 0 cannot correct, so its residue moves the code transitions near its level by up to e(k). A quarter LSB leaves the other quarter of the 0.5 LSB DNL limit to capacitor mismatch. Such a step always follows unit steps and carries at least x / (1 - x) LSB with x = exp(-3 ns / tau), 0.13 LSB at 1.4 ns, so every set exists at its specified tau. An earlier rule of 0.1 LSB admitted no set above 1.251 ns, and set C was then derived at 1.25 ns.
 
-The noise sigma is the comparator noise (comparator_noise, an estimate from .noise) over the top-plate attenuation (dac_tau) at the corners where the set is used: slow and slow_hot for C, tt for B and fast for A. The figures in model/sets.py come from `signoff sim` of both benches on the schematic comparator. Errors of later steps count as thermal noise. Among the sets of a given length that meet the rule, a deterministic search keeps the one with the largest smallest margin.
+The noise sigma is the comparator noise (comparator_noise, an estimate from .noise) over the top-plate attenuation (dac_tau) at the corners where the set is used: slow and slow_hot for C, tt for B and fast for A. The figures in model/sets.py come from `signoff sim` of both benches with the extracted comparator (commit 4f6aa61); with those of the schematic the same sets came out. Errors of later steps count as thermal noise. Among the sets of a given length that meet the rule, a deterministic search keeps the one with the largest smallest margin.
 
 | TRIM | set | M | tau | sigma | p(k) | smallest margin |
 |---|---|---|---|---|---|---|
-| 00 | C | 13 | 1.4 ns | 0.132 LSB | 512 255 112 62 35 20 11 6 3 3 2 1 1 | 2.42 LSB (step 5) |
-| 01 | B | 12 | 1.1 ns | 0.120 LSB | 512 256 116 62 33 17 10 5 6 3 2 1 | 6.37 LSB (step 6) |
-| 10 | A | 11 | 0.8 ns | 0.133 LSB | 512 256 119 61 31 16 14 7 4 2 1 | 11.58 LSB (step 2) |
+| 00 | C | 13 | 1.4 ns | 0.133 LSB | 512 255 112 62 35 20 11 6 3 3 2 1 1 | 2.41 LSB (step 5) |
+| 01 | B | 12 | 1.1 ns | 0.123 LSB | 512 256 116 62 33 17 10 5 6 3 2 1 | 6.36 LSB (step 6) |
+| 10 | A | 11 | 0.8 ns | 0.138 LSB | 512 256 119 61 31 16 14 7 4 2 1 | 11.57 LSB (step 2) |
 | 11 | binary | 10 | | | 512 256 128 64 32 16 8 4 2 1 | not derived |
 
 `python3 -m model.sets --write` rewrites the package and `--check` fails if the committed package differs from the generator or a set breaks a rule. Both print every step's p(k), q(k), e(k) and margin.
