@@ -3,11 +3,21 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/una_sarcode.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending conversion sizing layout render plots powerup crossings short-cycle flow clean
+.PHONY: all venv check test signoff pending conversion sizing layout render plots powerup crossings short-cycle flow clean
 
 all: cosim
 
 -include rtl/rtl.mk
+
+# Python packages in build/venv, since the distribution's python3 takes no
+# system installs; put build/venv/bin first on PATH before the targets below.
+VENV := build/venv
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk klayout
+	touch $@
 
 # The project's own tests, then the whole sign-off run of each configuration,
 # then what is still open.

@@ -16,11 +16,13 @@ import sine_runs  # noqa: E402
 
 DECK = blocks.ROOT / "benches" / "ladder.sp"
 CONVERSIONS = 5
-PROBES = "v(xadc.topp) v(xadc.topn) v(xadc.clkc) v(xadc.rdy_cmp) v(xadc.dec_cmp)"
+PROBES = "v(xadc.topp) v(xadc.topn) v(xadc.clkc) v(xadc.rdy_cmp) v(xadc.dec_cmp) v(done)"
+# Decisions at the end of each conversion whose top-plate residues are compared with the model's.
+RESIDUE_DECISIONS = 4
 
 
-def deck(header, netlist, trim, probe):
-    """The ladder deck with TRIM set and the whole ADC from the netlist under test."""
+def deck(header, netlist, trim):
+    """The ladder deck with TRIM set, the whole ADC from the netlist under test and the top plates written out."""
     text = DECK.read_text()
     lines = text.splitlines()
     body = "\n".join(line for line in lines[1:] if not re.match(r"(?i)\.include\s+\.\./ip/una_sarcode\.spice", line))
@@ -28,23 +30,41 @@ def deck(header, netlist, trim, probe):
     if not re.search(r"(?im)^\.param trim1=\d trim0=\d$", body):
         raise blocks.BlockError(f"{DECK}: no '.param trim1=N trim0=N' line to set the trim with")
     body = re.sub(r"(?im)^\.param trim1=\d trim0=\d$", f".param trim1={trim >> 1} trim0={trim & 1}", body)
-    if probe:
-        body = body.replace(".endc", f"wrdata probe.txt {PROBES}\n.endc", 1)
-        body = re.sub(r"(?im)^(\.save .*)$", lambda m: f"{m[1]} {PROBES}", body, count=1)
+    if ".endc" not in body or not re.search(r"(?im)^\.save ", body):
+        raise blocks.BlockError(f"{DECK}: no .save line or .endc to add the top plates to")
+    body = body.replace(".endc", f"wrdata probe.txt {PROBES}\n.endc", 1)
+    body = re.sub(r"(?im)^(\.save .*)$", lambda m: f"{m[1]} {PROBES}", body, count=1)
     top = sine_runs.top_level(Path(netlist).read_text())
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{top}\n{body}\n"
 
 
-def model_codes(corner, p, vin_volts):
-    """The same levels through the model of this corner's transistors, noise and mismatch off."""
+def model_conversion(corner, p, vin_volts):
+    """The same levels through the model of this corner's transistors, noise and mismatch off.
+
+    Returns the conversion and each decision's residue, the held input less
+    the settled DAC value Vact(k), in LSB.
+    """
     die = corner.die(noise_on=False)
-    return adc.convert(die, p, np.asarray(vin_volts) / LSB_V).codes
+    vin = np.asarray(vin_volts) / LSB_V
+    conversion = adc.convert(die, p, vin)
+    held = adc.sampled(die, vin, None)
+    return conversion, held[:, None] - conversion.actual
+
+
+def residue_agreement(transistor, modelled, steps, last=RESIDUE_DECISIONS):
+    """Largest difference of the last decisions' residues, transistors against the model, in LSB."""
+    worst = 0.0
+    for index, (measured, model) in enumerate(zip(transistor, modelled)):
+        if len(measured) != steps:
+            raise measure.MeasureError(f"conversion {index} shows {len(measured)} comparator clock edges, "
+                                       f"not the {steps} decisions of the picked set")
+        worst = max(worst, float(np.max(np.abs(np.asarray(measured[-last:]) - model[-last:]))))
+    return worst
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.ladder", description=__doc__)
-    parser.add_argument("--probe", action="store_true", help="also write the top plates and comparator outputs")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         folder, header, netlist, vdd, _ = blocks.environment()
         vref = measure.environment_number("SIGNOFF_VREF")
@@ -59,7 +79,7 @@ def main(argv=None):
 
     try:
         run = folder / "adc"
-        sine_runs.simulate(run, deck(header, netlist, picked.trim, arguments.probe))
+        sine_runs.simulate(run, deck(header, netlist, picked.trim))
         log = (run / "run.log").read_text(errors="replace")
         vcmt = re.findall(rf"(?m)^vcmt_error_mv\s*=\s*({blocks.NUMBER})\s*$", log)
         if len(vcmt) != 1:
@@ -68,14 +88,21 @@ def main(argv=None):
         results = measure.conversions(waves, vdd)
         if len(results) != CONVERSIONS:
             raise measure.MeasureError(f"{len(results)} conversions completed, not {CONVERSIONS}")
-        modelled = model_codes(corner, sets[chosen.name], [vin for _, vin, _ in results])
+        conversion, model_residues = model_conversion(corner, sets[chosen.name], [vin for _, vin, _ in results])
+        modelled = conversion.codes
+        residues = measure.decision_residues(measure.read_waveforms(run / "probe.txt"), results, vdd,
+                                             corner["attenuation"], LSB_V)
         for index, ((instant, vin, code), model_code) in enumerate(zip(results, modelled)):
             print(f"conversion {index}: t = {instant * 1e9:.2f} ns, vin = {vin * 1e3:.3f} mV, "
                   f"code {code}, model {model_code}, ideal {measure.ideal_code(vin, vref)}")
+            print(f"conversion {index} residues (LSB): transistors "
+                  + " ".join(f"{value:.2f}" for value in residues[index])
+                  + ", model " + " ".join(f"{value:.2f}" for value in model_residues[index]))
         print(f"code_error_lsb = {measure.code_error_lsb(results, vref):g}")
         model_errors = [int(m) - measure.ideal_code(vin, vref) for (_, vin, _), m in zip(results, modelled)]
         print(f"model_code_error_lsb = {max(abs(e) for e in model_errors):g}")
         print(f"model_agreement_lsb = {max(abs(int(m) - code) for (_, _, code), m in zip(results, modelled)):g}")
+        print(f"residue_agreement_lsb = {residue_agreement(residues, model_residues, picked.steps):.3g}")
         print(f"supply_current_ua = {measure.supply_current(waves, vdd) * 1e6:.4g}")
         print(f"reference_current_ua = {measure.reference_current(waves, vdd) * 1e6:.4g}")
         print(f"vcmt_error_mv = {float(vcmt[0]):.4g}")

@@ -93,6 +93,62 @@ def test_no_conversion_fails():
         measure.conversions(waves, VDD)
 
 
+# TOP-PLATE RESIDUES
+
+def with_decisions(waves, residues_lsb, attenuation, steps=4):
+    """Comparator clock edges in the last cycles of each frame, the top plates holding the given residues before each."""
+    time = waves["time"]
+    cycle = np.floor(time / 5e-9).astype(int)
+    frame, phase = cycle // 40, cycle % 40
+    within = time - 5e-9 * cycle
+    first = 40 - steps
+    deciding = (phase >= first) & (frame < len(residues_lsb))
+    waves["v(xadc.clkc)"] = np.where(deciding & (within < 2.5e-9), VDD, 0.0)
+    difference = np.zeros_like(time)
+    for index, values in enumerate(residues_lsb):
+        for step, value in enumerate(values):
+            # the residue settles while the clock is low and holds through the edge
+            late = (phase == first + step - 1) & (within >= 2.5e-9)
+            early = (phase == first + step) & (within < 2.5e-9)
+            held = (frame == index) & (late | early)
+            difference[held] = value * attenuation * LSB
+    waves["v(xadc.topn)"] = 0.5 + difference / 2
+    waves["v(xadc.topp)"] = 0.5 - difference / 2
+    return waves
+
+
+def test_residues_known_answer_and_scale():
+    residues = [[12.0, -3.0, 0.75, -0.25], [-40.0, 6.0, -1.5, 0.5]]
+    waves = with_decisions(frames([100, 900], [centre(100), centre(900)]), residues, 0.9)
+    results = measure.conversions(waves, VDD)
+    found = measure.decision_residues(waves, results, VDD, 0.9, LSB)
+    assert [list(values) for values in found] == [pytest.approx(values, abs=1e-6) for values in residues]
+    halved = measure.decision_residues(waves, results, VDD, 1.8, LSB)
+    assert list(halved[1]) == pytest.approx([value / 2 for value in residues[1]], abs=1e-6)
+
+
+def test_residue_sign_follows_the_n_plate():
+    waves = with_decisions(frames([100], [centre(100)]), [[2.0, 1.0, -1.0, 0.5]], 0.9)
+    waves["v(xadc.topn)"], waves["v(xadc.topp)"] = waves["v(xadc.topp)"], waves["v(xadc.topn)"]
+    found = measure.decision_residues(waves, measure.conversions(waves, VDD), VDD, 0.9, LSB)
+    assert list(found[0]) == pytest.approx([-2.0, -1.0, 1.0, -0.5], abs=1e-6)
+
+
+def test_residues_without_the_clock_fail():
+    waves = with_decisions(frames([100], [centre(100)]), [[2.0, 1.0, -1.0, 0.5]], 0.9)
+    results = measure.conversions(waves, VDD)
+    del waves["v(xadc.clkc)"]
+    with pytest.raises(measure.MeasureError):
+        measure.decision_residues(waves, results, VDD, 0.9, LSB)
+
+
+def test_residues_without_a_clock_edge_fail():
+    waves = with_decisions(frames([100], [centre(100)]), [[2.0, 1.0, -1.0, 0.5]], 0.9)
+    waves["v(xadc.clkc)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.decision_residues(waves, measure.conversions(waves, VDD), VDD, 0.9, LSB)
+
+
 # SUPPLY CURRENT
 
 def test_mean_current_known_answer():

@@ -3,6 +3,7 @@ import pytest
 
 from model import blocks, ladder
 from model.bench import shortest_cycle_ns
+import adc_measure as measure  # noqa: E402
 
 CDAC = """.subckt cdac_u1 TOP BOT
 xc TOP BOT cap_cmim w=1.8u l=2.2u
@@ -136,8 +137,9 @@ def test_environment_must_be_set(monkeypatch):
 def test_ladder_deck_sets_the_trim(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CDAC)
-    text = ladder.deck(tmp_path / "header.spice", netlist, 0b10, probe=False)
+    text = ladder.deck(tmp_path / "header.spice", netlist, 0b10)
     assert ".param trim1=1 trim0=0" in text
+    assert "wrdata probe.txt v(xadc.topp) v(xadc.topn) v(xadc.clkc)" in text
     assert ".param trim1=0 trim0=1" not in text
     assert "../ip/una_sarcode.spice" not in text
 
@@ -149,7 +151,24 @@ def test_ladder_deck_without_a_trim_line_fails(tmp_path, monkeypatch):
     deck.write_text(ladder.DECK.read_text().replace(".param trim1=", ".param trim_high="))
     monkeypatch.setattr(ladder, "DECK", deck)
     with pytest.raises(blocks.BlockError):
-        ladder.deck(tmp_path / "header.spice", netlist, 0, probe=False)
+        ladder.deck(tmp_path / "header.spice", netlist, 0)
+
+
+def test_residue_agreement_takes_the_last_decisions_and_the_worst_conversion():
+    model = [np.array([40.0, -3.0, 1.5, -0.5, 0.25]), np.array([10.0, 2.0, -1.0, 0.5, -0.25])]
+    # the first decision is far off and is not among the last four
+    close = [np.array([0.0, -3.1, 1.5, -0.5, 0.25]), np.array([10.0, 2.0, -0.8, 0.5, -0.25])]
+    assert ladder.residue_agreement(close, model, 5) == pytest.approx(0.2)
+    assert ladder.residue_agreement(close[::-1], model[::-1], 5) == pytest.approx(0.2)
+    # a sign swap is caught
+    swapped = [-values for values in model]
+    assert ladder.residue_agreement(swapped, model, 5) == pytest.approx(6.0)
+
+
+def test_residue_agreement_needs_every_decision():
+    model = [np.zeros(5)]
+    with pytest.raises(measure.MeasureError):
+        ladder.residue_agreement([np.zeros(4)], model, 5)
 
 
 # THRESHOLD PROFILE

@@ -92,6 +92,35 @@ def code_error_lsb(results, vref):
     return max(abs(code - ideal_code(vin, vref)) for _, vin, code in results)
 
 
+
+# TOP-PLATE RESIDUES
+
+def decision_residues(waves, results, vdd, attenuation, lsb, clock="v(xadc.clkc)", top_p="v(xadc.topp)",
+                      top_n="v(xadc.topn)"):
+    """Top-plate residue at each decision of each conversion, in LSB at the input.
+
+    A decision is taken where the comparator clock rises through a tenth of
+    VDD, before its kick reaches the plates. The residue is the N plate less
+    the P plate, so it is positive where the input lies above the DAC level,
+    divided by the top-plate attenuation times the LSB.
+    """
+    if not attenuation > 0 or not lsb > 0:
+        raise MeasureError("attenuation and LSB must be positive")
+    time = column(waves, "time")
+    edges = rising_edges(time, column(waves, clock), 0.1 * vdd)
+    dones = rising_edges(time, column(waves, "v(done)"), vdd / 2)
+    difference = column(waves, top_n) - column(waves, top_p)
+    residues = []
+    for instant, _, _ in results:
+        later = dones[dones > instant]
+        if not len(later):
+            raise MeasureError(f"no DONE after the sampling instant at {instant:.4g} s")
+        inside = edges[(edges > instant) & (edges < later[0])]
+        if not len(inside):
+            raise MeasureError(f"no comparator clock edge in the conversion sampled at {instant:.4g} s")
+        residues.append(np.interp(inside, time, difference) / (attenuation * lsb))
+    return residues
+
 # SUPPLY CURRENT
 
 def mean_current(time, current, start, stop):
