@@ -98,10 +98,16 @@ xmbb bb TRACKB VSS VSS sg13_hv_nmos w=1u l=0.45u $ HV because bb is kicked above
 * lifts bb to VIN. Turning off: xmoff is four times xmon, so the gate falls
 * away from bt at once and xmkeep pulls x back up to bt before bt loses much
 * charge.
+* At turn-off the falling TRACK edge pulls x below VSS through xmxs and the
+* cascode while xmkeep is still off (0.14 V with ff devices and wcs
+* capacitors, which put xmon and xmkeep at 3.36 V against bt). The wider
+* cascode ties more of x to VDD, and the capacitor from TRACKB lifts x back
+* as TRACKB rises.
 xmin VIN GATE bb VSS sg13_hv_nmos w=2u l=0.45u
 xmon GATE x bt bt sg13_hv_pmos w=2u l=0.45u
 xmkeep x GATE bt bt sg13_hv_pmos w=1u l=0.45u $ releases xmon at turn-off, the pull-down pair wins at turn-on
-xmx x VDD xm VSS sg13_hv_nmos w=4u l=0.45u $ cascode, keeps the TRACK edge from kicking x below VSS
+xmx x VDD xm VSS sg13_hv_nmos w=8u l=0.45u $ cascode, twice xmxs so that its gate at VDD holds x
 xmxs xm TRACK VSS VSS sg13_hv_nmos w=4u l=0.45u
+xcx x TRACKB cap_cmim w=1.6u l=1.6u $ about 4 fF, returns the TRACK kick
 xmoff GATE TRACKB VSS VSS sg13_hv_nmos w=8u l=0.45u
 .ends bootstrap

@@ -79,6 +79,13 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
   - A cascode HV NMOS gated by VDD in the refill-gate pull-down, as on x: the refill gates still went 0.13 V below VSS (1.45 V on the refill PMOS), and the slower pull-down cost 50 mV of gate drive at fast. With a half-width refill-gate PMOS and a 2 um stack, the refill gate no longer reached its pump node before the lift, and the drive at slow_hot fell to 1.35 V.
   - A capacitor from a node rising on the same edge to each refill gate: from two HV inverters it came too late (0.21 V below VSS), and from d1 and d2 at minimum size it cancelled most of the kick (1.38 V on the refill PMOS) but the swing of the refill gate then kicked d1 and d2 (1.44 V).
   The design now has the d1 and d2 capacitors (1.14 um cap_cmim), d1 and d2 at three times minimum width, and 1.2 um for the NOR NMOS gated by the own phase. The refill PMOS is at 1.38 V and the enables at 1.40 V. The largest LV pair is 1.395 V at fast (sampler_ron at fast), now shared by the enables, the pump NANDs and CLKD, with 1.603 V of gate drive at slow_hot (sampler_ron at slow_hot).
+- **Thick-oxide pairs of the bootstrap at the fast_wcs crossing.** With ff devices, wcs capacitors, 1.32 V and -40 C, xmon and xmkeep saw 3.36 V (sampler_ron at fast_wcs, commit cb9cd96). The pair is bt (3.21 V at VIN = 1.0 V) against x at the turn-off of the second frame: the falling TRACK edge couples through xmxs and the cascode, which is still on, and pulls x 0.14 V below VSS before TRACKB rises and xmkeep releases x. The same kick gave the 3.28 V at fast. Each pass below was run on the sampler_ron deck by hand at fast_wcs, and at slow_hot where it kept that pair under 3.3 V:
+  - xmxs returned to bb in place of VSS, so that x rises with the input while tracking: 3.15 V at fast_wcs, but at slow_hot the pull-down dumped x into the floating bb, never took x low enough to turn xmon on, and the first-frame gate drive was -1.0 V (`signoff sim` at slow_hot).
+  - An HV NMOS from VDD to x, gated by TRACKB (2 um): 3.32 V, because TRACKB rises after most of the kick.
+  - xmxs at 2 um with 4 fF from TRACKB to x: 3.25 V, but at slow_hot the pull-down pair then lost to xmkeep for several ns at turn-on, and the gate drive at the first input step was -0.11 V.
+  - xmxs at 4 um with 10 fF from TRACKB: 3.27 V, with 1.578 V of gate drive at slow_hot.
+  - The cascode at 8 um in place of 4 um: 3.31 V, with 1.604 V at slow_hot.
+  The design has the 8 um cascode and 4 fF from TRACKB to x: 3.27 V at fast_wcs and 1.602 V at slow_hot by hand.
 
 ## Logic
 
