@@ -28,7 +28,7 @@ At the start of tracking TOPON rises first, DRVEN falls once the top switch is c
   - The pump nodes are refilled by LV PMOS switches. Their gates follow the pump node through an HV inverter, which pulls them to VSS only while a refill enable (a NOR of CLKD and the own phase) is high. A three-gate delay line in front of the NANDs makes each enable fall before its pump node is lifted. An HV NMOS refill needs about 1 V of threshold at slow and never reached VDD within the reset cycles.
   - An enable falls in about 40 ps at fast, and the HV inverter couples that edge into the refill gate. A 2 fF capacitor from the delay line (d1 for rga, d2 for rgb), which rises on the same clock edge, cancels most of that kick, so the refill gate stays within 60 mV of VSS. d1 and d2 are three times minimum width so that the swing of the refill gate does not kick them in turn. While its pump node falls, an enable is held only by the NOR NMOS gated by the own phase, so that device is 1.2 um wide. The clock-gated NMOS, which sets the fall at the end of the refill, stays minimum.
   - The LV PMOS transfer switches have their own gate nodes (ta, tb), held between VDD and VDD2. A gate is pulled to VDD2 while its own pump node is down and to VDD while the other pump node is down, and a 20 fF capacitor from the other pump node turns the switch off as soon as that node lifts. The gate therefore never follows a pump node that dips below VDD, which the earlier gating from the other pump node did after every turn-off. A 0.4 pF capacitor on VDD2 takes part of the sag when the bootstrap capacitor is reconnected at turn-off, so the parked pump node dips less and the next lift raises VDD2 less, which keeps the transfer switches within VDD from drain to source.
-  - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch is pulled low through a cascode, so the TRACK edge cannot kick it below VSS.
+  - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch (x) is pulled low through a cascode at VDD. At turn-off the falling TRACK edge couples through the lower device and the cascode, which is still on, and pulls x below VSS while the top of the capacitor is at its highest, which put 3.36 V on xmon and xmkeep at the fast_wcs crossing. The cascode is therefore twice the lower device, so more of x is tied to VDD, and 4 fF from TRACKB to x lifts it back as TRACKB rises.
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
 - **cdac** (ip/cdac.spice). Binary groups of two (cdac_u1 to cdac_u512), so that every unit is its own 1.8 x 1.8 um cap_cmim instance with its own mismatch draw. PLUS goes to TOP.
 - **dac_driver** (ip/dac_driver.spice). Bits 9 to 4 use `dac_driver`, where a NAND and a NOR from VDD drive an output PMOS from VREFP and an output NMOS to VREFN. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. These scale with weight (16 um PMOS and 5 um NMOS on bit 9). Bits 3 to 0 and the termination unit use `dac_driver_lsb`, a six-device three-state stage (an input inverter, then a stacked pair on each side with the enable devices next to the output).
@@ -59,15 +59,15 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench). sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and clkgen_bbm does not contain the bootstrap.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench). sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and clkgen_bbm does not contain the bootstrap. The sampler_ron rows and sampler_hd3 at slow are from commit 2ed96c2, with the wider cascode and the TRACKB capacitor on x, and the other rows from before them.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
 | DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.43 | 0.64 | 0.63 | 0.26 | 1.25 or less at slow_hot |
-| smallest switch VGS, first frame (V) | sampler_ron | | 1.70 | 1.603 | 2.14 | 1.6 or more |
+| smallest switch VGS, first frame (V) | sampler_ron | | 1.70 | 1.602 | 2.13 | 1.6 or more |
 | bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.79 | 0.18 | 0.5 or less at slow |
 | highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
-| largest HV node pair (V) | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
+| largest HV node pair (V) | sampler_ron | | 2.87 | 2.85 | 3.20 | 3.3 or less |
 | largest LV node pair after reset (V) | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
 | largest LV node pair with power-up (V) | sampler_ron | | 1.29 | 1.18 | 1.40 | |
 | highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
@@ -81,13 +81,16 @@ The supply current was 47.7 uA per half with the first doubler and the gated clo
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.395 V). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
-  - The refill enables still go 75 mV below VSS when their pump node falls (1.40 V).
-  - The pump NAND outputs rise up to 75 mV above VDD when the other phase rises (1.39 V).
-  - CLKD overshoots by 68 mV and undershoots by 48 mV at each edge (1.39 V on the clock inverter and the enable NOR). The overshoot comes from the input edge of clkgen's final inverter through its own channel, so a smaller inverter makes it worse.
-  - The drivers' gate logic overshoots at DRVEN's edges (1.38 V on bit 4), and DRVEN and DRVENB overshoot by 34 mV themselves. The termination driver's enable PMOS is at 1.36 V. The delay line of the pump is at 1.37 V.
-- The largest HV pair is 3.28 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
-- The first-frame gate drive at slow_hot is 1.603 V, 3 mV above its 1.6 V row. The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, commit 2ed96c2, 1.397 V on the PMOS of the refill-enable NOR). With VDD at 1.32 V, an edge that overshoots a rail by even a few mV puts more than 1.32 V across every thin-oxide device that also touches the other rail, and every device of the doubler's logic (clock inverter, delay line, pump NANDs, enable NORs) is at 1.34 to 1.40 V. Traced on the sampler_ron deck at fast:
+  - The refill enables go 75 mV below VSS as their pump node falls. The enable is then held only by the NOR device gated by the own phase, which is turning off with that phase, while the falling pump node couples into the enable through the gate of the refill-gate inverter's HV PMOS (1.40 V).
+  - The pump NAND outputs rise 75 mV above VDD as the other phase rises. Both PMOS of the NAND are then off or turning off (the delay-line input has risen and the other phase is rising), and the lift of the other pump node reaches the own pump node through the 20 fF transfer-gate capacitors and the transfer-switch gates, so the pump node and the NAND output float up together on the pump capacitor (1.39 V).
+  - CLKD overshoots by 68 mV and undershoots by 48 mV, because the NAND output in clkgen swings in about 40 ps into the gate-drain capacitance of the final inverter (1.39 V on the clock inverter and the enable NOR). clkb, d1, d2 and d3 overshoot by 20 to 50 mV, from their own input edges and from the refill gates through the 2 fF capacitors (1.37 V). The refill PMOS is at 1.38 V, its gate 58 mV below VSS.
+  - TOPON overshoots by 20 mV and TOPONB undershoots by 5 mV, which puts the top switch's NMOS at 1.34 V and its PMOS at 1.325 V.
+  - DRVEN and DRVENB overshoot by 34 mV (1.35 V on the termination and LSB drivers' enable devices), and the drivers' own gate logic reaches 1.38 V on bit 4.
+
+  These overshoots are the gate-drain coupling of 20 to 40 ps edges at fast. A slower edge makes them smaller but not zero, and the smaller final inverter for CLKD made it worse (Design failures, DAC half). The row can be met only with thick-oxide devices for the doubler's logic and the top switch's NMOS, which need their timing and the first-frame drive at slow_hot checked again.
+- The largest HV pair is 3.20 V at fast (sampler_ron at fast, commit 2ed96c2), on xmon and xmkeep between the top of the bootstrap capacitor and x at turn-off of the second frame. It was 3.28 V before the wider cascode and the TRACKB capacitor on x.
+- The first-frame gate drive at slow_hot is 1.602 V, 2 mV above its 1.6 V row (sampler_ron at slow_hot, commit 2ed96c2). The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
 - The supply current is more than twice its budget (17.8 uA a half against 7.5 uA). Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
 - Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
