@@ -1,6 +1,9 @@
 export DESIGN_NAME = sar_logic
 export PLATFORM    = ihp-sg13g2
 
+# One core, so that the flow keeps to its share beside the sign-off's other benches
+export NUM_CORES = 1
+
 FLOW_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_ROOT := $(abspath $(FLOW_DIR)/..)
 KIT_LIB      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

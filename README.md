@@ -94,7 +94,12 @@ A step with no redundancy may carry 0.25 LSB of settling error, and each set tak
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD with its flow scripts in `$FLOW_HOME` and OpenSTA, Python 3 with numpy, pytest, gdstk and the klayout module, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/ihp-sg13g2`, and the layout generator runs with `$PYTHON_EXE` where it is set.
+The project needs these tools on PATH: ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout, Magic and Netgen, OpenROAD with its flow scripts in `$FLOW_HOME` and OpenSTA, Python 3 with its venv module, and `signoff`, the project's sign-off command. The kit is read from `$PDK_ROOT/ihp-sg13g2`, and the layout generator runs with `$PYTHON_EXE` where it is set.
+
+The Python packages (numpy, pytest, gdstk and the klayout module) go into a virtual environment under build/, because a distribution's python3 refuses installs into the system. Every command below runs with that environment first on PATH:
+
+    make venv
+    export PATH="$PWD/build/venv/bin:$PATH"
 
 One conversion at the typical corner (the five-level ladder, which converts from reset):
 
@@ -109,7 +114,7 @@ The tests (the project's own tests, the whole sign-off run of the comparator's a
 
     make check
 
-`.ci/run` installs what is missing and runs `make check`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
+`.ci/run` installs what is missing, makes the virtual environment and runs `make check` from it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending with its reason.
 
 Three runs lie outside CI. Their results are in doc/crossings.md and doc/comparator.md: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, `make powerup` starts the whole ADC from 0 V, and `make short-cycle` runs the comparator with the trim's shortened cycle at the four corners.
 
