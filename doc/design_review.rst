@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
+The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. The review of the built specification found R23 to R28, a reading of the plan revised for them found R29 to R37, and a fresh-clone CI run on a busy machine found R38; rows that say "not built yet" stand in signoff/pending. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,63 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - minor
      - The model draws every unit capacitor from the kit's cap_cmim statistics (1% over the square root of the area in um2) with the fixed seed 2026, which the bench prints.
      - Model test: a weight set with the MSB 0.5% heavy lowers the model's SNDR by more than 1 dB (tests/test_model.py). The model bench prints the seed at every corner.
+   * - R24
+     - The decision cycle at slow: RDY 2.18 ns after CLK on the extracted comparator, CODE 0.55 ns later, and the code at the bottom plates 3.17 ns after the edge, which leaves the DAC 1.8 ns of the 3 ns that the sets assume. The trim passes set A over at slow for it.
+     - serious
+     - CLK edge to the code at the bottom plates 2.0 ns or less at slow and slow_hot, from a compact comparator (R25) and a code path that waits for no delayed ready and no reset flip-flop.
+     - Not built yet. The whole-ADC update-time row and the flow's timing of the new path come with that work; listed in signoff/pending (code_update_slow, review_decision_cycle).
+   * - R25
+     - The comparator's layout script reads the netlist, searches mirrored pairs and packs routing channels, a general placer and router for one cell, whose 450 fF of wiring costs 44.9 uA a frame and RDY at 2.18 ns.
+     - serious
+     - The comparator drawn by hand, every device at explicit coordinates and the local wires written out.
+     - Not built yet; listed in signoff/pending (review_comparator_drawing) with the comparator's extracted rows that it bears on.
+   * - R26
+     - Sets A, B and C hold 59 dB in the model up to 1.15, 1.32 and 1.53 ns, while other sets of the same step counts hold it 15 to 20% further.
+     - minor
+     - The derivation takes the sets with the longest tau at 59 dB, under the sum rule and the derivation rule.
+     - Not built yet; the model bench's longest-tau figures come with it. Listed in signoff/pending (review_set_margin).
+   * - R28
+     - The coefficient register, per-die sets and the logic's current (129.5 uA against our 40 uA) are the next work beyond the specification.
+     - minor
+     - The plan's section on work beyond the specification.
+     - Not built yet. The logic current stands in signoff/pending as the goal supply_with_logic_ua.
+   * - R29
+     - Two code registers on the comparator's rails with DEC selecting between them show the drivers the other register's stale code for about 0.25 ns at slow, which loses codes that the model keeps.
+     - serious
+     - CODE never shows a value other than the old or the new code for more than 50 ps.
+     - Not built yet; it applies to the new code path of R24 (review_decision_cycle in signoff/pending).
+   * - R30
+     - The logic's 40 uA cannot close with standard cells by trimming flip-flops.
+     - serious
+     - The logic budgeted by energy, the 200 MHz prescaler in clkgen as dynamic transistor stages, the pin loads counted in the sum.
+     - Not built yet; the goal supply_with_logic_ua and logic_pin_load stand in signoff/pending.
+   * - R31
+     - A coefficient register taken on CLK samples the shadow up to 200 ns after the strobe and can hand the converter an unchecked set.
+     - serious
+     - A hold register clocked by the strobe, a busy status, two-flop synchronisers on the frame clock, reset clearing a pending take.
+     - Not built yet; it comes with the register (review_coefficient_register in signoff/pending).
+   * - R32
+     - A register check of M, p(k) of 1 or more and the sum lets sets with negative redundancy through.
+     - serious
+     - The check is q(k) of 0 or more at every step and the sum of 1023, and p(M+1) is stored as 0.
+     - Not built yet; it comes with the register (review_coefficient_register).
+   * - R33
+     - With the clock stopped every frame state but reset is dynamic, so the first conversion after the clock returns is wrong.
+     - serious
+     - Standby is entered with RST_N low before the clock stops, and wake holds reset with the clock running.
+     - Not built yet; a wake bench from leaked nodes at slow_hot is later work (review_standby in signoff/pending).
+   * - R35
+     - The tester's condition is not the slowest for every process: the fast process settles slower at 1.32 V and -40 C, and the slow process decides slower cold.
+     - minor
+     - The trim picks with margin, and each process's pick at the tester's condition is checked at its CI corners.
+     - Not built yet; it comes with the per-die sets (review_coefficient_register).
+   * - R36
+     - The coefficient register cannot be read back, while every memory must write and read a pattern.
+     - minor
+     - A serial data-out reads back the shadow and the active set.
+     - Not built yet; it comes with the register (review_coefficient_register).
+   * - R37
+     - The attenuation at the decision is about 0.85 where the input pair's channel adds its capacitance, against the 0.92 measured in reset that the sets and the noise referral use. A rail that fires near CLK's fall can leave a runt pulse.
+     - minor
+     - The model and the sets take the attenuation at the decision instant, and each rail holds through reset.
+     - Not built yet; it comes with the new comparator and code path (review_decision_cycle).
