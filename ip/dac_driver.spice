@@ -1,12 +1,17 @@
 * THREE-STATE BIT DRIVER
-* The output pair sits between VREFP and VREFN, but its gates swing from VSS
-* to VDD. A disabled driver holds its PMOS gate at VDD, above VREFP, and its
-* NMOS gate at VSS, so it stays off for any bottom-plate voltage from 0 to
-* VREFP. wp and wn set the output pair and wd the gate drive.
-.subckt dac_driver CI OUT DRVEN DRVENB VREFP VREFN VDD VSS wp=0.3u wn=0.15u wd=0.3u
+* A NAND and a NOR from VDD drive an output pair between VREFP and VREFN, and
+* an rppd resistor joins the pair to the bottom plate. The resistor takes
+* about half of the bit's R, so the swing is close to exponential both ways.
+* A driver of n units has n fingers of the unit pair and n resistor segments
+* in parallel, so every bit has the same R per unit of capacitance, the same
+* resistor share and the same P to N ratio, and the bits drift together over
+* the corners. wd sets the gate drive and wl the NOR's pull-down. A disabled driver holds its PMOS gate
+* at VDD, above VREFP, and its NMOS gate at VSS, so it stays off for any
+* bottom-plate voltage from 0 to VREFP.
+.subckt dac_driver CI OUT DRVEN DRVENB VREFP VREFN VDD VSS n=1 wd=0.15u wl=0.15u
 
 * PMOS GATE, NAND OF CI AND DRVEN
-xmpg_p1 pg CI VDD VDD sg13_lv_pmos w={wd} l=0.13u
+xmpg_p1 pg CI VDD VDD sg13_lv_pmos w={2*wd} l=0.13u $ turns the output PMOS off ahead of the NMOS turning on
 xmpg_p2 pg DRVEN VDD VDD sg13_lv_pmos w={wd} l=0.13u
 xmpg_n1 pg CI pgm VSS sg13_lv_nmos w={2*wd} l=0.13u $ series pair sets the turn-on edge
 xmpg_n2 pgm DRVEN VSS VSS sg13_lv_nmos w={2*wd} l=0.13u
@@ -14,25 +19,36 @@ xmpg_n2 pgm DRVEN VSS VSS sg13_lv_nmos w={2*wd} l=0.13u
 * NMOS GATE, NOR OF CI AND DRVENB
 xmng_p1 ngm CI VDD VDD sg13_lv_pmos w={2*wd} l=0.13u $ series pair sets the turn-on edge
 xmng_p2 ng DRVENB ngm VDD sg13_lv_pmos w={2*wd} l=0.13u
-xmng_n1 ng CI VSS VSS sg13_lv_nmos w={wd/2} l=0.13u
-xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w={wd/2} l=0.13u
+xmng_n1 ng CI VSS VSS sg13_lv_nmos w={wl} l=0.13u
+xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w={wl} l=0.13u
 
 * OUTPUT PAIR
 * The PMOS well is tied to VDD, not VREFP, so its drain junction never
-* forward-biases when a tracked bottom plate goes above VREFP.
-xmo_p OUT pg VREFP VDD sg13_lv_pmos w={wp} l=0.13u $ 3.3 kohm um at slow_hot, width from the bit's R C
-xmo_n OUT ng VREFN VSS sg13_lv_nmos w={wn} l=0.13u $ 0.9 kohm um at slow_hot, matched to the PMOS
+* forward-biases when a tracked bottom plate goes above VREFP. Wide single
+* fingers lose up to three times their drive in the kit's model, so the unit
+* finger is kept narrow.
+xmo_p mid pg VREFP VDD sg13_lv_pmos w={0.92u*n} l=0.13u ng={n} $ 3.9 kohm a unit at slow_hot, P to N 3.1 for the same R
+xmo_n mid ng VREFN VSS sg13_lv_nmos w={0.3u*n} l=0.13u ng={n} $ 4.0 kohm a unit at slow_hot
+
+* SERIES RESISTOR
+xrs mid OUT VSS rppd w=0.5u l=5.8u m={n} $ 3.4 kohm a unit at slow_hot, half of the unit's R
 .ends dac_driver
 
-* MINIMUM THREE-STATE DRIVER
-* For the four lowest bits and the termination unit, where the output pair is
-* minimum size anyway. The enable pair sits next to the output, so a disabled
-* driver leaves its data devices only the internal nodes to see.
+* MINIMUM DRIVER
+* For bits 2 to 0 and the termination unit: the pair at minimum width in the
+* upper bits' P to N ratio, and a resistor of 2.5 unit segments, which gives
+* twice bit 3's R for bit 2's four array units. Bits 1 and 0 are brought to
+* four units with padding units in dac_half.
 .subckt dac_driver_lsb CI OUT DRVEN DRVENB VREFP VREFN VDD VSS
-xmi_p cin CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xmi_n cin CI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xmd_p np cin VREFP VDD sg13_lv_pmos w=0.6u l=0.13u $ stacked, twice the width of the single minimum device
-xme_p OUT DRVENB np VDD sg13_lv_pmos w=0.6u l=0.13u
-xme_n OUT DRVEN nn VSS sg13_lv_nmos w=0.3u l=0.13u
-xmd_n nn cin VREFN VSS sg13_lv_nmos w=0.3u l=0.13u
+xmpg_p1 pg CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmpg_p2 pg DRVEN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+xmpg_n1 pg CI pgm VSS sg13_lv_nmos w=0.3u l=0.13u
+xmpg_n2 pgm DRVEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmng_p1 ngm CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xmng_p2 ng DRVENB ngm VDD sg13_lv_pmos w=0.3u l=0.13u
+xmng_n1 ng CI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xmo_p mid pg VREFP VDD sg13_lv_pmos w=0.46u l=0.13u
+xmo_n mid ng VREFN VSS sg13_lv_nmos w=0.15u l=0.13u
+xrs mid OUT VSS rppd w=0.5u l=14.5u
 .ends dac_driver_lsb
