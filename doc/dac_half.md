@@ -31,7 +31,10 @@ At the start of tracking TOPON rises first, DRVEN falls once the top switch is c
   - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch is pulled low through a cascode, so the TRACK edge cannot kick it below VSS.
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
 - **cdac** (ip/cdac.spice). Binary groups of two (cdac_u1 to cdac_u512), so that every unit is its own 1.8 x 1.8 um cap_cmim instance with its own mismatch draw. PLUS goes to TOP.
-- **dac_driver** (ip/dac_driver.spice). Bits 9 to 4 use `dac_driver`, where a NAND and a NOR from VDD drive an output PMOS from VREFP and an output NMOS to VREFN. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. These scale with weight (16 um PMOS and 5 um NMOS on bit 9). Bits 3 to 0 and the termination unit use `dac_driver_lsb`, a six-device three-state stage (an input inverter, then a stacked pair on each side with the enable devices next to the output).
+- **dac_driver** (ip/dac_driver.spice). Every driver is built from one unit: a 0.92 um PMOS finger from VREFP and a 0.3 um NMOS finger to VREFN, both at L = 0.13 um, and an rppd segment of 0.5 x 5.8 um from their drains to the bottom plate. Bit k from 3 up has 2^(k-3) units (64 fingers and 64 parallel segments on bit 9), so every bit has the same R per unit of capacitance, the same resistor share and the same P to N ratio. A NAND and a NOR from VDD drive the pair. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. The gate drive scales with the bit down to minimum width on bit 5.
+  - The resistor takes about half of each unit's R at slow_hot (3.4 kohm, against 3.9 kohm for the PMOS and 4.0 kohm for the NMOS). It makes the swing close to exponential both ways, where the MOS alone slews in saturation, and since its share is the same on every bit, the bits drift together over the corners. The P to N ratio of 3.1 matches pull-up and pull-down at slow_hot.
+  - Bits 2 to 0 and the termination unit use `dac_driver_lsb`, the same stage at minimum width (0.15 um NMOS, 0.46 um PMOS) with 2.5 segments in series, which gives bit 2's four array units the R C of the upper bits. Bits 1 and 0 get two and three cdac units from their bottom plate to VSS, so they also load their driver with four units, which track the array over the corners.
+  - With identical units the DAC is a linear network of identical branches, and every code step moves the top plate with the same waveform, scaled by the step, whichever bits move. The top plate settles much faster than a bottom plate (about 0.3 ns of R C a unit at slow_hot), because the bottom plates that do not switch move with the top plate and relax back through their own drivers.
 
 Estimated wire loads are 130 fF on the top plate (the comparator input comes on top of that), 20 fF on the boosted gate, 30 fF on VIN and 2 to 30 fF on the bottom plates.
 
@@ -42,12 +45,22 @@ Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm
 | bench | what it does | figures |
 |---|---|---|
 | dac_tau | reset, tracking at VIN = 0.5 V, sampling, code 512, then 512 to 768 | step_mv, vgs_track_v, and from tools/tau_fit.py tau_fit_ns, overshoot_pct, fit_rms_mv |
+| dac_mixed | reset, tracking at VIN = 0.5 V, sampling, code 512, then the mixed steps below, 15 ns each, with the drawn refcap behind the board's reference | from tools/dac_mixed.py tau_ns, driver_delay_ns, attenuation, single_overshoot_pct, for each step STEP_residue_lsb, STEP_predicted_lsb, STEP_error_lsb, STEP_wrong_way_lsb, and wrong_way_max_lsb, mixed_error_lsb |
 | sampler_ron | first frame after reset with an input staircase from 0 to 1.0 V and test currents on bottom plates 9 and 3, then code 1023 and a second frame at 1.0 V, with the phases from clkgen | ron9_vinK_ohm, ron3_vinK_ohm, vgs_vinK_v, rc9_max_ns, rc3_max_ns, vgs_min_v, gate_max, vdd2_max, pair_..._v, lv_pair_max_v, hv_pair_max_v, lv_pair_run_max_v, hv_pair_run_max_v |
 | sampler_hd3 | both halves track a -0.5 dBFS differential sine at 2.1875 MHz after reset, the weighted bottom-plate voltage of each array is written out | from tools/sampler_hd3.py hd3_dbc, held_amplitude_v, input_hd3_dbc |
 | dac_supply | nine reset cycles, then four 200 ns frames with 16 hold cycles (13 steps) at code 512 | idd_ua over frames 3 and 4, vgs_frame1_v, vgs_frame4_v |
 | dac_topplate | full scale with the common mode moved by 0.1 V at code 512, then a full-scale input step at the start of tracking in both directions | top_fs_low_v, top_fs_high_v, kick_up_peak_v, kick_down_min_v, top_max_v, top_min_v |
 
-tools/tau_fit.py finds the code edge in the capture, skips the first 0.5 ns, and fits `v = final + a exp(-t/tau)` over the next 3.5 ns. It refuses to fit if the top plate overshoots its settled value by more than 1% of the step, and it fails on a missing, empty, truncated, garbled or unordered capture. The settling is not exactly first order, because the output PMOS starts in saturation, so the fitted tau depends on the window.
+tools/tau_fit.py finds the code edge in the capture, skips the first 0.5 ns, and fits `v = final + a exp(-t/tau)` over the next 3.5 ns. It refuses to fit if the top plate overshoots its settled value by more than 1% of the step, and it fails on a missing, empty, truncated, garbled or unordered capture. With the MOS-only drivers the settling was not first order, because the output PMOS started in saturation, so the fitted tau depended on the window.
+
+dac_mixed is a command bench. tools/dac_mixed.py writes the code sequence into the deck, runs it in the run folder and reads the top plate and the ten code lines back. The steps are 512 to 768 (a single bit, for reference), 740 to 735, 511 to 512, and for each step set the transition of its searches over every input code with the most weight moving against the step, taken from the model's levels (511 to 512 for C, 512 to 256 for B, A and binary). Each step comes from its settled start code and is held for 15 ns. The script checks that the capture steps through exactly the codes it wrote, at the times it wrote them.
+
+- One half's LSB at the top plate is the single-bit step over its 256 units, and the attenuation follows from it.
+- tau and the driver delay are fitted to the single-bit step of the same run by the model's own fit (tools/tau_fit.py and the model's settling reader), and the first-order prediction of a step is its size times exp(-(3 ns - delay) / tau).
+- The residue is the distance to the settled value (the mean of the last 0.5 ns of the hold) 3 ns after the code edge, positive while the top plate still lags. The error of a step is its residue less its prediction, and mixed_error_lsb is the largest magnitude over every step but the single-bit one.
+- The wrong-way excursion is the farthest the top plate moves against the step from its start level, and the overshoot of the single-bit step is taken over its whole hold.
+
+The script fails on an ngspice error, a missing, truncated or garbled capture, a code sequence other than the one written, and a single-bit step that rings past 1%.
 
 The tracking of the sampler_hd3 bench is periodic in the input. tools/sampler_hd3.py therefore reads the held differential voltage at 16 equally spaced instants over one input period from 400 ns on, which gives the held value at 16 distinct sample phases, and takes the third harmonic from their DFT. The held value is what the top plate captures when TOPON falls. The same is done on the input pins, whose figure shows the numerical floor.
 
@@ -59,37 +72,48 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner, except the supply current, which is from the dac_supply deck run by hand at tt (it is not a configured bench). sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and clkgen_bbm does not contain the bootstrap.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The rows marked with this branch come from the present drivers and reference damping (commit 432c706). The other rows were run before the drivers changed and were not run again: sampler_hd3 at tt, slow_hot and fast before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current from the dac_supply deck run by hand at tt (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
-| DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.43 | 0.64 | 0.63 | 0.26 | 1.25 or less at slow_hot |
-| smallest switch VGS, first frame (V) | sampler_ron | | 1.70 | 1.603 | 2.14 | 1.6 or more |
-| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.79 | 0.18 | 0.5 or less at slow |
+| DAC tau, 512 to 768, fitted (ns), this branch | dac_tau | 0.125 | 0.138 | 0.136 | 0.084 | 1.25 or less |
+| mixed-step error, largest over the steps (LSB), this branch | dac_mixed | 0.013 | 0.019 | 0.035 | 0.056 | 0.25 or less |
+| overshoot of the single-bit step (%), this branch | dac_mixed | 0.09 | 0.11 | 0.11 | 0.17 | 1 or less |
+| tau and driver delay fitted in dac_mixed (ns), this branch | dac_mixed | 0.109, 0.137 | 0.131, 0.200 | 0.124, 0.190 | 0.069, 0.194 | |
+| residue 3 ns after 740 to 735 (LSB), this branch | dac_mixed | 0.013 | 0.019 | 0.017 | 0.010 | |
+| residue 3 ns after 511 to 512 (LSB), this branch | dac_mixed | 0.005 | 0.008 | -0.035 | 0.056 | |
+| largest wrong-way excursion (LSB), this branch | dac_mixed | 78.6 | 12.2 | 10.0 | 216.5 | |
+| reference decoupling and its Q, this branch | refcap_q | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | 200 pF or more, Q of 1 or less |
+| smallest switch VGS, first frame (V), this branch | sampler_ron | | 1.702 | 1.603 | 2.136 | 1.6 or more |
+| bit 9 Ron C, largest over the input range (ns), this branch | sampler_ron | | 0.38 | 0.80 | 0.18 | 0.5 or less at slow |
+| largest HV node pair (V), this branch | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
+| largest LV node pair after reset (V), this branch | sampler_ron | | 1.30 | 1.25 | 1.53 | 1.32 or less at fast |
 | highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
-| largest HV node pair (V) | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
-| largest LV node pair after reset (V) | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
-| largest LV node pair with power-up (V) | sampler_ron | | 1.29 | 1.18 | 1.40 | |
 | highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
 | top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
 | HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.3 | -97.0 | -122.8 | -70 or less at slow |
 | VDD current of one half, frames 3 and 4 (uA) | dac_supply | 17.8 | | | | 7.5 (15 for both halves) |
 
-With this design the whole-ADC ladder at tt still converts exactly: codes 64, 288, 512, 736 and 960 for their centres, with 85.6 uA of supply current (signoff sim ladder at tt).
+The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 1e-6 LSB with the fitted tau, so the error of a step is its residue. From 512 to 256, the worst transition of sets B, A and binary, the residue is -0.010, -0.010, 0.002 and -0.023 LSB at tt, slow, slow_hot and fast.
 
-The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half now, 143 then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner.
+The whole-ADC ladder was not run on these drivers. With the drivers before them it converted exactly at tt: codes 64, 288, 512, 736 and 960 for their centres, with 85.6 uA of supply current (signoff sim ladder at tt).
+
+The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner. dac_mixed simulates one half for 205 ns and takes about 60 s of CPU at one corner.
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.395 V). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.395 V with the drivers before this pass, 1.535 V with the present ones). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
   - The refill enables still go 75 mV below VSS when their pump node falls (1.40 V).
   - The pump NAND outputs rise up to 75 mV above VDD when the other phase rises (1.39 V).
   - CLKD overshoots by 68 mV and undershoots by 48 mV at each edge (1.39 V on the clock inverter and the enable NOR). The overshoot comes from the input edge of clkgen's final inverter through its own channel, so a smaller inverter makes it worse.
-  - The drivers' gate logic overshoots at DRVEN's edges (1.38 V on bit 4), and DRVEN and DRVENB overshoot by 34 mV themselves. The termination driver's enable PMOS is at 1.36 V. The delay line of the pump is at 1.37 V.
+  - DRVEN and DRVENB overshoot by 34 mV themselves, so every thin-oxide device gated by them with the other rail on a terminal is at 1.353 to 1.362 V, in the present drivers as in the ones before (1.38 V on bit 4 then). Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers too slow (the design failures, DAC half), so the fix has to slow or clamp those edges where clkgen drives them. The delay line of the pump is at 1.37 V.
+  - The termination driver's NAND output pair reaches 1.535 V (xdrvt, xmpg_n1, sampler_ron at fast, this branch), the largest pair of the half. It was not traced within this pass.
 - The largest HV pair is 3.28 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
 - The first-frame gate drive at slow_hot is 1.603 V, 3 mV above its 1.6 V row. The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
 - The supply current is more than twice its budget (17.8 uA a half against 7.5 uA). Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
 - Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.
-- Steps that switch many bits both ways settle far slower than the single-bit step that dac_tau fits. With every bit of a DAC half toggling at slow_hot, the floating top plate couples the switching bottom plates past their rails (bit 8 to 1.29 V), and the bottom plates of bits 5 to 9 take 3.6 to 4.9 ns to settle within 20 mV, against a tau of 0.66 ns for the bit-8 step (a DAC half run by hand at slow_hot, commit 7ecdf35). The redundancy of set B absorbs most of it, but the ladder reads one code off the model at slow and slow_hot. Drivers of twice the width made the bit-8 step ring against the bond inductance (doc/failures.md).
+- The drivers' gate logic is about three times the size of the one before, and one half drew 4.2 uA more from VDD over the dac_mixed step sequence at tt (46.4 uA against 42.2 uA, from 110 to 205 ns, the dac_mixed deck run by hand with the old and new drivers). Both halves would then add about 8 uA to the macro's 88.4 uA at tt. The ladder's supply row was not run on these drivers.
+- From 511 to 512 the low bits turn on ahead of bit 9 at tt and fast, where the PMOS is relatively weaker than at slow_hot, and the top plate first moves 79 LSB (tt) and 217 LSB (fast) the wrong way. It is back within 0.06 LSB at 3 ns, but the model does not hold this excursion.
+- The driver delay fitted in dac_mixed is 0.19 to 0.20 ns at slow and slow_hot, against 0.11 ns with the drivers before, which adds about 0.08 ns to the update time of the decision cycle.

@@ -79,6 +79,10 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
   - A cascode HV NMOS gated by VDD in the refill-gate pull-down, as on x: the refill gates still went 0.13 V below VSS (1.45 V on the refill PMOS), and the slower pull-down cost 50 mV of gate drive at fast. With a half-width refill-gate PMOS and a 2 um stack, the refill gate no longer reached its pump node before the lift, and the drive at slow_hot fell to 1.35 V.
   - A capacitor from a node rising on the same edge to each refill gate: from two HV inverters it came too late (0.21 V below VSS), and from d1 and d2 at minimum size it cancelled most of the kick (1.38 V on the refill PMOS) but the swing of the refill gate then kicked d1 and d2 (1.44 V).
   The design now has the d1 and d2 capacitors (1.14 um cap_cmim), d1 and d2 at three times minimum width, and 1.2 um for the NOR NMOS gated by the own phase. The refill PMOS is at 1.38 V and the enables at 1.40 V. The largest LV pair is 1.395 V at fast (sampler_ron at fast), now shared by the enables, the pump NANDs and CLKD, with 1.603 V of gate drive at slow_hot (sampler_ron at slow_hot).
+- **Drivers that slew, measured on mixed steps.** The drivers before this pass (MOS alone, 16 um PMOS and 5 um NMOS on bit 9, minimum stacked stages on bits 3 to 0) left 1.66 LSB of residue 3 ns after the edge from 740 to 735 at slow_hot, where first order with the fitted tau (0.657 ns) and driver delay (0.11 ns) gives 0.06 LSB, and 3.6 LSB from 511 to 512 against 0.01 LSB. From 512 to 256 the top plate had passed its final value by 9.6 LSB at 3 ns, because bit 9's NMOS pulls down faster than bit 8's PMOS pulls up (mixed error 12.7 LSB, dac_mixed at slow_hot, commit bd18ea4 with the old drivers). The single-bit step itself was not first order: 0.14 LSB of residue at 3 ns against 3.15 LSB from its own fit. The drivers were rebuilt as below.
+- **Thick-oxide enable devices in series.** To keep DRVEN's overshoot off thin oxide, the series enable devices of the NAND and the NOR were made sg13_hv, on the output side of the data devices. At 1.08 V an HV device conducts about ten times less than an LV one of the same width (10 kohm um for the NMOS at slow_hot, against 1.1 kohm um), so the PMOS gates fell in 0.7 ns, the driver delay rose to 0.50 ns, and from 511 to 512 the low bits fell long before bit 9 rose: 630 LSB the wrong way and 101 LSB of residue at 3 ns (dac_mixed at slow_hot, this branch). The enable devices are LV again.
+- **Wide single-finger output devices.** Bit 9's 58.9 um PMOS drawn as one finger conducted three times less than expected (9.9 kohm um at slow_hot against 3.6 kohm um for the same width in eight fingers, an operating point run by hand), and a 20 um finger 4.4 kohm um. The kit's model loses drive on wide fingers, so the driver is now made of 0.92 um PMOS and 0.3 um NMOS unit fingers. The old drivers' 16 um PMOS had the same loss.
+- **Reference ringing at fast.** With the new drivers and the reference damped for Q 0.92 at fast, the 2.6 pC that bit 9 draws from 511 to 512 dipped VREFP by 12 mV and it rang back 3.2 mV over, and the top plate followed with 0.22 LSB left at 3 ns (mixed error 0.216 LSB at fast, 0.104 at slow, 0.013 at slow_hot, 0.093 at tt, dac_mixed, this branch). The damping resistor went from 0.3 to 0.5 square of rsil, which gives Q 0.65 at fast and 0.49 at tt (refcap_q), and the mixed error fell to 0.056 LSB at fast.
 
 ## Logic
 
