@@ -5,6 +5,7 @@
 .include ../ip/bootstrap.spice
 .include ../ip/dac_half.spice
 .include ../ip/comparator.spice
+.include ../ip/refcap.spice
 .option method=gear reltol=1e-4
 .option rshunt=1e12
 
@@ -12,13 +13,11 @@
 vdd vdd 0 {vdd}
 vrefn vrefn 0 0
 vrefsrc vrefsrc 0 {vref}
-rboard vrefsrc vboard 1
+rreg vrefsrc vboard 1
 cboard vboard 0 100n
-lpkg vboard vrefl 1n
-rpkg vrefl vrefp 0.5
-* stand-in for the on-chip reference decoupling, damped for Q below 1
-cref vrefp vrefd 200p
-rrefdamp vrefd 0 2
+rbond vboard vbond 0.5
+lbond vbond vrefp 1n
+xrefcap vrefp vrefn 0 refcap
 
 * COMMON-MODE SOURCE
 vcmsrc vcmsrc 0 {0.8*vref}

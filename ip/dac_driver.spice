@@ -5,22 +5,32 @@
 * A driver of n units has n fingers of the unit pair and n resistor segments
 * in parallel, so every bit has the same R per unit of capacitance, the same
 * resistor share and the same P to N ratio, and the bits drift together over
-* the corners. wd sets the gate drive and wl the NOR's pull-down. A disabled driver holds its PMOS gate
-* at VDD, above VREFP, and its NMOS gate at VSS, so it stays off for any
-* bottom-plate voltage from 0 to VREFP.
+* the corners. wd sets the gate drive and wl the NOR's pull-down. A disabled
+* driver holds its PMOS gate at VDD, above VREFP, and its NMOS gate at VSS, so
+* it stays off for any bottom-plate voltage from 0 to VREFP.
 .subckt dac_driver CI OUT DRVEN DRVENB VREFP VREFN VDD VSS n=1 wd=0.15u wl=0.15u
 
 * PMOS GATE, NAND OF CI AND DRVEN
+* The enable device sits next to the output in both gates. With CI low, a
+* stack node below it would float at VSS and DRVEN's falling edge would pull
+* it 0.2 V under VSS.
 xmpg_p1 pg CI VDD VDD sg13_lv_pmos w={2*wd} l=0.13u $ turns the output PMOS off ahead of the NMOS turning on
 xmpg_p2 pg DRVEN VDD VDD sg13_lv_pmos w={wd} l=0.13u
-xmpg_n1 pg CI pgm VSS sg13_lv_nmos w={2*wd} l=0.13u $ series pair sets the turn-on edge
-xmpg_n2 pgm DRVEN VSS VSS sg13_lv_nmos w={2*wd} l=0.13u
+xmpg_n1 pg DRVEN pgm VSS sg13_lv_nmos w={2*wd} l=0.13u $ series pair sets the turn-on edge
+xmpg_n2 pgm CI VSS VSS sg13_lv_nmos w={2*wd} l=0.13u
 
 * NMOS GATE, NOR OF CI AND DRVENB
 xmng_p1 ngm CI VDD VDD sg13_lv_pmos w={2*wd} l=0.13u $ series pair sets the turn-on edge
 xmng_p2 ng DRVENB ngm VDD sg13_lv_pmos w={2*wd} l=0.13u
 xmng_n1 ng CI VSS VSS sg13_lv_nmos w={wl} l=0.13u
 xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w={wl} l=0.13u
+
+* ENABLE KICK CANCELLATION
+* DRVENB's rising edge couples through the NOR into a high NMOS gate and lifts
+* it 60 to 80 mV above VDD at fast. Gate overlap from DRVEN, which falls on the
+* same edge, takes that charge back out, and the PMOS does the same on pg.
+xcn ng DRVEN ng VSS sg13_lv_nmos w={max(0.3u,wd)} l=0.13u
+xcp pg DRVENB pg VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT PAIR
 * The PMOS well is tied to VDD, not VREFP, so its drain junction never
@@ -42,12 +52,14 @@ xrs mid OUT VSS rppd w=0.5u l=5.8u m={n} $ 3.4 kohm a unit at slow_hot, half of 
 .subckt dac_driver_lsb CI OUT DRVEN DRVENB VREFP VREFN VDD VSS
 xmpg_p1 pg CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmpg_p2 pg DRVEN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-xmpg_n1 pg CI pgm VSS sg13_lv_nmos w=0.3u l=0.13u
-xmpg_n2 pgm DRVEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xmpg_n1 pg DRVEN pgm VSS sg13_lv_nmos w=0.3u l=0.13u
+xmpg_n2 pgm CI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xmng_p1 ngm CI VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xmng_p2 ng DRVENB ngm VDD sg13_lv_pmos w=0.3u l=0.13u
 xmng_n1 ng CI VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xmng_n2 ng DRVENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xcn ng DRVEN ng VSS sg13_lv_nmos w=0.3u l=0.13u
+xcp pg DRVENB pg VDD sg13_lv_pmos w=0.3u l=0.13u
 xmo_p mid pg VREFP VDD sg13_lv_pmos w=0.46u l=0.13u
 xmo_n mid ng VREFN VSS sg13_lv_nmos w=0.15u l=0.13u
 xrs mid OUT VSS rppd w=0.5u l=14.5u
