@@ -32,6 +32,7 @@ At the start of tracking TOPON rises first, DRVEN falls once the top switch is c
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
 - **cdac** (ip/cdac.spice). Binary groups of two (cdac_u1 to cdac_u512), so that every unit is its own 1.8 x 1.8 um cap_cmim instance with its own mismatch draw. PLUS goes to TOP.
 - **dac_driver** (ip/dac_driver.spice). Every driver is built from one unit: a 0.92 um PMOS finger from VREFP and a 0.3 um NMOS finger to VREFN, both at L = 0.13 um, and an rppd segment of 0.5 x 5.8 um from their drains to the bottom plate. Bit k from 3 up has 2^(k-3) units (64 fingers and 64 parallel segments on bit 9), so every bit has the same R per unit of capacitance, the same resistor share and the same P to N ratio. A NAND and a NOR from VDD drive the pair. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. The gate drive scales with the bit down to minimum width on bit 5.
+  - In both gates the enable device sits next to the output, so no stack node floats at a rail while the driver is enabled. DRVENB's rising edge still lifts a high NMOS gate above VDD through the NOR's pull-down, and DRVEN's falling edge pulls pg below VSS. A small NMOS gated by DRVEN on the NMOS gate and a small PMOS gated by DRVENB on the PMOS gate couple the opposite edge in and cancel most of it.
   - The resistor takes about half of each unit's R at slow_hot (3.4 kohm, against 3.9 kohm for the PMOS and 4.0 kohm for the NMOS). It makes the swing close to exponential both ways, where the MOS alone slews in saturation, and since its share is the same on every bit, the bits drift together over the corners. The P to N ratio of 3.1 matches pull-up and pull-down at slow_hot.
   - Bits 2 to 0 and the termination unit use `dac_driver_lsb`, the same stage at minimum width (0.15 um NMOS, 0.46 um PMOS) with 2.5 segments in series, which gives bit 2's four array units the R C of the upper bits. Bits 1 and 0 get two and three cdac units from their bottom plate to VSS, so they also load their driver with four units, which track the array over the corners.
   - With identical units the DAC is a linear network of identical branches, and every code step moves the top plate with the same waveform, scaled by the step, whichever bits move. The top plate settles much faster than a bottom plate (about 0.3 ns of R C a unit at slow_hot), because the bottom plates that do not switch move with the top plate and relax back through their own drivers.
@@ -40,7 +41,7 @@ Estimated wire loads are 130 fF on the top plate (the comparator input comes on 
 
 ## Testbenches
 
-Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm with 200 pF of damped on-chip decoupling, and VCMT from 2 kohm with 20 pF. Except in sampler_ron, CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the clock gate in clkgen. At the start of tracking TOPON rises at the clock edge, DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that, which cuts the last pump pulse before tracking to about 1 ns. The comparator input is an ideal 20 fF load until its netlist is placed in the benches. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
+Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm, and VCMT from 2 kohm with 20 pF. Except in sampler_ron, CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the clock gate in clkgen. At the start of tracking TOPON rises at the clock edge, DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that, which cuts the last pump pulse before tracking to about 1 ns. dac_tau and dac_mixed have the drawn refcap behind the bond, and the other benches a 200 pF stand-in damped by 2 ohm. The comparator input is an ideal 20 fF load until its netlist is placed in the benches. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
 
 | bench | what it does | figures |
 |---|---|---|
@@ -72,29 +73,30 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The rows marked with this branch come from the present drivers and reference damping (commit 432c706). The other rows were run before the drivers changed and were not run again: sampler_hd3 at tt, slow_hot and fast before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current from the dac_supply deck run by hand at tt (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The rows marked with this branch come from the present drivers and reference damping (commit a8fd690), and the refcap row from commit 432c706, whose reference block is unchanged. The other rows were run before the drivers changed and were not run again: sampler_hd3 at tt, slow_hot and fast before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current from the dac_supply deck run by hand at tt (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
-| DAC tau, 512 to 768, fitted (ns), this branch | dac_tau | 0.125 | 0.138 | 0.136 | 0.084 | 1.25 or less |
-| mixed-step error, largest over the steps (LSB), this branch | dac_mixed | 0.013 | 0.019 | 0.035 | 0.056 | 0.25 or less |
+| DAC tau, 512 to 768, fitted (ns), this branch | dac_tau | 0.109 | 0.132 | 0.125 | 0.070 | 1.25 or less |
+| mixed-step error, largest over the steps (LSB), this branch | dac_mixed | 0.017 | 0.017 | 0.025 | 0.068 | 0.25 or less |
 | overshoot of the single-bit step (%), this branch | dac_mixed | 0.09 | 0.11 | 0.11 | 0.17 | 1 or less |
-| tau and driver delay fitted in dac_mixed (ns), this branch | dac_mixed | 0.109, 0.137 | 0.131, 0.200 | 0.124, 0.190 | 0.069, 0.194 | |
-| residue 3 ns after 740 to 735 (LSB), this branch | dac_mixed | 0.013 | 0.019 | 0.017 | 0.010 | |
-| residue 3 ns after 511 to 512 (LSB), this branch | dac_mixed | 0.005 | 0.008 | -0.035 | 0.056 | |
-| largest wrong-way excursion (LSB), this branch | dac_mixed | 78.6 | 12.2 | 10.0 | 216.5 | |
+| tau and driver delay fitted in dac_mixed (ns), this branch | dac_mixed | 0.109, 0.140 | 0.132, 0.207 | 0.125, 0.197 | 0.070, 0.193 | |
+| residue 3 ns after 740 to 735 (LSB), this branch | dac_mixed | 0.001 | 0.010 | 0.005 | -0.003 | |
+| residue 3 ns after 511 to 512 (LSB), this branch | dac_mixed | 0.017 | 0.017 | -0.025 | 0.068 | |
+| largest wrong-way excursion (LSB), this branch | dac_mixed | 58.0 | 25.8 | 18.6 | 183.0 | |
 | reference decoupling and its Q, this branch | refcap_q | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | 200 pF or more, Q of 1 or less |
 | smallest switch VGS, first frame (V), this branch | sampler_ron | | 1.702 | 1.603 | 2.136 | 1.6 or more |
 | bit 9 Ron C, largest over the input range (ns), this branch | sampler_ron | | 0.38 | 0.80 | 0.18 | 0.5 or less at slow |
 | largest HV node pair (V), this branch | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
-| largest LV node pair after reset (V), this branch | sampler_ron | | 1.30 | 1.25 | 1.53 | 1.32 or less at fast |
+| largest LV node pair after reset (V), this branch | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
+| largest driver node pair after reset (V), this branch | sampler_ron | | | | 1.36 | |
 | highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
 | highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
 | top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
 | HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.3 | -97.0 | -122.8 | -70 or less at slow |
 | VDD current of one half, frames 3 and 4 (uA) | dac_supply | 17.8 | | | | 7.5 (15 for both halves) |
 
-The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 1e-6 LSB with the fitted tau, so the error of a step is its residue. From 512 to 256, the worst transition of sets B, A and binary, the residue is -0.010, -0.010, 0.002 and -0.023 LSB at tt, slow, slow_hot and fast.
+The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 1e-6 LSB with the fitted tau, so the error of a step is its residue. From 512 to 256, the worst transition of sets B, A and binary, the residue is -0.010, -0.009, 0.002 and -0.023 LSB at tt, slow, slow_hot and fast.
 
 The whole-ADC ladder was not run on these drivers. With the drivers before them it converted exactly at tt: codes 64, 288, 512, 736 and 960 for their centres, with 85.6 uA of supply current (signoff sim ladder at tt).
 
@@ -102,18 +104,18 @@ The supply current was 47.7 uA per half with the first doubler and the gated clo
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.395 V with the drivers before this pass, 1.535 V with the present ones). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, 1.396 V with the present drivers, commit a8fd690). The transfer switches of the doubler are at 1.31 V and the refill PMOS at 1.38 V. With VDD at 1.32 V, any overshoot past a rail on a thin-oxide device fails the row, and the remaining pairs are overshoots of 40 to 75 mV spread over many devices:
   - The refill enables still go 75 mV below VSS when their pump node falls (1.40 V).
   - The pump NAND outputs rise up to 75 mV above VDD when the other phase rises (1.39 V).
   - CLKD overshoots by 68 mV and undershoots by 48 mV at each edge (1.39 V on the clock inverter and the enable NOR). The overshoot comes from the input edge of clkgen's final inverter through its own channel, so a smaller inverter makes it worse.
-  - DRVEN and DRVENB overshoot by 34 mV themselves, so every thin-oxide device gated by them with the other rail on a terminal is at 1.353 to 1.362 V, in the present drivers as in the ones before (1.38 V on bit 4 then). Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers too slow (the design failures, DAC half), so the fix has to slow or clamp those edges where clkgen drives them. The delay line of the pump is at 1.37 V.
-  - The termination driver's NAND output pair reaches 1.535 V (xdrvt, xmpg_n1, sampler_ron at fast, this branch), the largest pair of the half. It was not traced within this pass.
+  - DRVEN and DRVENB overshoot by 34 mV themselves, so every thin-oxide device gated by them with the other rail on a terminal is at 1.35 to 1.36 V. The largest driver pair is 1.361 V (bit 8's NOR output, sampler_ron at fast, commit a8fd690), and the termination driver's is 1.358 V. Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers too slow (the design failures, DAC half), so the fix has to slow or clamp those edges where clkgen drives them. The delay line of the pump is at 1.37 V.
 - The largest HV pair is 3.28 V at fast against 3.3 V, on the bootstrap's gate switch (xmon) and its release (xmkeep). It was 3.23 V with the phases from sources with 100 ps edges.
 - The first-frame gate drive at slow_hot is 1.603 V, 3 mV above its 1.6 V row. The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
 - The supply current is more than twice its budget (17.8 uA a half against 7.5 uA). Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
 - Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.
-- The drivers' gate logic is about three times the size of the one before, and one half drew 4.2 uA more from VDD over the dac_mixed step sequence at tt (46.4 uA against 42.2 uA, from 110 to 205 ns, the dac_mixed deck run by hand with the old and new drivers). Both halves would then add about 8 uA to the macro's 88.4 uA at tt. The ladder's supply row was not run on these drivers.
-- From 511 to 512 the low bits turn on ahead of bit 9 at tt and fast, where the PMOS is relatively weaker than at slow_hot, and the top plate first moves 79 LSB (tt) and 217 LSB (fast) the wrong way. It is back within 0.06 LSB at 3 ns, but the model does not hold this excursion.
-- The driver delay fitted in dac_mixed is 0.19 to 0.20 ns at slow and slow_hot, against 0.11 ns with the drivers before, which adds about 0.08 ns to the update time of the decision cycle.
+- The drivers' gate logic is about three times the size of the MOS-only drivers' logic. Over the dac_mixed step sequence at tt (110 to 205 ns, the dac_mixed deck run by hand) one half drew 47.2 uA from VDD, against 46.4 uA before the enable-kick cancellation and 42.2 uA with the MOS-only drivers. Both halves would then add about 10 uA to the macro's 88.4 uA at tt. The ladder's supply row was not run on these drivers.
+- The DAC is too fast for the trim's tau capture at slow and slow_hot. The shortest capture cycle leaves about 1.1 ns of settling there, and the trim needs a residue of 1 LSB or more at three cycles 0.25 ns apart, so about 0.34 ns of top-plate tau at slow_hot and 0.22 ns at fast. Fewer driver units slow the top plate, but only the C-weighted mean of the bottom plates settles with that tau. The difference between the rising and the falling plates settles with the plates' own R C, about three times longer, and pull-up and pull-down differ by tens of percent over the corners, so mixed steps leave several LSB at 3 ns (the design failures, DAC half). Half of the units already misses the mixed-step row at slow_hot (0.86 LSB) at 0.29 ns. A slower top plate needs settling that does not depend on which bits rise and which fall.
+- From 511 to 512 the low bits turn on ahead of bit 9 at tt and fast, where the PMOS is relatively weaker than at slow_hot, and the top plate first moves 58 LSB (tt) and 183 LSB (fast) the wrong way. It is back within 0.07 LSB at 3 ns, but the model does not hold this excursion.
+- The driver delay fitted in dac_mixed is 0.20 to 0.21 ns at slow and slow_hot, against 0.11 ns with the drivers before, which adds about 0.08 ns to the update time of the decision cycle.
