@@ -8,28 +8,33 @@ xsamp VIN gate b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt TOP VCMT TOPON TOPONB VDD VSS sa
 xcdac TOP b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt cdac
 
 * DRIVERS
-* Units double with the weight from bit 3 up, and the gate drive with them
-* down to its minimum. Bits 2 to 0 share the minimum driver.
-xdrv9 C9 b9 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=64 wd=2.4u wl=1.2u
-xdrv8 C8 b8 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=32 wd=1.2u wl=0.6u
-xdrv7 C7 b7 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=16 wd=0.6u wl=0.3u
-xdrv6 C6 b6 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=8 wd=0.3u
-xdrv5 C5 b5 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=4 wd=0.15u
-xdrv4 C4 b4 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=2 wd=0.15u
-xdrv3 C3 b3 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=1 wd=0.15u
+* Units double with the weight from bit 4 up, one unit to 16 array units, and
+* the gate drive with them down to its minimum.
+xdrv9 C9 b9 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=32 wd=1.2u wl=0.6u
+xdrv8 C8 b8 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=16 wd=0.6u wl=0.3u
+xdrv7 C7 b7 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=8 wd=0.3u wl=0.15u
+xdrv6 C6 b6 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=4 wd=0.15u
+xdrv5 C5 b5 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=2 wd=0.15u
+xdrv4 C4 b4 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver n=1 wd=0.15u
+xdrv3 C3 b3 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 xdrv2 C2 b2 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 xdrv1 C1 b1 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 xdrv0 C0 b0 DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 xdrvt CT bt DRVEN DRVENB VREFP VREFN VDD VSS dac_driver_lsb
 
 * BOTTOM-PLATE PADDING
-* Bits 1 and 0 are brought to bit 2's four units with units to VSS, which
-* track the array over the corners.
-xpad1a b1 VSS cdac_u1
-xpad1b b1 VSS cdac_u1
-xpad0a b0 VSS cdac_u1
-xpad0b b0 VSS cdac_u1
+* Bits 2 to 0 and the termination unit are brought to bit 3's eight units,
+* the load of the half driver, with units to VSS that track the array over
+* the corners.
+xpad2 b2 VSS cdac_u4
+xpad1a b1 VSS cdac_u4
+xpad1b b1 VSS cdac_u2
+xpad0a b0 VSS cdac_u4
+xpad0b b0 VSS cdac_u2
 xpad0c b0 VSS cdac_u1
+xpadta bt VSS cdac_u4
+xpadtb bt VSS cdac_u2
+xpadtc bt VSS cdac_u1
 
 * ESTIMATED WIRE LOADS
 * Top plate at 2.5% of the array, the comparator input comes on top of it.
