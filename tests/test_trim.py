@@ -144,9 +144,18 @@ def test_transitions_of_an_ideal_ramp():
     assert edges[511] == pytest.approx(0, abs=1e-9)
 
 
+def test_fast_die_is_fitted_on_the_fine_cycle_grid(derived):
+    # 0.16 ns and a shortest cycle of 1.77 ns, as the fast corner: the residue
+    # falls by 1.9 a 0.1 ns step, so three cycles lie between 1 and 64 LSB
+    rng = np.random.default_rng(37)
+    fit = trim.tau_capture(die(tau_ns=0.16, update_ns=1.23), derived["C"], rng, shortest_ns=1.77)
+    assert fit.tau_ns == pytest.approx(0.16, rel=0.1)
+    assert fit.update_ns == pytest.approx(1.23, abs=0.1)
+
+
 def test_slow_die_with_a_long_shortest_cycle_is_fitted_from_longer_cycles(derived):
-    # the comparator allows nothing below 4.75 ns, where the residue is still above 1 LSB
+    # the comparator allows nothing below 4.95 ns, so the nominal cycle is the only short one
     rng = np.random.default_rng(31)
-    fit = trim.tau_capture(die(tau_ns=0.7, update_ns=2.9), derived["C"], rng, shortest_ns=4.75)
+    fit = trim.tau_capture(die(tau_ns=0.7, update_ns=2.9), derived["C"], rng, shortest_ns=4.95)
     assert fit.tau_ns == pytest.approx(0.7, rel=0.1)
     assert max(cycle for cycle, _ in fit.points) > 5.0

@@ -109,14 +109,14 @@ The trim is run at 1.08 V and 105 C, where the DAC is slowest for any process, s
 1. Hold RST_N low for 8 cycles with TRIM = 00 (set C), then release it.
 2. Ramp the differential input from -512 to +512 LSB in steps of 1/16 LSB or finer, one conversion a step, and read every decision on DEC (decision k in the cycle after its edge) and every code.
 3. Repeat the ramp with the cycle before decision 2 stretched to 20 ns (CLK held low). This is the reference capture.
-4. Repeat the ramp with that cycle at 5 ns, then shortened in 0.25 ns steps, with both CLK edges of the cycle moved so that CLK stays low for at least 1.10 ns. Stop when the residue below exceeds 64 LSB, or at 2.55 ns, the shortest cycle that the comparator handles at every corner (`make short-cycle`, doc/comparator.md). If fewer than three cycles leave a residue of 1 to 64 LSB, add cycles longer than 5 ns, up to 8 ns.
+4. Repeat the ramp with that cycle at 5 ns, then shortened in 0.1 ns steps, with both CLK edges of the cycle moved so that CLK stays low for at least 1.10 ns. Stop when the residue below exceeds 64 LSB, or at 2.55 ns, the shortest cycle that the comparator handles at every corner (`make short-cycle`, doc/comparator.md). If fewer than three cycles leave a residue of 1 to 64 LSB, add cycles longer than 5 ns, up to 8 ns.
 5. For each capture, take the conversions with decision 1 high and find the input where decision 2 turns, then the same for decision 1 low. Take each turn as the split of the ramp that misclassifies the fewest decisions. Half the difference between the reference capture's distance of the two turns and this capture's is the residue of decision 2 in LSB.
 6. Fit ln(residue / p(2)) against the cycle length T with a straight line over the residues of 1 to 64 LSB. tau is minus the inverse slope, and the update time t_u is the intercept times tau.
 7. Ringing check: if any residue is below -0.5 LSB (an overshoot), if the rms of the logs about the line exceeds 0.15, or if a longer cycle leaves a residue larger by 0.5 LSB, the die rings. Write no set, keep TRIM = 00, and reject the die or grade it by the plain conversion tests.
 8. From the fewest steps up (binary, A, B), take the first set that meets its derivation rule at the fitted settling and whose ramp codes match set C's. The rule is checked at tau' = 3 ns tau / (5 ns - t_u): where the carried settling error e(k) exceeds 0.5 LSB, the redundancy q(k) must exceed it by three comparator noise sigmas of that set, and a step without redundancy may carry 0.25 LSB. The binary set has no redundancy, so all of its steps must carry 0.25 LSB or less. Codes match when every code transition of the set's ramp lies within 0.5 LSB of set C's. If no faster set passes, set C is kept.
 9. Write the set to the TRIM pins, or to the register that drives them.
 
-Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included. In the runs A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 1.6% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone. The procedure at 1.08 V and 105 C was run on the model of the slow_hot corner only; a die of typical or fast process tested at that condition was not simulated.
+Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included. In the runs A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 1.6% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone. The procedure at 1.08 V and 105 C was run on the model of the slow_hot corner only; a die of typical or fast process tested at that condition was not simulated. Note that the DAC now settles with 0.16 to 0.30 ns over the corners, so a die whose code reaches the plates early may leave fewer than three residues of 1 to 64 LSB above the 2.55 ns floor of step 4; such a die keeps set C, which is safe but takes more steps than it needs.
 
 ## Curves
 

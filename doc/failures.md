@@ -90,9 +90,11 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Thick-oxide enable devices in series.** To keep DRVEN's overshoot off thin oxide, the series enable devices of the NAND and the NOR were made sg13_hv, on the output side of the data devices. At 1.08 V an HV device conducts about ten times less than an LV one of the same width (10 kohm um for the NMOS at slow_hot, against 1.1 kohm um), so the PMOS gates fell in 0.7 ns, the driver delay rose to 0.50 ns, and from 511 to 512 the low bits fell long before bit 9 rose: 630 LSB the wrong way and 101 LSB of residue at 3 ns (dac_mixed at slow_hot, this branch). The enable devices are LV again.
 - **Wide single-finger output devices.** Bit 9's 58.9 um PMOS drawn as one finger conducted three times less than expected (9.9 kohm um at slow_hot against 3.6 kohm um for the same width in eight fingers, an operating point run by hand), and a 20 um finger 4.4 kohm um. The kit's model loses drive on wide fingers, so the driver is now made of 0.92 um PMOS and 0.3 um NMOS unit fingers. The old drivers' 16 um PMOS had the same loss.
 - **Reference ringing at fast.** With the new drivers and the reference damped for Q 0.92 at fast, the 2.6 pC that bit 9 draws from 511 to 512 dipped VREFP by 12 mV and it rang back 3.2 mV over, and the top plate followed with 0.22 LSB left at 3 ns (mixed error 0.216 LSB at fast, 0.104 at slow, 0.013 at slow_hot, 0.093 at tt, dac_mixed, this branch). The damping resistor went from 0.3 to 0.5 square of rsil, which gives Q 0.65 at fast and 0.49 at tt (refcap_q), and the mixed error fell to 0.056 LSB at fast.
+- **Drivers too fast for the trim.** The first unit drivers (64 units on bit 9, one unit to 8 array units) settled the top plate with 0.109, 0.132, 0.125 and 0.070 ns at tt, slow, slow_hot and fast and met the mixed row everywhere (dac_tau and dac_mixed, commit a8fd690). At slow the comparator allows no capture cycle below about 4.2 ns and the code reaches the plates about 3.2 ns after the edge, so decision 2 sees at least 1 ns of settling, where a 256 LSB step leaves 0.2 LSB at 0.13 ns: the trim finds no capture between 1 and 64 LSB and fits no tau, and the specification's tau_error row would be lost at slow and slow_hot. The drivers below were made slower for it.
 - **A quarter of the driver units for a readable tau.** To leave the trim a few LSB of residue at the shortest capture cycle, bit 9 got 16 units down to one unit on bit 5, bit 4 and below the minimum stage with two segments, and bits 3 to 0 and the termination unit were padded to 16 array units. The top plate settled with 0.614 ns at slow, but the mixed error was 9.47 LSB (511 to 512, the top plate past its final value) and 6.08 LSB from 512 to 256 (the dac_mixed deck with these drivers at slow, this branch). Equal R C makes only the C-weighted mean of the bottom plates first order. The difference between the plates that rise and those that fall settles with the plates' own R C, about three times the top-plate tau, and any difference between pull-up and pull-down turns it into top-plate error. With the PMOS at 0.85 and 0.7 of its width, the error from 511 to 512 went to +6.8 and +44.9 LSB (tau 0.80 and 1.11 ns), so about 1 LSB for each percent of P to N mismatch, where the corners move that ratio by tens of percent. Dropped.
 - **Half of the driver units.** Bit 9 with 32 units down to one unit on bit 4, bit 3 and below the minimum stage with two segments, bits 2 to 0 and the termination unit padded to 8 array units. tau was 0.245, 0.295, 0.286 and 0.191 ns and the mixed error 0.151, 0.181, 0.859 and 0.049 LSB at tt, slow, slow_hot and fast (dac_mixed deck with these drivers, this branch), so the row fails at slow_hot (511 to 512). The trim would still need about 0.34 ns at slow_hot, where its first cycle above the shortest leaves 1.4 ns of settling. One half drew 43.2 uA from VDD over the steps at tt, against 46.4 uA for the 64-unit drivers and 42.2 uA for the MOS-only ones. Dropped.
 - **Common pole between the array and the comparator.** With the present drivers, 1 kohm of rppd (2 x 6.4 um) from the array's top plate to the comparator and a 16 x 16 um cap_cmim from the comparator side to VSS gave 0.672 ns and 0.267 ns of driver delay at slow, with the attenuation down to 0.861, but 3.17 LSB of mixed error from 511 to 512 (dac_mixed deck at slow, this branch). The cause was not traced. The filter capacitor would also add about 0.1 mV of kT/C to the comparator noise. Not pursued.
+- **NMOS gate drive from VDD against the PMOS's VREFP.** The half-unit drivers missed the mixed row only at slow_hot, and the step of every bit (511 to 512) moved from +0.15 LSB at tt to -0.88 LSB at slow_hot, with the same drivers and the enable fix (the dac_mixed deck by hand). The NOR drove the NMOS gate to VDD, so the NMOS saw 1.08 to 1.32 V of drive while the PMOS saw VREFP, and their ratio moved with the supply and the temperature. With the NOR on VREFP and the same widths, the NMOS was too weak (-0.79 LSB at tt, -4.99 LSB at slow_hot). 1.3 times the NMOS width gave +0.056 and -0.092 LSB, and 1.6 times +0.32 and +1.31 LSB, so the NMOS is 1.3 times its earlier width (0.39 um a unit). That design gives a mixed error of 0.071, 0.165, 0.099 and 0.005 LSB at tt, slow, slow_hot and fast and a tau of 0.230, 0.299, 0.298 and 0.162 ns (signoff sim dac_mixed, commit 015ab99). One half draws 41.6 uA from VDD over the step sequence at tt, against 42.2 uA with the MOS-only drivers, because the NOR now charges the NMOS gates from VREFP.
 - **Floating NAND stack node on the termination driver.** sampler_ron at fast read 1.535 V on the termination driver's xmpg_n1 (commit 432c706). CT is low there, so that device was off, and the stack node between it and the enable device sat at VSS while the driver was enabled. At the start of tracking (181 ns in that bench) DRVEN's falling edge pulled the node to -0.214 V through the enable device's gate overlap, with pg at VDD. On the same edge DRVENB's rise lifted the NOR output, which is high with CT low, to 1.399 V through xmng_n2's overlap, and ngm to 1.365 V. The other drivers hold code 1 in that bench, so only the termination driver showed it. The enable device now sits next to the NAND output, as it already did in the NOR, and a 0.3 um NMOS gated by DRVEN on ng and a 0.3 um PMOS gated by DRVENB on pg take the kick back out. The NOR device is as wide as wd on the upper bits. The termination driver's largest pair fell to 1.358 V and the largest driver pair is 1.361 V, set by DRVEN's own overshoot (sampler_ron at fast, commit a8fd690). Narrower enable pull-downs alone did not help, and a wider NOR pull-down made the kick worse (1.434 V), both on a single-driver deck with the DRVEN and DRVENB edges taken from sampler_ron at fast.
 
 ## Logic
