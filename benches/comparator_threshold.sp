@@ -10,10 +10,9 @@
 .param vcmt={0.8*vref}
 .param code=960
 .param tper=5n
-.param tstart=5n
-.param cycles=12
-.param span=8m
-.param center=0
+.param tstart=2n
+.param cycles=18
+.param width=30u  $ bracket at which the search ends
 
 * SUPPLIES AND REFERENCE
 * Regulator onto a 100 nF board capacitor, then 0.5 ohm and 1 nH of bond, and
@@ -113,16 +112,15 @@ xdacp vin topp cp9 cp8 cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0 ctp track trackb topon to
 xdacn vin topn cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 ctn track trackb topon toponb drven drvenb clkd
 + vcmtn vrefp vrefn vdd 0 dac_half
 
-* TOP-PLATE RAMP
-* The two top plates are reset to VCMT plus and minus half a differential
-* ramp, which crosses span about center over the counted cycles. The first
-* cycle is not counted. The sources' RC of 0.4 ns lets the plates follow the
-* ramp within each reset.
-.param low={center-span/2} high={center+span/2}
-vcmtn_src vcmtns 0 pwl(0 {vcmt+low/2} {tstart+tper} {vcmt+low/2} {tstart+(cycles+1)*tper} {vcmt+high/2})
-vcmtp_src vcmtps 0 pwl(0 {vcmt-low/2} {tstart+tper} {vcmt-low/2} {tstart+(cycles+1)*tper} {vcmt-high/2})
-rcmtn vcmtns vcmtn 200
-rcmtp vcmtps vcmtp 200
+* TOP-PLATE LEVEL
+* The two top plates are reset to VCMT plus and minus half the differential
+* level, which the control section sets after each decision. The sources' RC
+* is 40 ps, so that the top switch alone limits how far the plates settle in
+* the 1.6 ns of reset.
+vcmtn_src vcmtns 0 {vcmt}
+vcmtp_src vcmtps 0 {vcmt}
+rcmtn vcmtns vcmtn 20
+rcmtp vcmtps vcmtp 20
 ccmtn vcmtn 0 2p
 ccmtp vcmtp 0 2p
 
@@ -142,62 +140,153 @@ Cload_dec dec 0 15f
 Cload_rdy rdy 0 15f
 
 .csparam supply={vdd}
+.csparam vcmt={vcmt}
 .csparam tper={tper}
 .csparam tstart={tstart}
 .csparam cycles={cycles}
+.csparam width={width}
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 * THRESHOLD AT EACH CODE
-* DEC is read just before each falling clock edge, and the input of that
-* decision is the differential top-plate voltage just before its rising edge.
-* Every pair is printed, and the threshold is fitted from them outside, since
-* the comparator's memory of its last decision can turn DEC back near it. A
-* second pass spans a quarter as much about the first pass's crossing.
+* A binary search on the input, one decision a cycle, until the highest input
+* known to be low and the lowest known to be high lie within WIDTH. DEC is
+* read just before each falling clock edge, and the input of that decision is
+* the differential top-plate voltage just before its rising edge. The
+* comparator turns back over about 0.3 mV after a high decision, so only a
+* decision that follows a low one counts, and every high one is followed by a
+* decision below the highest input known to be low. The first decision, at
+* the bottom of the span, must be low.
+*
+* Each reset leaves about a quarter of the previous input on the top plates,
+* and the kick of the previous decision adds an offset that depends on it.
+* The next level is set so that the input lands on its aim, with the kept
+* part and the two offsets fitted by least squares to the cycles so far.
+*
+* The first stop is reported as "Too many iterations without convergence", a
+* message left over from the operating point's gmin stepping.
+let half = supply/2
+let first = -4m
+let last = 4m
+let tstop = tstart + (cycles - 1)*tper + tper/2 - 0.1n
+
 foreach codeval 64 288 512 736 960
   alterparam code = $codeval
-  alterparam center = 0
-  alterparam span = 8m
-  foreach pass 1 2
-    reset
-    save v(topp) v(topn) v(clkc) v(dec)
-    let tstop = tstart + (cycles + 1)*tper + 1n
-    tran 5p $&tstop 0 100p
-    let half = supply/2
-    let vdiff = v(topn) - v(topp)
-    let last_low = -1
-    let first_high = -1
-    let cycle = 2
-    while cycle <= cycles + 1
-      let tedge = tstart + (cycle - 1)*tper
-      let tbefore = tedge - 0.1n
-      let tread = tedge + tper/2 - 0.1n
-      let vin = -1e30
-      let decided = -1e30
-      meas tran vin find vdiff at=$&tbefore
-      meas tran decided find v(dec) at=$&tread
-      if vin <= -1e30 | decided <= -1e30
-        echo error: a decision could not be read at code $codeval in cycle $&cycle
-        quit
-      end
-      let high = decided gt half
-      echo point code $codeval pass $pass vin $&vin high $&high
-      if high & first_high <= -1
-        let first_high = vin
-      end
-      if (high = 0) & first_high <= -1
-        let last_low = vin
-      end
-      let cycle = cycle + 1
-    end
-    if first_high <= -1 | last_low <= -1
-      echo error: DEC does not turn along the ramp at code $codeval in pass $pass
+  reset
+  save v(topp) v(topn) v(dec)
+  let kept = 0.25
+  let offset = vector(2)*0
+  let count = vector(2)*0
+  let sumx = vector(2)*0
+  let sumy = vector(2)*0
+  let sumxx = vector(2)*0
+  let sumxy = vector(2)*0
+  let lowest = last
+  let highest = first
+  let level = first
+  let before = first
+  let was = 0
+  let highs = 0
+  let counted = 0
+  alter vcmtn_src dc = $&vcmt + $&level/2
+  alter vcmtp_src dc = $&vcmt - $&level/2
+  let cycle = 1
+  while cycle < cycles
+    let tread = tstart + (cycle - 1)*tper + tper/2 - 0.1n
+    stop when time = $&tread
+    let cycle = cycle + 1
+  end
+  tran 5p $&tstop 0 100p
+
+  let cycle = 1
+  while cycle <= cycles
+    * DECISION
+    let tedge = tstart + (cycle - 1)*tper
+    let tbefore = tedge - 0.1n
+    let tread = tedge + tper/2 - 0.1n
+    let now = time[length(time) - 1]
+    if abs(now - tread) > 1p
+      echo error: the transient stopped at $&now s in cycle $&cycle at code $codeval, not at the decision
       quit
     end
-    let threshold = (last_low + first_high)/2
-    alterparam center = $&threshold
-    alterparam span = 2m
+    let vin = -1e30
+    meas tran vin find v(topn) at=$&tbefore
+    let vinn = vin
+    let vin = -1e30
+    meas tran vin find v(topp) at=$&tbefore
+    if vinn <= -1e30 | vin <= -1e30
+      echo error: the input of cycle $&cycle could not be read at code $codeval
+      quit
+    end
+    let vin = vinn - vin
+    let decided = v(dec)[length(v(dec)) - 1] gt half
+    if cycle = 1 & decided
+      echo error: DEC is high at the bottom of the span at code $codeval
+      quit
+    end
+
+    * RESET FIT
+    if cycle > 1
+      let x = before - level
+      let y = vin - level
+      let count[$&was] = count[$&was] + 1
+      let sumx[$&was] = sumx[$&was] + x
+      let sumy[$&was] = sumy[$&was] + y
+      let sumxx[$&was] = sumxx[$&was] + x*x
+      let sumxy[$&was] = sumxy[$&was] + x*y
+      let spread = 0
+      let cross = 0
+      foreach class 0 1
+        if count[$class] > 0
+          let spread = spread + sumxx[$class] - sumx[$class]*sumx[$class]/count[$class]
+          let cross = cross + sumxy[$class] - sumx[$class]*sumy[$class]/count[$class]
+        end
+      end
+      if spread > 0.25e-6
+        let kept = cross/spread
+      end
+      foreach class 0 1
+        if count[$class] > 0
+          let offset[$class] = (sumy[$class] - kept*sumx[$class])/count[$class]
+        end
+      end
+    end
+
+    * BRACKET
+    if counted
+      echo point code $codeval vin $&vin high $&decided
+      if decided & vin < lowest
+        let lowest = vin
+      end
+      if (decided eq 0) & vin > highest
+        let highest = vin
+      end
+    end
+
+    if lowest - highest <= width
+      break
+    end
+
+    * NEXT LEVEL
+    if decided
+      let highs = highs + 1
+      let aim = highest - 50u*highs
+    else
+      let highs = 0
+      let aim = (highest + lowest)/2
+    end
+    let level = (aim - offset[$&decided] - kept*vin)/(1 - kept)
+    let before = vin
+    let was = decided
+    let counted = decided eq 0
+    if cycle < cycles
+      alter vcmtn_src dc = $&vcmt + $&level/2
+      alter vcmtp_src dc = $&vcmt - $&level/2
+      resume
+    end
+    let cycle = cycle + 1
   end
+  delete all
 end
 .endc
 .end

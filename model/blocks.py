@@ -37,6 +37,8 @@ SAMPLER_AMPLITUDE_LSB = 0.944 * 2 ** 10 / 2
 SAMPLER_PHASES = 16
 # Codes of the comparator_threshold deck.
 THRESHOLD_CODES = (64, 288, 512, 736, 960)
+# Widest bracket of inputs that the threshold search may end with.
+THRESHOLD_GAP_V = 50e-6
 
 
 class BlockError(Exception):
@@ -156,12 +158,13 @@ def read_clock(folder):
 
 
 def read_threshold(folder):
-    """Comparator threshold in the DAC's load at each code, from the decisions along the deck's ramps.
+    """Comparator threshold in the DAC's load at each code, from the decisions of the deck's search.
 
-    The split that misclassifies the fewest decisions, as in the trim's brackets.
+    The split that misclassifies the fewest decisions, as in the trim's
+    brackets. The inputs beside it must lie within THRESHOLD_GAP_V.
     """
     points = {}
-    for code, value, high in re.findall(rf"(?m)^point code (\d+) pass \d vin ({NUMBER}) high ([01])\s*$", log(folder)):
+    for code, value, high in re.findall(rf"(?m)^point code (\d+) vin ({NUMBER}) high ([01])\s*$", log(folder)):
         points.setdefault(int(code), []).append((float(value), high == "1"))
     if set(points) != set(THRESHOLD_CODES):
         raise BlockError(f"comparator_threshold: decisions for codes {sorted(points)}, not {list(THRESHOLD_CODES)}")
@@ -170,9 +173,13 @@ def read_threshold(folder):
         inputs = np.array([value for value, _ in points[code]])
         highs = np.array([high for _, high in points[code]])
         try:
-            thresholds.append(trim.threshold(inputs, highs))
+            threshold = trim.threshold(inputs, highs)
         except trim.TrimError as error:
             raise BlockError(f"comparator_threshold at code {code}: {error}") from None
+        gap = inputs[inputs > threshold].min() - inputs[inputs < threshold].max()
+        if gap > THRESHOLD_GAP_V:
+            raise BlockError(f"comparator_threshold at code {code}: the search ended {1e6 * gap:.0f} uV wide")
+        thresholds.append(threshold)
     return {"threshold_v": tuple(thresholds)}
 
 

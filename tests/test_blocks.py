@@ -154,13 +154,17 @@ def test_ladder_deck_without_a_trim_line_fails(tmp_path, monkeypatch):
 
 # THRESHOLD PROFILE
 
-def write_points(folder, codes, shift_mv):
+def write_points(folder, codes, shift_mv, steps=9):
+    """Decisions of a binary search from -4 mV to 4 mV about a threshold that moves with the code."""
     lines = []
     for code in codes:
         threshold = 1e-3 * shift_mv * (code - 512) / 448
-        for index in range(24):
-            vin = -4e-3 + index * 3.5e-4
-            lines.append(f"point code {code} pass 1 vin {vin:.6e} high {int(vin > threshold)}")
+        low, high = -4e-3, 4e-3
+        for _ in range(steps):
+            vin = (low + high) / 2
+            decided = vin > threshold
+            lines.append(f"point code {code} vin {vin:.6e} high {int(decided)}")
+            low, high = (low, vin) if decided else (vin, high)
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -168,7 +172,7 @@ def test_threshold_known_answer(tmp_path):
     write_points(tmp_path, blocks.THRESHOLD_CODES, 1.0)
     found = blocks.read_threshold(tmp_path)["threshold_v"]
     expected = [1e-3 * (code - 512) / 448 for code in blocks.THRESHOLD_CODES]
-    assert np.allclose(found, expected, atol=2e-4)
+    assert np.allclose(found, expected, atol=2e-5)
     assert found[0] < found[-1]
 
 
@@ -181,4 +185,10 @@ def test_threshold_needs_every_code(tmp_path):
 def test_threshold_needs_a_turn(tmp_path):
     write_points(tmp_path, blocks.THRESHOLD_CODES, 100.0)
     with pytest.raises(blocks.BlockError):
+        blocks.read_threshold(tmp_path)
+
+
+def test_threshold_needs_a_narrow_search(tmp_path):
+    write_points(tmp_path, blocks.THRESHOLD_CODES, 1.0, steps=6)
+    with pytest.raises(blocks.BlockError, match="wide"):
         blocks.read_threshold(tmp_path)
