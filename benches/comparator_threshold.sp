@@ -114,13 +114,14 @@ xdacn vin topn cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 ctn track trackb topon to
 
 * TOP-PLATE LEVEL
 * The two top plates are reset to VCMT plus and minus half the differential
-* level, which the control section sets after each decision. The sources' RC
-* is 40 ps, so that the top switch alone limits how far the plates settle in
-* the 1.6 ns of reset.
+* level, which the control section sets after each decision. The threshold
+* depends on the sources' impedance through what the reset leaves of the kick,
+* so the RC stays at 0.4 ns (with 40 ps it moved by -0.07 mV at code 512 at
+* slow).
 vcmtn_src vcmtns 0 {vcmt}
 vcmtp_src vcmtps 0 {vcmt}
-rcmtn vcmtns vcmtn 20
-rcmtp vcmtps vcmtp 20
+rcmtn vcmtns vcmtn 200
+rcmtp vcmtps vcmtp 200
 ccmtn vcmtn 0 2p
 ccmtp vcmtp 0 2p
 
@@ -158,7 +159,7 @@ Cload_rdy rdy 0 15f
 * decision below the highest input known to be low. The first decision, at
 * the bottom of the span, must be low.
 *
-* Each reset leaves about a quarter of the previous input on the top plates,
+* Each reset leaves about 0.4 of the previous input on the top plates,
 * and the kick of the previous decision adds an offset that depends on it.
 * The next level is set so that the input lands on its aim, with the kept
 * part and the two offsets fitted by least squares to the cycles so far.
@@ -174,7 +175,7 @@ foreach codeval 64 288 512 736 960
   alterparam code = $codeval
   reset
   save v(topp) v(topn) v(dec)
-  let kept = 0.25
+  let kept = 0.4
   let offset = vector(2)*0
   let count = vector(2)*0
   let sumx = vector(2)*0

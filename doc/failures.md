@@ -103,9 +103,16 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Threshold ramp with memory.** The first threshold deck let the top plates float for the whole ramp and injected it through 20 fF. The decisions then depended on the ones before: the top-plate difference before an edge jumped by up to 2 mV between cycles at code 64. Resetting both top plates to their own VCMT before every decision removed the jumps, but the comparator still turns back and forth over about 0.3 mV near its threshold, so the threshold is the split that misclassifies the fewest decisions, as in the trim's brackets.
 - **Residue biased by the threshold's code dependence.** The levels of decision 2 after a high and a low decision 1 sit at codes 767 and 257, where the threshold differs by up to 0.5 LSB, and the first capture took the residue against the nominal p(2). A reference capture with a 20 ns cycle before decision 2 now gives the settled distance of the two levels, so the offset, its change with the code and the MSB's mismatch cancel.
 - **Too few captures at slow.** At slow and slow_hot the comparator allows nothing below 4.2 to 4.3 ns, where the residue is still 20 to 40 LSB, so only three or four cycles were left between the shortest and the nominal one. Cycles longer than 5 ns are now added, up to 8 ns, when fewer than three fall between 1 and 64 LSB.
+- **Threshold ramps too slow for CI.** The ramp deck ran two passes of 13 decisions at each code, ten transients in all. It ran for 421 s at tt (model bench at tt on an otherwise idle machine, one thread) and took 383 s of CPU at slow (the deck alone through model.blocks.simulate with the model bench's header and extracted netlist), both at commit cb9cd96. Its second pass stepped about 0.17 mV, so each threshold was known to about 0.08 mV. The deck is now a binary search on the input, one transient a code, paused by `stop when` at each decision so that `alter` can set the next level from the decisions so far. Only a decision that follows a low one counts, and the search ends when the bracket is within 30 uV, after 13 to 16 decisions. The same runs on this branch took 265 s at tt and 200 s at slow, on a busier machine. The thresholds differ from the ramp deck's by 0.005 to 0.037 mV at tt and by 0.045 to 0.078 mV at slow, where its brackets were 0.17 mV wide.
+- **Search aimed at the bare level.** The first search set the reset level to the point it aimed at. The top switch settles the plates for only 1.6 ns before the next decision, so about 0.44 of the previous level stayed on them with the 200 ohm source, and the kick of a high decision added about 0.1 mV at tt and 0.3 mV at slow. At code 288 at tt the search ended with a bracket of 0.24 mV, and at code 512 the decision after a high one, meant to be low, was high. The level is now set from a least-squares fit of the kept part and of the offsets after a low and after a high decision to the cycles so far.
+- **Kept part from the last step alone.** Before the least-squares fit, the kept part was taken from the latest step over 1 mV with the offsets not yet known, and at slow with the 20 ohm source below a 1 mV step with an unknown 0.15 mV offset gave 0.09 in place of about 0.25. Code 64 then ended 80 uV wide after 14 decisions.
+- **Faster reset source.** With 20 ohm in place of 200 ohm the sources' RC fell to 40 ps and the kept part to about a quarter, but the threshold moved. A ramp of 0.045 mV steps at code 512 at slow turned at -0.221 mV with 20 ohm and at -0.151 mV with 200 ohm. The 200 ohm source was kept.
+- **Larger steps in the threshold deck.** A largest step of 250 ps in place of 100 ps took 242 s against 232 s at tt (search of 14 decisions a code) and moved the threshold at code 512 by about 0.02 mV. A reltol of 1e-3 stopped with "Timestep too small" at VREFP. Both were dropped.
+- **Search and ramp apart at slow.** At code 512 at slow the search gives -0.228 mV, while a ramp of 0.045 mV steps on the same source turns at -0.151 mV, as the ramp deck does (-0.150 mV). Both count only decisions that follow a low one, but the search's inputs follow jumps of up to 4 mV and the ramp's a slow approach from below, so the threshold depends on the inputs of earlier cycles and not only on the last decision. At code 64 the two agree (-0.835 and -0.824 mV). The model's thresholds at slow therefore move by up to 0.08 mV (0.04 LSB at the comparator input) from the ramp deck's. This is open.
+- **Too few captures at slow.** At slow and slow_hot the comparator allows nothing below 4.2 to 4.3 ns, where the residue is still 20 to 40 LSB, so only three or four cycles were left between the shortest and the nominal one. Cycles longer than 5 ns are now added, up to 8 ns, when fewer than three fall between 1 and 64 LSB.
 - **Threshold ramps too slow for CI.** The ramp deck ran two passes of 13 decisions at each code, ten transients in all. It ran for 421 s at tt (model bench at tt on an otherwise idle machine, one thread) and took 383 s of CPU at slow (the deck alone through model.blocks.simulate with the model bench's header and extracted netlist), both at commit cb9cd96. Its second pass stepped about 0.17 mV, so each threshold was known to about 0.08 mV. The deck is now a binary search on the input, one transient a code, paused by `stop when` at each decision so that `alter` can set the next level from the decisions so far. Only a decision that follows a low one counts, which keeps the ramp's approach from below, and the search ends when the bracket is within 30 uV, after 13 to 16 decisions. The same runs on this branch took 260 s at tt and 195 s at slow. Every threshold lies inside the bracket of the ramp deck's own decisions (within 0.01 mV of it at 736 at tt), and differs from the ramp deck's figure by 0.005 to 0.047 mV at tt and 0.048 to 0.079 mV at slow.
 - **Search aimed at the bare level.** The first search set the reset level to the point it aimed at. The top switch settles the plates for only 1.6 ns before the next decision, so about 0.44 of the previous level stayed on them with the ramp's 200 ohm source and about a quarter with 20 ohm, and the kick of a high decision added about 0.1 mV at tt and 0.3 mV at slow. At tt a step from -4 to 0 mV read -0.69 mV, code 288 ended with a bracket of 0.24 mV, and at code 512 the decision after a high one, meant to be low, was high. The level is now set from a least-squares fit of the kept part and of the offsets after a low and after a high decision to the cycles so far, and the sources' RC is 40 ps.
-- **Kept part from the last step alone.** Before the least-squares fit, the kept part was taken from the latest step over 1 mV with the offsets not yet known, and at slow a 1 mV step with an unknown 0.15 mV offset gave 0.09 in place of about 0.25. Code 64 then ended 80 uV wide after 14 decisions.
+- **Kept part from the last step alone.** Before the least-squares fit, the kept part was taken from the latest step over 1 mV with the offsets not yet known, and at slow with the 20 ohm source below a 1 mV step with an unknown 0.15 mV offset gave 0.09 in place of about 0.25. Code 64 then ended 80 uV wide after 14 decisions.
 - **Larger steps in the threshold deck.** A largest step of 250 ps in place of 100 ps took 242 s against 232 s at tt (search of 14 decisions a code) and moved the threshold at code 512 by about 0.02 mV. A reltol of 1e-3 stopped with "Timestep too small" at VREFP. Both were dropped.
 
 ## Whole ADC
@@ -118,6 +125,11 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **No operating point.** The first ladder run stopped in gmin and source stepping, with the board reference network at NaN, because the bootstrap pump nodes have no DC solution. The whole-ADC benches now start the transient with `uic` from the board's settled reference and VCMT.
 - **Operating point with the logic at zero.** The whole-ADC benches were moved from `uic` to an operating point. The logic's outputs in d_cosim are 0 at the operating point and take their reset values only after their 0.23 ns delay, so the operating point had the top switch open, the drivers off and the top plates floating at 0.13 V. When the top switch closed, the top plates pulled VCMT 95 mV low, and it was still 6 mV low at the first sampling instant (first run of the new start, tt). Holding the boundary cells at their reset levels and the floating top and bottom plates at theirs for the operating point (benches/adc_start.inc) left a dip of under 1 mV, and VCMT is 0.1 mV from 0.8 VREFP at the first sampling instant (ladder at tt).
 - **Conversion CPU time over 60 s.** The first whole-ADC runs took about 1 s of CPU for every ns, so about 200 s a conversion, against 60 s. Five changes were tried on 80 ns windows at tt: KLU made it slower (138 s against 82 s); reltol of 1e-3 in place of 1e-4 halved the time points (82 s to 40 s, with the ladder still exact at tt); stopping the doubler pump outside reset and hold removed most of the 40% that the pump cost; one capacitor per bit in place of the unit hierarchy saved about 10%; and six-device drivers on the four LSBs took one DAC half from 27.1 s to 23.8 s for 200 ns. A conversion still takes about 150 s, 80% of it in the PSP device loads of about 560 transistors at a 20 ps step, so the sine bench runs as four parallel runs and the figure is open in signoff/pending. A sixth change left the time step to the truncation-error control with a largest step of 200 ps: the ladder at tt took 333 s for 1060 ns in place of 799 s (63 s a conversion). With the new comparator the same run takes 417 s (79 s a conversion), and with that comparator extracted 545 s (103 s a conversion, commit 4f6aa61), and the figure stays open.
+- **Step options on the whole ADC.** One frame of the ladder deck (255 ns, reset and the 11 decisions of code 64, extracted comparator, trim 2, at tt on this branch) took 146 s of CPU: 6294 accepted and 2061 rejected time points, 29392 Newton iterations on 4491 equations, and 82% of the time in the device loads. Each 5 ns cycle takes about 120 points in reset, 80 while tracking and 190 while converting, and a third of them fall within 0.25 ns after the two edges of the board clock. Against that run, over the frame's 11 decisions:
+  - trtol of 10, and of 1 over the first 60 ns, left the time points and the iterations exactly as they were. So did itl4 of 40. The truncation error and Newton failures at 10 iterations therefore do not set the step, which follows the breakpoints of the clock source and of the logic's bridges.
+  - A largest step of 500 ps in place of 200 ps saved 3% of the iterations (28548) and moved the comparator inputs by up to 2.2 uV.
+  - abstol of 1e-10 saved 1.4% (28988 iterations) and moved them by up to 4.1 uV.
+  None of these was kept, because none comes near the 40% that a conversion must lose. The cause of the rejected points was not found.
 
 - **Multi-bit steps slower than the DAC's tau.** At slow_hot the ladder read 65 and 735 for the levels at the centres of 64 and 736, where the model reads 64 and 736 (commit 7ecdf35, ladder with the top plates probed). The top plates before each decision show the DAC's lag growing as the steps shrink: 3 LSB of a 62 LSB step (x = 0.05, as the fitted tau gives), but 3.2 LSB of a 5 LSB step from 740 to 735, in which bits 0, 1, 3 and 4 rise while bit 5 falls. With many bottom plates switching both ways, the floating top plate couples each one past its rail (bit 8 to 1.29 V), and the drivers slew back in saturation: the bottom plates of bits 5 to 9 took 3.6 to 4.9 ns to settle within 20 mV (a DAC half with every bit toggling, by hand at slow_hot), against 0.66 ns for the tau of a single bit-8 step. The model settles every step with the bit-8 tau, so at slow_hot it misses these two codes, and model_agreement stays open there.
 - **Drivers doubled.** Bits 4 to 9 with twice the driver widths settled the same toggling DAC half in 1.9 to 3.0 ns, but the bit-8 step of dac_tau then overshot by 2.4%, ringing against the reference's bond inductance, and the ladder stopped at the tau fit (ladder at slow_hot, scratch copy of commit 7ecdf35). The drivers were kept as they are.
