@@ -109,11 +109,6 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Faster reset source.** With 20 ohm in place of 200 ohm the sources' RC fell to 40 ps and the kept part to about a quarter, but the threshold moved. A ramp of 0.045 mV steps at code 512 at slow turned at -0.221 mV with 20 ohm and at -0.151 mV with 200 ohm. The 200 ohm source was kept.
 - **Larger steps in the threshold deck.** A largest step of 250 ps in place of 100 ps took 242 s against 232 s at tt (search of 14 decisions a code) and moved the threshold at code 512 by about 0.02 mV. A reltol of 1e-3 stopped with "Timestep too small" at VREFP. Both were dropped.
 - **Search and ramp apart at slow.** At code 512 at slow the search gives -0.228 mV, while a ramp of 0.045 mV steps on the same source turns at -0.151 mV, as the ramp deck does (-0.150 mV). Both count only decisions that follow a low one, but the search's inputs follow jumps of up to 4 mV and the ramp's a slow approach from below, so the threshold depends on the inputs of earlier cycles and not only on the last decision. At code 64 the two agree (-0.835 and -0.824 mV). The model's thresholds at slow therefore move by up to 0.08 mV (0.04 LSB at the comparator input) from the ramp deck's. This is open.
-- **Too few captures at slow.** At slow and slow_hot the comparator allows nothing below 4.2 to 4.3 ns, where the residue is still 20 to 40 LSB, so only three or four cycles were left between the shortest and the nominal one. Cycles longer than 5 ns are now added, up to 8 ns, when fewer than three fall between 1 and 64 LSB.
-- **Threshold ramps too slow for CI.** The ramp deck ran two passes of 13 decisions at each code, ten transients in all. It ran for 421 s at tt (model bench at tt on an otherwise idle machine, one thread) and took 383 s of CPU at slow (the deck alone through model.blocks.simulate with the model bench's header and extracted netlist), both at commit cb9cd96. Its second pass stepped about 0.17 mV, so each threshold was known to about 0.08 mV. The deck is now a binary search on the input, one transient a code, paused by `stop when` at each decision so that `alter` can set the next level from the decisions so far. Only a decision that follows a low one counts, which keeps the ramp's approach from below, and the search ends when the bracket is within 30 uV, after 13 to 16 decisions. The same runs on this branch took 260 s at tt and 195 s at slow. Every threshold lies inside the bracket of the ramp deck's own decisions (within 0.01 mV of it at 736 at tt), and differs from the ramp deck's figure by 0.005 to 0.047 mV at tt and 0.048 to 0.079 mV at slow.
-- **Search aimed at the bare level.** The first search set the reset level to the point it aimed at. The top switch settles the plates for only 1.6 ns before the next decision, so about 0.44 of the previous level stayed on them with the ramp's 200 ohm source and about a quarter with 20 ohm, and the kick of a high decision added about 0.1 mV at tt and 0.3 mV at slow. At tt a step from -4 to 0 mV read -0.69 mV, code 288 ended with a bracket of 0.24 mV, and at code 512 the decision after a high one, meant to be low, was high. The level is now set from a least-squares fit of the kept part and of the offsets after a low and after a high decision to the cycles so far, and the sources' RC is 40 ps.
-- **Kept part from the last step alone.** Before the least-squares fit, the kept part was taken from the latest step over 1 mV with the offsets not yet known, and at slow with the 20 ohm source below a 1 mV step with an unknown 0.15 mV offset gave 0.09 in place of about 0.25. Code 64 then ended 80 uV wide after 14 decisions.
-- **Larger steps in the threshold deck.** A largest step of 250 ps in place of 100 ps took 242 s against 232 s at tt (search of 14 decisions a code) and moved the threshold at code 512 by about 0.02 mV. A reltol of 1e-3 stopped with "Timestep too small" at VREFP. Both were dropped.
 
 ## Whole ADC
 
