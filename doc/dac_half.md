@@ -75,43 +75,42 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The rows marked with this branch come from the present drivers and reference damping (commit a8fd690), and the refcap row from commit 432c706, whose reference block is unchanged. The other rows were run before the drivers changed and were not run again: sampler_hd3 at tt, slow_hot and fast before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current from the dac_supply deck run by hand at tt (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
+Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The dac_tau and dac_mixed rows are from the present drivers (commit 015ab99), the sampler_ron, dac_topplate and sampler_hd3 at slow rows from the present drivers and bootstrap together (commit be8529a), and the refcap row from commit 432c706, whose reference block is unchanged since. sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current is from the dac_supply deck run by hand at tt before the drivers changed (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
-| DAC tau, 512 to 768, fitted (ns), this branch | dac_tau | 0.109 | 0.132 | 0.125 | 0.070 | 1.25 or less |
-| mixed-step error, largest over the steps (LSB), this branch | dac_mixed | 0.017 | 0.017 | 0.025 | 0.068 | 0.25 or less |
-| overshoot of the single-bit step (%), this branch | dac_mixed | 0.09 | 0.11 | 0.11 | 0.17 | 1 or less |
-| tau and driver delay fitted in dac_mixed (ns), this branch | dac_mixed | 0.109, 0.140 | 0.132, 0.207 | 0.125, 0.197 | 0.070, 0.193 | |
-| residue 3 ns after 740 to 735 (LSB), this branch | dac_mixed | 0.001 | 0.010 | 0.005 | -0.003 | |
-| residue 3 ns after 511 to 512 (LSB), this branch | dac_mixed | 0.017 | 0.017 | -0.025 | 0.068 | |
-| largest wrong-way excursion (LSB), this branch | dac_mixed | 58.0 | 25.8 | 18.6 | 183.0 | |
-| reference decoupling and its Q, this branch | refcap_q | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | 200 pF or more, Q of 1 or less |
-| smallest switch VGS, first frame (V), this branch | sampler_ron | | 1.702 | 1.603 | 2.136 | 1.6 or more |
-| bit 9 Ron C, largest over the input range (ns), this branch | sampler_ron | | 0.38 | 0.80 | 0.18 | 0.5 or less at slow |
-| largest HV node pair (V), this branch | sampler_ron | | 2.94 | 2.91 | 3.28 | 3.3 or less |
-| largest LV node pair after reset (V), this branch | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
-| largest driver node pair after reset (V), this branch | sampler_ron | | | | 1.36 | |
+| DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.230 | 0.299 | 0.298 | 0.162 | 1.25 or less |
+| mixed-step error, largest over the steps (LSB) | dac_mixed | 0.071 | 0.165 | 0.099 | 0.005 | 0.25 or less |
+| overshoot of the single-bit step (%) | dac_mixed | 0.005 | 0.002 | 0.002 | 0.059 | 1 or less |
+| driver delay fitted in dac_mixed (ns) | dac_mixed | 0.044 | 0.116 | 0.078 | 0.047 | |
+| residue 3 ns after 740 to 735 (LSB) | dac_mixed | -0.005 | 0.021 | 0.017 | -0.002 | |
+| residue 3 ns after 511 to 512 (LSB) | dac_mixed | 0.056 | 0.031 | -0.092 | 0.005 | |
+| residue 3 ns after 512 to 256 (LSB) | dac_mixed | -0.071 | -0.149 | -0.085 | -0.005 | |
+| largest wrong-way excursion (LSB) | dac_mixed | 111.6 | 82.0 | 61.8 | 138.3 | |
+| reference decoupling and its Q | refcap_q | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | 200 pF or more, Q of 1 or less |
+| smallest switch VGS, first frame (V) | sampler_ron | | 1.701 | 1.602 | 2.135 | 1.6 or more |
+| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.79 | 0.18 | 0.5 or less at slow |
 | highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
-| highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
+| largest HV node pair (V) | sampler_ron | | 2.87 | 2.85 | 3.20 | 3.3 or less |
+| largest LV node pair after reset (V) | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
+| largest driver node pair after reset (V) | sampler_ron | | | | 1.37 | |
+| highest top plate (V) | dac_topplate | | | | 1.29 | 1.32 or less at fast |
 | top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
-| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.3 | -97.0 | -122.8 | -70 or less at slow |
+| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.2 | -97.0 | -122.8 | -70 or less at slow |
 | VDD current of one half, frames 3 and 4 (uA) | dac_supply | 17.8 | | | | 7.5 (15 for both halves) |
 
-The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 1e-6 LSB with the fitted tau, so the error of a step is its residue. From 512 to 256, the worst transition of sets B, A and binary, the residue is -0.010, -0.009, 0.002 and -0.023 LSB at tt, slow, slow_hot and fast.
+The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 0.02 LSB with the fitted tau, so the error of a step is close to its residue. The wrong-way excursion comes in the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times, and it is gone well before the decision.
 
-The whole-ADC ladder was not run on these drivers. With the drivers before them it converted exactly at tt: codes 64, 288, 512, 736 and 960 for their centres, with 85.6 uA of supply current (signoff sim ladder at tt).
-
-The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner. dac_mixed simulates one half for 205 ns and takes about 60 s of CPU at one corner.
+The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Over the dac_mixed step sequence at tt (110 to 205 ns, the deck run by hand) one half of the present drivers draws 41.6 uA from VDD, against 42.2 uA with the MOS-only drivers. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner. dac_mixed simulates one half for 205 ns and takes about 75 s of CPU at one corner.
 
 ## Open points
 
-- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, commit 2ed96c2, 1.397 V on the PMOS of the refill-enable NOR). With VDD at 1.32 V, an edge that overshoots a rail by even a few mV puts more than 1.32 V across every thin-oxide device that also touches the other rail, and every device of the doubler's logic (clock inverter, delay line, pump NANDs, enable NORs) is at 1.34 to 1.40 V. Traced on the sampler_ron deck at fast:
+- LV node pairs at fast exceed 1.32 V after reset (sampler_ron at fast, commit be8529a, 1.396 V on the PMOS of the refill-enable NOR). With VDD at 1.32 V, an edge that overshoots a rail by even a few mV puts more than 1.32 V across every thin-oxide device that also touches the other rail, and every device of the doubler's logic (clock inverter, delay line, pump NANDs, enable NORs) is at 1.34 to 1.40 V. Traced on the sampler_ron deck at fast:
   - The refill enables go 75 mV below VSS as their pump node falls. The enable is then held only by the NOR device gated by the own phase, which is turning off with that phase, while the falling pump node couples into the enable through the gate of the refill-gate inverter's HV PMOS (1.40 V).
   - The pump NAND outputs rise 75 mV above VDD as the other phase rises. Both PMOS of the NAND are then off or turning off (the delay-line input has risen and the other phase is rising), and the lift of the other pump node reaches the own pump node through the 20 fF transfer-gate capacitors and the transfer-switch gates, so the pump node and the NAND output float up together on the pump capacitor (1.39 V).
   - CLKD overshoots by 68 mV and undershoots by 48 mV, because the NAND output in clkgen swings in about 40 ps into the gate-drain capacitance of the final inverter (1.39 V on the clock inverter and the enable NOR). clkb, d1, d2 and d3 overshoot by 20 to 50 mV, from their own input edges and from the refill gates through the 2 fF capacitors (1.37 V). The refill PMOS is at 1.38 V, its gate 58 mV below VSS.
   - TOPON overshoots by 20 mV and TOPONB undershoots by 5 mV, which puts the top switch's NMOS at 1.34 V and its PMOS at 1.325 V.
-  - DRVEN and DRVENB overshoot by 34 mV (1.35 V on the termination and LSB drivers' enable devices), and the drivers' own gate logic reaches 1.38 V on bit 4.
+  - DRVEN and DRVENB overshoot by 34 mV, which puts the drivers' gate logic at up to 1.37 V (the termination driver's NOR PMOS, sampler_ron at fast, commit 015ab99). Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers far too slow.
 
   These overshoots are the gate-drain coupling of 20 to 40 ps edges at fast. A slower edge makes them smaller but not zero, and the smaller final inverter for CLKD made it worse (Design failures, DAC half). The row can be met only with thick-oxide devices for the doubler's logic and the top switch's NMOS, which need their timing and the first-frame drive at slow_hot checked again.
 - The largest HV pair is 3.20 V at fast (sampler_ron at fast, commit 2ed96c2), on xmon and xmkeep between the top of the bootstrap capacitor and x at turn-off of the second frame. It was 3.28 V before the wider cascode and the TRACKB capacitor on x.
@@ -120,7 +119,4 @@ The supply current was 47.7 uA per half with the first doubler and the gated clo
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
 - Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.
-- The drivers' gate logic is about three times the size of the MOS-only drivers' logic. Over the dac_mixed step sequence at tt (110 to 205 ns, the dac_mixed deck run by hand) one half drew 47.2 uA from VDD, against 46.4 uA before the enable-kick cancellation and 42.2 uA with the MOS-only drivers. Both halves would then add about 10 uA to the macro's 88.4 uA at tt. The ladder's supply row was not run on these drivers.
-- The DAC is too fast for the trim's tau capture at slow and slow_hot. The shortest capture cycle leaves about 1.1 ns of settling there, and the trim needs a residue of 1 LSB or more at three cycles 0.25 ns apart, so about 0.34 ns of top-plate tau at slow_hot and 0.22 ns at fast. Fewer driver units slow the top plate, but only the C-weighted mean of the bottom plates settles with that tau. The difference between the rising and the falling plates settles with the plates' own R C, about three times longer, and pull-up and pull-down differ by tens of percent over the corners, so mixed steps leave several LSB at 3 ns (the design failures, DAC half). Half of the units already misses the mixed-step row at slow_hot (0.86 LSB) at 0.29 ns. A slower top plate needs settling that does not depend on which bits rise and which fall.
-- From 511 to 512 the low bits turn on ahead of bit 9 at tt and fast, where the PMOS is relatively weaker than at slow_hot, and the top plate first moves 58 LSB (tt) and 183 LSB (fast) the wrong way. It is back within 0.07 LSB at 3 ns, but the model does not hold this excursion.
-- The driver delay fitted in dac_mixed is 0.20 to 0.21 ns at slow and slow_hot, against 0.11 ns with the drivers before, which adds about 0.08 ns to the update time of the decision cycle.
+- A mixed step first moves the top plate the wrong way, by up to 62 to 138 LSB over the corners, within the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times (dac_mixed, commit 015ab99). It is back within 0.17 LSB of first order at 3 ns, and the model does not hold this excursion.
