@@ -3,6 +3,11 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/una_sarcode.toml
 CORNER ?= tt
 
+# One bench a core, less one for the second run of the sine bench, which is
+# the only bench that runs two simulations at once.
+CORES := $(shell nproc 2>/dev/null || echo 2)
+JOBS ?= $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+
 .PHONY: all venv check test signoff pending conversion sizing layout render plots powerup crossings short-cycle flow clean
 
 all: cosim
@@ -23,16 +28,16 @@ $(VENV)/installed:
 # then what is still open.
 check: cosim layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/comparator.toml
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) signoff/comparator.toml
+	signoff run -j $(JOBS) $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim layout
-	signoff run signoff/comparator.toml
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) signoff/comparator.toml
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

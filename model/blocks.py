@@ -11,7 +11,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -301,14 +300,16 @@ class Corner:
         return die if noise_on else die.quiet()
 
 
-def measure(folder, header, netlist, blocks=tuple(BLOCKS), workers=2):
-    """Run the block benches, two at a time, and collect their figures."""
+def measure(folder, header, netlist, blocks=tuple(BLOCKS)):
+    """Run the block benches one after the other and collect their figures.
+
+    One at a time, so that a bench that measures its blocks holds one core,
+    which the sign-off run counts on when it starts one bench a core.
+    """
     folder = Path(folder)
     values = {"unit_um": unit_size(netlist)}
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda name: run_block(name, folder / name, header, netlist), blocks))
-    for result in results:
-        values.update(result)
+    for name in blocks:
+        values.update(run_block(name, folder / name, header, netlist))
     return values
 
 
