@@ -22,7 +22,7 @@ Inputs, levels and errors are in LSB of the differential input, with 0 at the th
 | top-plate attenuation a | the same step's size against 250 mV | benches/dac_tau.sp |
 | update time | CLK to CLKC, CLKC to RDY, RDY to CODE and the driver delay | benches/clkgen_bbm.sp, benches/comparator_timing.sp, ip/una_sarcode.spice, benches/dac_tau.sp |
 | comparator noise | .noise estimate over the integration and regeneration windows, divided by a | benches/comparator_noise.sp, tools/noise_integrate.py |
-| comparator threshold at codes 64, 288, 512, 736 and 960 | decisions along a slow differential ramp on the top plates, with both DAC halves holding the code, each decision from freshly reset top plates | benches/comparator_threshold.sp |
+| comparator threshold at codes 64, 288, 512, 736 and 960 | a binary search of the differential input on the top plates, with both DAC halves holding the code, each decision from freshly reset top plates and only decisions that follow a low one counted, until the bracket is within 30 uV | benches/comparator_threshold.sp |
 | array capacitances | each bit group of both arrays by an AC analysis | model/mismatch.py |
 | unit capacitor errors | 1% over the square root of the unit's area in um2, the kit's cap_cmim statistics, drawn unit by unit | model/adc.py |
 | kT/C | sqrt(2 kT / (a Ctot)) at the corner's temperature | model/adc.py |
