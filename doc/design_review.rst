@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
      - serious
      - The flow reports the logic's power; the sum is held to 100 uA as our own goal.
-     - The flow bench prints logic_current_ua, and the goal supply_with_logic_ua adds it to the ladder's supply current: 129.5 uA (python3 flow/run_flow.py) and 88.4 uA at tt (signoff sim ladder at commit 5cd8e08), 217.9 uA against 100 uA, open in signoff/pending with R19.
+     - The flow bench prints logic_current_ua, and the goal supply_with_logic_ua adds it to the ladder's supply current: 129.5 uA and 81.6 uA at tt, 211.1 uA against 100 uA (CI run of commit 8fee7af), open in signoff/pending with R19.
    * - R8
      - q(M-1) = 0 in every set, so a three-sigma margin at every step admits no set.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The frame counter's six flip-flops on the 200 MHz clock and the RDY registers take 55 to 65 uA, so the logic and the transistors draw 125 to 155 uA against the 100 uA goal.
      - serious
      - A ripple frame counter (about 1.9 flip-flops a CLK edge), phase registers on one gated clock that passes only their six edges, DEC_OUT from the RDY domain, and the synchroniser, TRIM copy and DOUT on a second gate.
-     - Flow bench: 129.5 uA for the logic at typical from the gate-level activity (python3 flow/run_flow.py), against about 158 uA that the review read for the logic before the rework. With the transistors' 88.4 uA (signoff sim ladder at tt, commit 5cd8e08) the sum is 217.9 uA against 100 uA, open in signoff/pending. About 69 uA is the RDY side, where every RDY clocks 18 registers.
+     - Flow bench: 129.5 uA for the logic at typical from the gate-level activity (python3 flow/run_flow.py), against about 158 uA that the review read for the logic before the rework. With the transistors' 81.6 uA (CI run of commit 8fee7af) the sum is 211.1 uA against 100 uA, open in signoff/pending. About 69 uA is the RDY side, where every RDY clocks 18 registers.
    * - R21
      - Tau capture on a fast die: the shortened cycle before decision 2 can leave CLK low too short for the comparator's reset, and decision 1 is read twice.
      - minor
@@ -152,6 +152,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - minor
      - The model draws every unit capacitor from the kit's cap_cmim statistics (1% over the square root of the area in um2) with the fixed seed 2026, which the bench prints.
      - Model test: a weight set with the MSB 0.5% heavy lowers the model's SNDR by more than 1 dB (tests/test_model.py). The model bench prints the seed at every corner.
+   * - R23
+     - Mixed code steps at slow_hot: from 740 to 735 the low bits' minimum drivers lift the top plate at once while bit 5's NMOS slews, so the plate first moves 10 LSB the wrong way and is still 1.8 LSB off at 3 ns, where first order with the fitted 0.66 ns leaves 0.05 LSB. The model, which settles every step with one tau, misses the ladder by 1 LSB at slow and slow_hot.
+     - serious
+     - Every bit's driver is built from one unit of output pair and rppd segment, so R C is the same on every bit, the low bits padded to the same load. Both output gates are driven to VREFP, so pull-up and pull-down follow each other over the corners, and the resistor takes about half of R, which keeps the swing exponential. The top-plate tau is 0.16 to 0.30 ns, long enough for the trim's capture, which now steps the cycle by 0.1 ns.
+     - Rows dac_mixed_error and dac_single_overshoot (benches/dac_mixed.sp, tools/dac_mixed.py): 0.071, 0.165, 0.099 and 0.005 LSB and at most 0.06% at tt, slow, slow_hot and fast (signoff sim dac_mixed at commit 015ab99), against 12.7 LSB at slow_hot with the old drivers. Row top_plate_residue from the ladder: 0.068, 0.093, 0.143 and 0.075 LSB, against 11.6 LSB at slow_hot before. model_agreement is 0 at tt, slow and slow_hot and 1 LSB at fast, where the comparator's threshold lies 5 uV from the ladder's level (signoff sim ladder at commit 3dd0730, open in signoff/pending). tau_error stays met: 2.1% at slow and 0.1% at fast (signoff sim model).
    * - R24
      - The decision cycle at slow: RDY 2.18 ns after CLK on the extracted comparator, CODE 0.55 ns later, and the code at the bottom plates 3.17 ns after the edge, which leaves the DAC 1.8 ns of the 3 ns that the sets assume. The trim passes set A over at slow for it.
      - serious
@@ -167,6 +172,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - minor
      - The derivation takes the sets with the longest tau at 59 dB, under the sum rule and the derivation rule.
      - Not built yet; the model bench's longest-tau figures come with it. Listed in signoff/pending (review_set_margin).
+   * - R27
+     - With the distribution's python3 first on PATH, `.ci/run` stops at its pip line, because the system refuses installs.
+     - minor
+     - `make venv` makes a virtual environment under build/ with numpy, pytest, gdstk and the klayout module, and `.ci/run` runs `make check` with it first on PATH.
+     - `.ci/run` on a fresh clone of commit 8fee7af with PATH at /usr/local/bin:/usr/bin:/bin, an empty HOME and CI=true: the distribution's python3 made build/venv, pip installed the packages into it, 289 pytest tests passed, the comparator's configuration ended SIGNOFF PASS and the macro's SIGNOFF OPEN with every failure in signoff/pending, exit 0.
    * - R28
      - The coefficient register, per-die sets and the logic's current (129.5 uA against our 40 uA) are the next work beyond the specification.
      - minor
@@ -197,6 +207,11 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - Standby is entered with RST_N low before the clock stops, and wake holds reset with the clock running.
      - Not built yet; a wake bench from leaked nodes at slow_hot is later work (review_standby in signoff/pending).
+   * - R34
+     - The low bits' drivers cannot shrink with their weight below the minimum width, and a longer L settles about twice slower.
+     - minor
+     - Bit 3 and below use a half unit at minimum width (L = 0.13 um) in the upper bits' P to N ratio with two resistor segments, and bits 2 to 0 and the termination unit are padded with cdac units to VSS to bit 3's eight units, so their R C is the upper bits'. The sampler switches and wire loads are in the DAC half's netlist.
+     - The mixed-step bench, as R23: 740 to 735, which moves bits 5, 4, 3, 1 and 0, lands within 0.021 LSB of first order at every corner (signoff sim dac_mixed at commit 015ab99).
    * - R35
      - The tester's condition is not the slowest for every process: the fast process settles slower at 1.32 V and -40 C, and the slow process decides slower cold.
      - minor
@@ -212,3 +227,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - minor
      - The model and the sets take the attenuation at the decision instant, and each rail holds through reset.
      - Not built yet; it comes with the new comparator and code path (review_decision_cycle).
+   * - R38
+     - CI on a busy machine: `.ci/run` took 52 minutes and failed, with the model bench at fast past its limit while the threshold deck ran, and about 16 processes on 8 cores.
+     - serious
+     - The threshold deck is a binary search, one transient a code, in about half the ramp deck's CPU. The sign-off runs one bench a core less one, every bench holds one simulation at a time but the sine bench, which runs two, and the flow runs on one core. Every time limit is at least twice the bench's wall time in a CI run. One conversion's CPU time is still open.
+     - CI_RUN_R38

@@ -14,23 +14,24 @@ VREFP -> [refcap]       VREFP -> [vcm] -> VCMT (top-plate level)
 
 ## Results
 
-The whole-ADC, model and flow figures below come from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` on commit 5cd8e08, one bench and one corner at a time on this 8-core machine, and the flow's from `python3 flow/run_flow.py` on the same logic. The comparator and block figures come from the same command on commit 4f6aa61, since when those blocks and their decks have not changed, and the rows of benches that hold no comparator (break-before-make, the VCMT divider, the reference decoupling) from the CI run of commit 2570ade. `.ci/run` runs every bench at the same corners with the same seeds. The analog blocks are simulated on transistors in ngspice, with the logic in Verilator through d_cosim in every whole-ADC figure. The comparator is drawn, and every figure that includes it, the whole ADC's too, comes from its extracted layout (netlist column "extracted comparator"); the other blocks are simulated from their schematics with estimated wire loads. Model figures come from the Python model with its parameters from block simulations at the same corner (doc/model.md).
+Every figure below comes from the CI run of commit 8fee7af (`.ci/run` on a fresh clone with PATH at /usr/local/bin:/usr/bin:/bin and an empty HOME, on this 8-core machine, nothing else running), which runs every bench at the corners shown with fixed seeds. The analog blocks are simulated on transistors in ngspice, with the logic in Verilator through d_cosim in every whole-ADC figure. The comparator is drawn, and every figure that includes it, the whole ADC's too, comes from its extracted layout (netlist column "extracted comparator"); the other blocks are simulated from their schematics with estimated wire loads. Model figures come from the Python model with its parameters from block simulations at the same corner (doc/model.md).
 
 | figure | limit | tt | slow | slow_hot | fast | netlist |
 |---|---|---|---|---|---|---|
-| set picked by the trim on the model (steps) | | A (11) | B (12) | B (12) | binary (10) | model, from extracted blocks |
-| ladder code error, picked set, first conversion after reset counted (LSB) | 1 or less | 1 | 1 | 1 | 1 | extracted comparator |
-| model against the transistor ladder, largest difference (LSB) | 0.5 or less | 0 | 1, unmet | 1, unmet | 0 | model and extracted comparator |
-| supply current, VDDA plus VDDD, reference excluded, picked set (uA) | 100 or less at tt | 88.4 | 83.6 | 84.9 | 90.9 | extracted comparator |
+| set picked by the trim on the model (steps) | | binary (10) | A (11) | A (11) | binary (10) | model, from extracted blocks |
+| ladder code error, picked set, first conversion after reset counted (LSB) | 1 or less | 0 | 0 | 0 | 1 | extracted comparator |
+| model against the transistor ladder, largest difference (LSB) | 0.5 or less | 0 | 0 | 0 | 1, unmet | model and extracted comparator |
+| top-plate residue before the last four decisions, transistors against the model (LSB) | 0.25 or less, our own | 0.068 | 0.093 | 0.143 | 0.075 | model and extracted comparator |
+| supply current, VDDA plus VDDD, reference excluded, picked set (uA) | 100 or less at tt | 81.6 | 78.1 | 79.7 | 91.6 | extracted comparator |
 | logic current from the flow's gate-level activity (uA) | 40 or less, our goal | 129.5, unmet | | | | flow layout, typical Liberty |
-| supply and logic current together (uA) | 100 or less, our goal | 217.9, unmet | | | | |
-| reference current into VREFP over whole frames (uA) | | 55.2 | 56.7 | 57.2 | 51.7 | extracted comparator |
-| VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.12 | 0.18 | 0.19 | 0.08 | extracted comparator |
-| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit, picked set (dB) | 57 or more at tt | 60.7 | | | | extracted comparator |
+| supply and logic current together (uA) | 100 or less, our goal | 211.1, unmet | | | | |
+| reference current into VREFP over whole frames (uA) | | 55.8 | 63.3 | 64.1 | 55.3 | extracted comparator |
+| VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.18 | 0.25 | 0.26 | 0.13 | extracted comparator |
+| SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit, picked set (dB) | 57 or more at tt | 62.0 | | | | extracted comparator |
 | input-referred thermal noise (LSB rms) | 0.30 or less | 0.125 | 0.118 | 0.135 | 0.139 | model |
-| SNDR, 4096 conversions, -0.5 dBFS near Nyquist, picked set (dB) | 57 or more (stretch 59 at slow) | 60.6 | 60.2 | 60.2 | 60.5 | model |
-| SNDR of the binary set, same record (dB) | recorded at slow (stretch 57) | 60.6 | 45.2 | 46.3 | 60.5 | model |
-| trim's tau against the transistor DAC's (%) | 20 or less | 1.1 | 0.5 | 0.9 | 1.6 | model and extracted comparator |
+| SNDR, 4096 conversions, -0.5 dBFS near Nyquist, picked set (dB) | 57 or more (stretch 59 at slow) | 60.8 | 60.6 | 60.6 | 60.5 | model |
+| SNDR of the binary set, same record (dB) | recorded at slow (stretch 57) | 60.8 | 60.7 | 60.5 | 60.6 | model |
+| trim's tau against the transistor DAC's (%) | 20 or less | 6.4 | 4.5 | 1.9 | 0.1 | model and extracted comparator |
 | DNL over 30 mismatch samples, worst set (LSB) | 0.5 or less | 0.29 worst sample | | | | schematic cdac |
 | comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 238.1 | | extracted, `signoff run signoff/comparator.toml` |
 | comparator input noise, estimate from .noise (uV rms) | 300 or less | 220 | 210 | 238 | 244 | extracted comparator |
@@ -38,20 +39,22 @@ The whole-ADC, model and flow figures below come from `signoff sim signoff/una_s
 | comparator preamplifier gain when the latch fires | 10 or more | 2.02, unmet | 1.63, unmet | 1.76, unmet | 2.00, unmet | extracted comparator |
 | comparator decision for 1 mV (ns) | 0.6 or less at slow | | 1.33, unmet | 1.25, unmet | | extracted comparator |
 | comparator current, 13 decisions a frame (uA) | 20 or less at tt | 44.9, unmet | | | | extracted comparator |
-| differential kick on the DAC top plates at full scale (mV) | 0.5 or less | 1.64, unmet | 1.20, unmet | 1.21, unmet | 1.62, unmet | extracted comparator |
+| differential kick on the DAC top plates at full scale (mV) | 0.5 or less | 1.15, unmet | 0.94, unmet | 0.96, unmet | 1.20, unmet | extracted comparator |
 | comparator clock to ready (ns) | 1.5 or less at slow | | 2.18, unmet | 2.17, unmet | | extracted comparator |
-| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | 0.52 | 0.80 | 0.85 | 0.33 | extracted comparator |
+| DEC settled ahead of RDY (ns) | 0.25 or more (0.45 at slow) | 0.52 | 0.79 | 0.85 | 0.33 | extracted comparator |
 | wrong 1 mV decisions after 0.4 V ones | 0 | 0 | 2, unmet | 1, unmet | 0 | extracted comparator |
-| DAC half time constant (ns) | 1.25 or less | 0.44 | 0.66 | 0.66 | 0.27 | extracted comparator |
-| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.70 | 1.60 | | extracted comparator |
-| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.38 | | | extracted comparator |
-| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.40, unmet | extracted comparator |
-| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.28 | extracted comparator |
-| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.28 | extracted comparator |
-| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.3 | | | extracted comparator |
+| DAC half time constant (ns) | 1.25 or less | 0.23 | 0.30 | 0.30 | 0.16 | extracted comparator |
+| mixed code step against first-order settling, 3 ns after the edge (LSB) | 0.25 or less, our own | 0.071 | 0.165 | 0.099 | 0.005 | schematic |
+| overshoot of the single-bit step (%) | 1 or less, our own | 0.005 | 0.002 | 0.002 | 0.059 | schematic |
+| switch gate drive from the first frame after reset (V) | 1.6 or more | | 1.70 | 1.602 | | schematic |
+| MSB switch Ron times C at VIN = 1.0 V (ns) | 0.5 or less at slow | | 0.38 | | | schematic |
+| largest thin-oxide node pair in the DAC half (V) | 1.32 or less | | | | 1.396, unmet | schematic |
+| largest thick-oxide node pair in the DAC half (V) | 3.3 or less | | | | 3.20 | schematic |
+| highest top plate, full scale and full-scale steps (V) | 1.32 or less | | | | 1.29 | schematic |
+| sampler HD3 held on the bottom plates (dBc) | -70 or less at slow | | -101.2 | | | schematic |
 | break-before-make gap, drive enable to tracking (ns) | 0.2 or more | 0.80 | 1.01 | 1.24 | 0.54 | schematic |
 | VCMT against 0.8 VREFP, divider alone (mV) | 20 or less | 0.0003 | 0.0003 | 0.0003 | 0.0003 | schematic |
-| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.71 | 208 pF, 0.80 | 202 pF, 0.55 | 223 pF, 0.92 | schematic |
+| reference decoupling and its Q against 1 nH | 200 pF or more, Q of 1 or less | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | schematic |
 | comparator layout: DRC, LVS, area | clean, match | clean, match, 3944 um2 | | | | drawn, `signoff run signoff/comparator.toml` |
 | LU.b tie distance and wide-metal spacing violations, our own check | 20 um or less, 0 | 7.68 um, 0 | | | | drawn |
 | logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL |
@@ -60,11 +63,35 @@ The whole-ADC, model and flow figures below come from `signoff sim signoff/una_s
 
 The four planted faults (a capacitor bit built from the wrong unit group, clkgen's track request held off ahead of its delay line, the logic's step decode one index short, and the comparator's supply tracks widened past 0.39 um at the same pitch) are each caught by the fault check of `signoff run signoff/una_sarcode.toml`. The crossings of the ranges and the power-up from zero were run outside CI and are in doc/crossings.md: after power-up, RST_N must stay low for 3 us while VCMT charges.
 
-One whole-ADC conversion takes about 103 s of CPU at tt on one thread of this 8-core machine (the ladder took 545 s for its 1060 ns, which hold 5.3 frames, `signoff sim ladder --corner tt` with the extracted comparator at commit 4f6aa61), against the 60 s aimed for. Every whole-ADC deck gives the transient a largest step of 200 ps and starts from the operating point in reset. The ladder and the sine bench simulate the blocks and run the trim on the model first, because benches share no results, and the sine bench runs its 16 conversions as four runs of four, each from reset, in parallel.
+The one ladder error is at fast, where four of the five levels fall on a decision: the fast corner's comparator threshold in the DAC's load is -0.88 to -0.99 mV, about -0.5 LSB at the input, which puts the code-centre levels on their transitions. The top-plate residues there agree with the model's within 0.075 LSB, and the model reads the same code as the transistors at four of the five levels.
+
+## Run time
+
+The CI run of commit 8fee7af took 35.6 minutes, against the 30 minutes aimed for: 1.8 minutes of pytest, about 1 minute for the comparator's configuration, 30.5 minutes for the macro's benches and 2.5 minutes for its faults. It spent 230 minutes of CPU, so the 8 cores were busy for most of it. The sign-off runs one bench a core less one (`make check` sets `-j`), every bench holds one simulation at a time except the sine bench, which runs two, and the flow runs on one core, so no more simulations run at once than there are cores. The longest wall time of a single run of each bench in that run, against its time limit:
+
+| bench | runs | longest run (min) | limit (min) |
+|---|---|---|---|
+| sine | 1 | 25.5 | 75 |
+| ladder | 4 | 20.2 | 60 |
+| model | 4 | 9.7 | 40 |
+| sampler_ron | 3 | 3.3 | 30 |
+| sampler_hd3 | 1 | 2.6 | 30 |
+| flow | 1 | 2.2 | 30 |
+| comparator_offset | 30 | 1.8 | 30 |
+| dac_mixed | 4 | 1.5 | 20 |
+| dac_topplate | 1 | 1.1 | 30 |
+| comparator_timing | 4 | 0.9 | 30 |
+| comparator_recovery | 4 | 0.8 | 30 |
+| dac_tau | 4 | 0.7 | 30 |
+| comparator_kick | 4 | 0.4 | 20 |
+| comparator_noise | 4 | 0.3 | 30 |
+| clkgen_bbm, logic, mismatch, refcap_q, vcm_level, rule_check | 1 to 30 | 0.2 or less | 20 or 30 |
+
+After that run the comparator_offset deck got a largest step of 50 ps in place of 5 ps, which gives every seed's offset within 0.05 mV and the same 1.33 mV sigma in a quarter of the CPU time (10.7 against about 45 minutes for the 30 seeds, `signoff sim comparator_offset --samples 30`). The threshold search behind the model takes about half the CPU of the ramps it replaced (265 against 517 s at tt). One whole-ADC conversion still takes about 103 s of CPU at tt against the 60 s aimed for, which sets the ladder's and the sine bench's wall time (signoff/pending, conversion_cpu).
 
 Every figure above that is unmet stands in signoff/pending with its reason, and CI prints that list at the end of every run. The datasheet is doc/datasheet.md.
 
-No release is cut while signoff/pending holds a row. `signoff run signoff/comparator.toml --release` ends SIGNOFF PASS (commit b405958). `signoff run signoff/una_sarcode.toml --release` was started on the same commit and stopped after its lock check, before its benches, to leave the machine to the CI run. Under the release bars every open item fails, and signoff/pending holds model_agreement at slow and slow_hot, the comparator's budgets, lv_node_pairs and the goal on supply and logic current.
+No release is cut while signoff/pending holds a row. `signoff run signoff/comparator.toml` ends SIGNOFF PASS in every CI run; `--release` was not run on this commit.
 
 ## Step sets
 

@@ -36,35 +36,36 @@ The input is fed from 50 ohm a side, the clock from 50 ohm with 100 ps edges, an
 
 ## Electrical characteristics
 
-Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives), slow_hot (ss, 1.08 V, 105 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives). Runs: A is `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` on commit 5cd8e08, one bench and one corner at a time; B is the same command on commit 4f6aa61, since when the comparator, its decks and the DAC half have not changed; C is `python3 flow/run_flow.py` on the logic of commit 5cd8e08; D is `signoff run signoff/comparator.toml`.
+Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives), slow_hot (ss, 1.08 V, 105 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives). Run A is the CI run of commit 8fee7af (`.ci/run`, which runs `signoff run signoff/comparator.toml` and `signoff run signoff/una_sarcode.toml` whole), and run C is `python3 flow/run_flow.py` on the same logic, whose figures the flow bench of run A repeats.
 
 | characteristic | limit | figure | corner of the figure | source | run |
 |---|---|---|---|---|---|
-| ladder code error, 5 code centres, picked set, first conversion after reset | 1 LSB or less | 1 LSB | every corner | extracted comparator | A, ladder |
-| model against the transistor ladder | 0.5 LSB or less | 1 LSB, not met | slow and slow_hot (0 at tt and fast) | model and extracted comparator | A, ladder |
+| ladder code error, 5 code centres, picked set, first conversion after reset | 1 LSB or less | 1 LSB | fast (0 at tt, slow and slow_hot) | extracted comparator | A, ladder |
+| model against the transistor ladder | 0.5 LSB or less | 1 LSB, not met | fast (0 at tt, slow and slow_hot) | model and extracted comparator | A, ladder |
 | input-referred thermal noise | 0.30 LSB rms or less | 0.139 LSB | fast | model | A, model |
-| SNDR at -0.5 dBFS near Nyquist, picked set | 57 dB or more | 60.2 dB | slow | model | A, model |
-| SNDR at the slow corners, stretch | 59 dB or more | 60.2 dB | slow | model | A, model |
-| trim's tau against the transistor DAC's | 20% or less | 1.6% | fast | model and extracted comparator | A, model |
+| SNDR at -0.5 dBFS near Nyquist, picked set | 57 dB or more | 60.5 dB | fast | model | A, model |
+| SNDR at the slow corners, stretch | 59 dB or more | 60.6 dB | slow_hot | model | A, model |
+| trim's tau against the transistor DAC's | 20% or less | 6.4% | tt | model and extracted comparator | A, model |
 | DNL, 30 fixed mismatch seeds, unit sigma from the kit's cap_cmim statistics | 0.5 LSB or less | 0.29 LSB | tt, sample 24 | schematic cdac | A, mismatch |
-| comparator input noise, estimate from .noise | 400 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | D |
-| comparator input noise, stretch | 250 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | D |
-| supply current, picked set, reference excluded | 100 uA or less at tt | 88.4 uA | tt | extracted comparator | A, ladder |
-| SNDR of 16 conversions, -0.5 dBFS at 7/16 fs, picked set | 57 dB or more at tt | 60.7 dB | tt | extracted comparator | A, sine |
-| binary set at the slow corners, recorded | 57 dB, stretch | 45.2 dB, not met | slow (46.3 dB at slow_hot) | model | A, model |
+| comparator input noise, estimate from .noise | 400 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
+| comparator input noise, stretch | 250 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
+| supply current, picked set, reference excluded | 100 uA or less at tt | 81.6 uA | tt | extracted comparator | A, ladder |
+| SNDR of 16 conversions, -0.5 dBFS at 7/16 fs, picked set | 57 dB or more at tt | 62.0 dB | tt | extracted comparator | A, sine |
+| binary set at the slow corners, recorded | 57 dB, stretch | 60.5 dB | slow_hot (60.7 dB at slow) | model | A, model |
 | logic setup and hold slack, 5% derate | 0 ns or more | 0.009 ns setup at slow | slow | flow layout | C |
 | logic routing and antenna violations | 0 | 0 | | flow layout | C |
 | logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL | A, logic |
 | logic current from the gate-level activity, our goal | 40 uA or less | 129.5 uA, not met | typical Liberty | flow layout | C |
-| supply and logic current together, our goal | 100 uA or less | 217.9 uA, not met | tt | | A and C |
-| reference current into VREFP | | 57.2 uA | slow_hot | extracted comparator | A, ladder |
-| comparator offset sigma, 30 seeds | 0.9 mV or less, our goal | 1.33 mV, not met | tt | extracted | B |
-| comparator clock to ready | 1.5 ns or less at slow, our goal | 2.18 ns, not met | slow | extracted | B |
-| differential kick on the top plates at full scale | 0.5 mV or less, our goal | 1.64 mV, not met | tt | extracted | B |
-| DAC half time constant | 1.25 ns or less | 0.66 ns | slow and slow_hot | extracted comparator | B |
-| sampler HD3 on the bottom plates at 7/16 fs | -70 dBc or less at slow | -101.3 dBc | slow | extracted comparator | B |
-| largest thin-oxide node pair in the DAC half | 1.32 V or less | 1.40 V, not met | fast | extracted comparator | B |
-| largest thick-oxide node pair in the DAC half | 3.3 V or less | 3.28 V | fast | extracted comparator | B |
+| supply and logic current together, our goal | 100 uA or less | 211.1 uA, not met | tt | | A and C |
+| reference current into VREFP | | 64.1 uA | slow_hot | extracted comparator | A, ladder |
+| comparator offset sigma, 30 seeds | 0.9 mV or less, our goal | 1.33 mV, not met | tt | extracted | A |
+| comparator clock to ready | 1.5 ns or less at slow, our goal | 2.18 ns, not met | slow | extracted | A |
+| differential kick on the top plates at full scale | 0.5 mV or less, our goal | 1.20 mV, not met | fast | extracted | A |
+| DAC half time constant | 1.25 ns or less | 0.30 ns | slow | extracted comparator | A |
+| mixed code step against first-order settling, 3 ns after the edge, our goal | 0.25 LSB or less | 0.165 LSB | slow | schematic | A, dac_mixed |
+| sampler HD3 on the bottom plates at 7/16 fs | -70 dBc or less at slow | -101.2 dBc | slow | schematic | A |
+| largest thin-oxide node pair in the DAC half | 1.32 V or less | 1.40 V, not met | fast | schematic | A |
+| largest thick-oxide node pair in the DAC half | 3.3 V or less | 3.20 V | fast | schematic | A |
 
 The README carries every row of our own, at every corner. The rows marked "not met" stand in signoff/pending with the passes made on them.
 
@@ -77,7 +78,7 @@ The README carries every row of our own, at every corner. The rows marked "not m
 | 10 | A | 11 | 0.8 ns | 512 256 119 61 31 16 14 7 4 2 1 |
 | 11 | binary | 10 | | 512 256 128 64 32 16 8 4 2 1 |
 
-The sets are derived for 3 ns of settling a step and 10 ns before the first decision (doc/sar_logic.md). In the runs A the trim on the model picked set A at tt, set B at slow and slow_hot, and the binary set at fast.
+The sets are derived for 3 ns of settling a step and 10 ns before the first decision (doc/sar_logic.md). In run A the trim on the model picked the binary set at tt and fast and set A at slow and slow_hot.
 
 ## Frame
 
@@ -96,8 +97,8 @@ While RST_N is low the macro holds the conversion state: tracking off, the top s
 
 | current | tt | slow | slow_hot | fast | run |
 |---|---|---|---|---|---|
-| VDDA plus VDDD over whole frames, picked set (uA) | 88.4 | 83.6 | 84.9 | 90.9 | A, ladder |
-| VREFP over whole frames (uA) | 55.2 | 56.7 | 57.2 | 51.7 | A, ladder |
+| VDDA plus VDDD over whole frames, picked set (uA) | 81.6 | 78.1 | 79.7 | 91.6 | A, ladder |
+| VREFP over whole frames (uA) | 55.8 | 63.3 | 64.1 | 55.3 | A, ladder |
 | logic, from the flow (uA) | 129.5 | | | | C |
 
 The supply current counts the transistors. The logic runs in d_cosim, which draws no current, so its current comes from the flow's layout with the gate-level activity of a few frames at 200 MHz (doc/sar_logic.md). The logic's input pins load the ADC's own stages with about 10 uA more at typical, which neither figure counts.
@@ -116,7 +117,7 @@ The trim is run at 1.08 V and 105 C, where the DAC is slowest for any process, s
 8. From the fewest steps up (binary, A, B), take the first set that meets its derivation rule at the fitted settling and whose ramp codes match set C's. The rule is checked at tau' = 3 ns tau / (5 ns - t_u): where the carried settling error e(k) exceeds 0.5 LSB, the redundancy q(k) must exceed it by three comparator noise sigmas of that set, and a step without redundancy may carry 0.25 LSB. The binary set has no redundancy, so all of its steps must carry 0.25 LSB or less. Codes match when every code transition of the set's ramp lies within 0.5 LSB of set C's. If no faster set passes, set C is kept.
 9. Write the set to the TRIM pins, or to the register that drives them.
 
-Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included. In the runs A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 1.6% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone. The procedure at 1.08 V and 105 C was run on the model of the slow_hot corner only; a die of typical or fast process tested at that condition was not simulated. Note that the DAC now settles with 0.16 to 0.30 ns over the corners, so a die whose code reaches the plates early may leave fewer than three residues of 1 to 64 LSB above the 2.55 ns floor of step 4; such a die keeps set C, which is safe but takes more steps than it needs.
+Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included. In run A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 6.4% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone. The procedure at 1.08 V and 105 C was run on the model of the slow_hot corner only; a die of typical or fast process tested at that condition was not simulated. The DAC settles with 0.16 to 0.30 ns over the corners, so a die whose code reaches the plates early may leave fewer than three residues of 1 to 64 LSB above the 2.55 ns floor of step 4; such a die keeps set C, which is safe but takes more steps than it needs.
 
 ## Curves
 
