@@ -231,4 +231,4 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - CI on a busy machine: `.ci/run` took 52 minutes and failed, with the model bench at fast past its limit while the threshold deck ran, and about 16 processes on 8 cores.
      - serious
      - The threshold deck is a binary search, one transient a code, in about half the ramp deck's CPU. The sign-off runs one bench a core less one, every bench holds one simulation at a time but the sine bench, which runs two, and the flow runs on one core. Every time limit is at least twice the bench's wall time in a CI run. One conversion's CPU time is still open.
-     - CI_RUN_R38
+     - `.ci/run` on a fresh clone of commit 8fee7af with nothing else running: exit 0 in 35.6 minutes against the 30 aimed for, 230 minutes of CPU. On a fresh clone of commit 74a65f1 with three more whole-ADC ladders running beside it for its whole length: exit 0 in 43.4 minutes, the same verdicts, and every bench within half of its time limit but the sine bench (37.7 of 75 minutes), whose limit is now 90. Each bench's wall time in both runs is in the README. One conversion's CPU time (about 103 s against 60 s) and the 30 minutes stay open (conversion_cpu, ci_wall_time in signoff/pending).

@@ -67,27 +67,29 @@ The one ladder error is at fast, where four of the five levels fall on a decisio
 
 ## Run time
 
-The CI run of commit 8fee7af took 35.6 minutes, against the 30 minutes aimed for: 1.8 minutes of pytest, about 1 minute for the comparator's configuration, 30.5 minutes for the macro's benches and 2.5 minutes for its faults. It spent 230 minutes of CPU, so the 8 cores were busy for most of it. The sign-off runs one bench a core less one (`make check` sets `-j`), every bench holds one simulation at a time except the sine bench, which runs two, and the flow runs on one core, so no more simulations run at once than there are cores. The longest wall time of a single run of each bench in that run, against its time limit:
+The CI run of commit 8fee7af took 35.6 minutes, against the 30 minutes aimed for: 1.8 minutes of pytest, about 1 minute for the comparator's configuration, 30.5 minutes for the macro's benches and 2.5 minutes for its faults. It spent 230 minutes of CPU, so the 8 cores were busy for most of it. The sign-off runs one bench a core less one (`make check` sets `-j`), every bench holds one simulation at a time except the sine bench, which runs two, and the flow runs on one core, so no more simulations run at once than there are cores. A second run on a fresh clone of commit 74a65f1, with three more whole-ADC ladders running beside it for its whole length (11 simulations on the 8 cores), took 43.4 minutes and passed with the same verdicts. The longest wall time of a single run of each bench, in the quiet run and the busy one, against its time limit:
 
-| bench | runs | longest run (min) | limit (min) |
-|---|---|---|---|
-| sine | 1 | 25.5 | 75 |
-| ladder | 4 | 20.2 | 60 |
-| model | 4 | 9.7 | 40 |
-| sampler_ron | 3 | 3.3 | 30 |
-| sampler_hd3 | 1 | 2.6 | 30 |
-| flow | 1 | 2.2 | 30 |
-| comparator_offset | 30 | 1.8 | 30 |
-| dac_mixed | 4 | 1.5 | 20 |
-| dac_topplate | 1 | 1.1 | 30 |
-| comparator_timing | 4 | 0.9 | 30 |
-| comparator_recovery | 4 | 0.8 | 30 |
-| dac_tau | 4 | 0.7 | 30 |
-| comparator_kick | 4 | 0.4 | 20 |
-| comparator_noise | 4 | 0.3 | 30 |
-| clkgen_bbm, logic, mismatch, refcap_q, vcm_level, rule_check | 1 to 30 | 0.2 or less | 20 or 30 |
+| bench | runs | quiet run (min) | busy run (min) | limit (min) |
+|---|---|---|---|---|
+| sine | 1 | 25.5 | 37.7 | 90 |
+| ladder | 4 | 20.2 | 29.0 | 60 |
+| model | 4 | 9.7 | 14.2 | 40 |
+| sampler_ron | 3 | 3.3 | 5.1 | 30 |
+| sampler_hd3 | 1 | 2.6 | 4.6 | 30 |
+| flow | 1 | 2.2 | 2.8 | 30 |
+| comparator_offset | 30 | 1.8 | 0.9 | 30 |
+| dac_mixed | 4 | 1.5 | 1.3 | 20 |
+| comparator_recovery | 4 | 0.8 | 1.2 | 30 |
+| comparator_timing | 4 | 0.9 | 1.1 | 30 |
+| dac_topplate | 1 | 1.1 | 1.1 | 30 |
+| dac_tau | 4 | 0.7 | 1.0 | 30 |
+| comparator_noise | 4 | 0.3 | 0.8 | 30 |
+| comparator_kick | 4 | 0.4 | 0.8 | 20 |
+| clkgen_bbm, logic, mismatch, refcap_q, vcm_level, rule_check | 1 to 30 | 0.2 or less | 0.2 or less | 20 or 30 |
 
-After that run the comparator_offset deck got a largest step of 50 ps in place of 5 ps, which gives every seed's offset within 0.05 mV and the same 1.33 mV sigma in a quarter of the CPU time (10.7 against about 45 minutes for the 30 seeds, `signoff sim comparator_offset --samples 30`). The threshold search behind the model takes about half the CPU of the ramps it replaced (265 against 517 s at tt). One whole-ADC conversion still takes about 103 s of CPU at tt against the 60 s aimed for, which sets the ladder's and the sine bench's wall time (signoff/pending, conversion_cpu).
+The sine bench's limit was 75 minutes in both runs and was raised to 90 after the busy one, which used just over half of it.
+
+After the quiet run the comparator_offset deck got a largest step of 50 ps in place of 5 ps, which gives every seed's offset within 0.05 mV and the same 1.33 mV sigma in a quarter of the CPU time (10.7 against about 45 minutes for the 30 seeds, `signoff sim comparator_offset --samples 30`). The threshold search behind the model takes about half the CPU of the ramps it replaced (265 against 517 s at tt). One whole-ADC conversion still takes about 103 s of CPU at tt against the 60 s aimed for, which sets the ladder's and the sine bench's wall time (signoff/pending, conversion_cpu).
 
 Every figure above that is unmet stands in signoff/pending with its reason, and CI prints that list at the end of every run. The datasheet is doc/datasheet.md.
 
