@@ -43,7 +43,7 @@ Estimated wire loads are 130 fF on the top plate (the comparator input comes on 
 
 ## Testbenches
 
-Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm, and VCMT from 2 kohm with 20 pF. Except in sampler_ron, CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the clock gate in clkgen. At the start of tracking TOPON rises at the clock edge, DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that, which cuts the last pump pulse before tracking to about 1 ns. dac_tau and dac_mixed have the drawn refcap behind the bond, and the other benches a 200 pF stand-in damped by 2 ohm. The comparator input is an ideal 20 fF load until its netlist is placed in the benches. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
+Every bench feeds the input from 50 ohm, the clock and control lines from 50 ohm with 100 ps edges, VREFP from a 100 nF board capacitor through 1 nH and 0.5 ohm, and VCMT from 2 kohm with 20 pF. Except in sampler_ron, CLKD comes from the kit's sg13g2_and2_1 of CLK and TRACKB on its own supply, as from the clock gate in clkgen. At the start of tracking TOPON rises at the clock edge, DRVEN falls 0.3 ns later and TRACK rises 0.6 ns after that, which cuts the last pump pulse before tracking to about 1 ns. dac_tau and dac_mixed have the drawn refcap behind the bond, and the other benches a 200 pF stand-in damped by 2 ohm. dac_tau and dac_mixed load the top plate with the comparator's netlist in reset, and the benches that hold no comparator with its 20 fF estimate. The benches set `rshunt=1e12` because the pump nodes float at DC and the operating point does not converge without it.
 
 | bench | what it does | figures |
 |---|---|---|

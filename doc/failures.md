@@ -127,6 +127,8 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **Larger steps in the threshold deck.** A largest step of 250 ps in place of 100 ps took 242 s against 232 s at tt (search of 14 decisions a code) and moved the threshold at code 512 by about 0.02 mV. A reltol of 1e-3 stopped with "Timestep too small" at VREFP. Both were dropped.
 - **Search and ramp apart at slow.** At code 512 at slow the search gives -0.228 mV, while a ramp of 0.045 mV steps on the same source turns at -0.151 mV, as the ramp deck does (-0.150 mV). Both count only decisions that follow a low one, but the search's inputs follow jumps of up to 4 mV and the ramp's a slow approach from below, so the threshold depends on the inputs of earlier cycles and not only on the last decision. At code 64 the two agree (-0.835 and -0.824 mV). The model's thresholds at slow therefore move by up to 0.08 mV (0.04 LSB at the comparator input) from the ramp deck's. This is open.
 
+- **No tau fitted at fast with the faster DAC.** With the present drivers (0.16 ns at fast) the trim's 0.25 ns cycle steps left one capture between 1 and 64 LSB above the shortest cycle of 1.77 ns (2.19 LSB at 2 ns, 0.41 LSB at 2.25 ns), so the model bench at fast fitted no tau and printed no figure (signoff sim model at fast, commit 015ab99). The capture cycle now steps by 0.1 ns, which gives four captures there (7.66, 4.09, 2.12 and 1.22 LSB) and tau within 0.1% (signoff sim model at fast, commit 3dd0730), and tests/test_trim.py fits a 0.16 ns die on that grid.
+
 ## Whole ADC
 
 - **Drive enable and its complement equal.** The first whole-ADC run saturated at code 0 or 1023 for every input away from mid-scale. DRVENB in clkgen came from an odd chain of three inverters after the inverted enable, so it equalled DRVEN. The zero bits' NMOS drivers then shorted the bottom plates to VREFN while tracking, which pulled 2 mA from the input, and floated those plates while converting. One inverter was removed, and the clkgen bench now checks DRVENB against the complement of DRVEN in both phases.
@@ -145,6 +147,8 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 
 - **Multi-bit steps slower than the DAC's tau.** At slow_hot the ladder read 65 and 735 for the levels at the centres of 64 and 736, where the model reads 64 and 736 (commit 7ecdf35, ladder with the top plates probed). The top plates before each decision show the DAC's lag growing as the steps shrink: 3 LSB of a 62 LSB step (x = 0.05, as the fitted tau gives), but 3.2 LSB of a 5 LSB step from 740 to 735, in which bits 0, 1, 3 and 4 rise while bit 5 falls. With many bottom plates switching both ways, the floating top plate couples each one past its rail (bit 8 to 1.29 V), and the drivers slew back in saturation: the bottom plates of bits 5 to 9 took 3.6 to 4.9 ns to settle within 20 mV (a DAC half with every bit toggling, by hand at slow_hot), against 0.66 ns for the tau of a single bit-8 step. The model settles every step with the bit-8 tau, so at slow_hot it misses these two codes, and model_agreement stays open there.
 - **Drivers doubled.** Bits 4 to 9 with twice the driver widths settled the same toggling DAC half in 1.9 to 3.0 ns, but the bit-8 step of dac_tau then overshot by 2.4%, ringing against the reference's bond inductance, and the ladder stopped at the tau fit (ladder at slow_hot, scratch copy of commit 7ecdf35). The drivers were kept as they are.
+
+- **Sine bench past half its limit on a busy machine.** With three more ladders running beside CI, the sine bench, two runs of eight conversions after its block simulations, took 37.7 of its 75 minutes (fresh clone of commit 74a65f1), so a slower machine would have timed it out first. Its limit is 90 minutes now; its length comes from one conversion's CPU time, which stays open.
 
 ## Layout
 
