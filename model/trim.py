@@ -145,30 +145,88 @@ class Fit:
     points: list  # (cycle_ns, residue_lsb)
 
 
+def settling_line(points, step):
+    """(slope, intercept, log rms) of ln(residue / step) against the cycle over the residues of 1 to 64 LSB.
+
+    None where fewer than three cycles fall in that range.
+    """
+    usable = [(t, r) for t, r in points if RESIDUE_MIN_LSB <= r <= RESIDUE_MAX_LSB]
+    if len(usable) < CAPTURES_MIN:
+        return None
+    cycles = np.array([t for t, _ in usable])
+    logs = np.log(np.array([r for _, r in usable]) / step)
+    slope, intercept = np.polyfit(cycles, logs, 1)
+    spread = float(np.sqrt(np.mean((logs - (slope * cycles + intercept)) ** 2)))
+    return float(slope), float(intercept), spread
+
+
+def ringing_flags(points, step):
+    """{condition: what was seen} for each condition of the ringing check that fires.
+
+    The conditions are an overshoot, a log residue off the fitted line, and a
+    longer cycle that leaves a larger residue.
+    """
+    points = sorted(points)
+    flags = {}
+    overshoot = [(t, r) for t, r in points if r < -OVERSHOOT_LSB]
+    if overshoot:
+        t, r = overshoot[0]
+        flags["overshoot"] = f"overshoot of {-r:.2f} LSB at a {t:g} ns cycle"
+    line = settling_line(points, step)
+    if line is not None and line[2] > RINGING_FIT_RMS:
+        flags["spread"] = f"log rms {line[2]:.3f} about the line"
+    for (earlier_cycle, earlier), (later_cycle, later) in zip(points, points[1:]):
+        if later > earlier + OVERSHOOT_LSB:
+            flags["rising"] = (f"the {later_cycle:g} ns cycle leaves {later:.2f} LSB, "
+                               f"the {earlier_cycle:g} ns cycle {earlier:.2f} LSB")
+            break
+    return flags
+
+
 def fit_settling(points, step):
     """tau and the update time from residues r = p(2) exp(-(T - t_u) / tau) at several cycles T.
 
     A negative residue is an overshoot, and a log residue off a straight line
     is settling that is not first order; both are flagged as ringing and not fitted.
+    A rising residue counts only where a line can be fitted.
     """
     points = sorted(points)
-    overshoot = [(t, r) for t, r in points if r < -OVERSHOOT_LSB]
-    if overshoot:
-        t, r = overshoot[0]
-        return Fit(None, None, True, f"overshoot of {-r:.2f} LSB at a {t:g} ns cycle", points)
-    usable = [(t, r) for t, r in points if RESIDUE_MIN_LSB <= r <= RESIDUE_MAX_LSB]
-    if len(usable) < CAPTURES_MIN:
-        return Fit(None, None, False, f"{len(usable)} cycles leave a residue of 1 to 64 LSB", points)
-    cycles = np.array([t for t, _ in usable])
-    logs = np.log(np.array([r for _, r in usable]) / step)
-    slope, intercept = np.polyfit(cycles, logs, 1)
-    spread = float(np.sqrt(np.mean((logs - (slope * cycles + intercept)) ** 2)))
-    residues = [r for _, r in points]
-    rising = any(later > earlier + OVERSHOOT_LSB for earlier, later in zip(residues, residues[1:]))
-    if slope >= 0 or spread > RINGING_FIT_RMS or rising:
+    flags = ringing_flags(points, step)
+    if "overshoot" in flags:
+        return Fit(None, None, True, flags["overshoot"], points)
+    line = settling_line(points, step)
+    if line is None:
+        usable = sum(RESIDUE_MIN_LSB <= r <= RESIDUE_MAX_LSB for _, r in points)
+        return Fit(None, None, False, f"{usable} cycles leave a residue of 1 to 64 LSB", points)
+    slope, intercept, spread = line
+    if slope >= 0 or flags:
         return Fit(None, None, True, f"residues are not first order (log rms {spread:.3f})", points)
     tau = -1 / slope
     return Fit(tau, intercept * tau, False, "", points)
+
+
+def sweep_cycles(residue_at, shortest_ns, longer_than_ns=0.0):
+    """(cycle, residue) from the nominal cycle down to the shortest, then longer cycles if too few are usable.
+
+    The downward sweep stops at the first residue above 64 LSB, and the upward
+    one, which ends at 8 ns, at the first below 1 LSB.
+    """
+    points = []
+    cycle = adc.CYCLE_NS
+    while cycle >= shortest_ns - 1e-9 and cycle > longer_than_ns:
+        points.append((cycle, residue_at(cycle)))
+        if points[-1][1] > RESIDUE_MAX_LSB:
+            break
+        cycle = round(cycle - CYCLE_STEP_NS, 6)
+    usable = sum(RESIDUE_MIN_LSB <= r <= RESIDUE_MAX_LSB for _, r in points)
+    cycle = adc.CYCLE_NS + CYCLE_STEP_NS
+    while usable < CAPTURES_MIN and cycle <= LONGEST_CYCLE_NS:
+        points.append((cycle, residue_at(cycle)))
+        if points[-1][1] < RESIDUE_MIN_LSB:
+            break
+        usable += points[-1][1] <= RESIDUE_MAX_LSB
+        cycle = round(cycle + CYCLE_STEP_NS, 6)
+    return points
 
 
 def tau_capture(die, p, rng, shortest_ns):
@@ -185,21 +243,8 @@ def tau_capture(die, p, rng, shortest_ns):
         check_capture(record, len(p))
         return second_step_residue(record, reference)
 
-    points = []
-    cycle = adc.CYCLE_NS
-    while cycle >= shortest_ns - 1e-9 and cycle > die.update_ns:
-        points.append((cycle, residue_at(cycle)))
-        if points[-1][1] > RESIDUE_MAX_LSB:
-            break
-        cycle = round(cycle - CYCLE_STEP_NS, 6)
-    usable = sum(RESIDUE_MIN_LSB <= r <= RESIDUE_MAX_LSB for _, r in points)
-    cycle = adc.CYCLE_NS + CYCLE_STEP_NS
-    while usable < CAPTURES_MIN and cycle <= LONGEST_CYCLE_NS:
-        points.append((cycle, residue_at(cycle)))
-        if points[-1][1] < RESIDUE_MIN_LSB:
-            break
-        usable += points[-1][1] <= RESIDUE_MAX_LSB
-        cycle = round(cycle + CYCLE_STEP_NS, 6)
+    # the model's cycle must outlast its own update time
+    points = sweep_cycles(residue_at, shortest_ns, die.update_ns)
     return fit_settling(points, p_of(p, 2))
 
 

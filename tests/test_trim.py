@@ -63,6 +63,32 @@ def test_too_few_usable_cycles_fit_nothing():
     assert fit.tau_ns is None and not fit.ringing
 
 
+def test_every_ringing_condition_is_listed():
+    points = residues(0.5, 1.5, [3.0, 3.25, 3.5, 3.75]) + [(4.0, -2.0)]
+    points[1] = (3.25, points[1][1] * 3)
+    assert set(trim.ringing_flags(points, 255)) == {"overshoot", "spread", "rising"}
+    assert trim.ringing_flags(residues(0.5, 1.5, [3.0, 3.25, 3.5, 3.75]), 255) == {}
+
+
+# CYCLE SWEEP
+
+def test_sweep_stops_at_the_shortest_cycle():
+    points = trim.sweep_cycles(lambda t: 255 * math.exp(-(t - 1.5) / 0.5), 2.55)
+    assert [t for t, _ in points] == pytest.approx([round(5.0 - 0.1 * i, 6) for i in range(25)])
+
+
+def test_sweep_stops_past_64_lsb():
+    points = trim.sweep_cycles(lambda t: 255 * math.exp(-(t - 1.5) / 0.5), 1.0)
+    assert points[-1][0] == pytest.approx(2.1)
+    assert points[-1][1] > trim.RESIDUE_MAX_LSB
+    assert points[-2][1] <= trim.RESIDUE_MAX_LSB
+
+
+def test_sweep_adds_longer_cycles_until_three_are_usable():
+    points = trim.sweep_cycles(lambda t: 255 * math.exp(-(t - 2.9) / 0.7), 4.95)
+    assert [t for t, _ in points] == pytest.approx([5.0, 5.1, 5.2])
+
+
 # BRACKETS
 
 def test_threshold_of_a_clean_step():
