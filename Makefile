@@ -8,7 +8,7 @@ CORNER ?= tt
 CORES := $(shell nproc 2>/dev/null || echo 2)
 JOBS ?= $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 
-.PHONY: all venv check test signoff pending conversion sizing layout render plots powerup crossings short-cycle flow clean
+.PHONY: all venv check test signoff pending conversion sizing layout render plots powerup crossings short-cycle written-ladder flow clean
 
 all: cosim
 
@@ -89,3 +89,8 @@ SHORT ?=
 LOW ?=
 short-cycle: layout
 	signoff sim benches/outside_ci.toml comparator_short_cycle --corner tt,slow,slow_hot,fast $(if $(SHORT),--at short=$(SHORT)) $(if $(LOW),--at low=$(LOW)) --out build/short-cycle -j 2
+
+# Outside CI: the ladder at the four corners with the set that the tester's
+# procedure writes on each process at 1.08 V and 105 C (trim_capture).
+written-ladder: cosim layout
+	signoff sim benches/outside_ci.toml written_ladder --corner tt,slow,slow_hot,fast --out build/written-ladder -j 4

@@ -34,8 +34,8 @@ cl_track track 0 20f
 cl_trackb trackb 0 20f
 cl_topon topon 0 80f
 cl_toponb toponb 0 380f
-cl_drven drven 0 150f
-cl_drvenb drvenb 0 150f
+cl_drven drven 0 440f
+cl_drvenb drvenb 0 730f
 
 .control
 tran 5p 30n

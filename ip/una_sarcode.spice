@@ -73,10 +73,13 @@ abridge_out [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_c
 
 * BOUNDARY CELLS
 * Every logic output enters the analog blocks through a kit standard cell, so
-* the edges that reach them are real.
-xcodep9 codep9 code9 VDDD VSS sg13g2_buf_1
-xcodep8 codep8 code8 VDDD VSS sg13g2_buf_1
-xcodep7 codep7 code7 VDDD VSS sg13g2_buf_1
+* the edges that reach them are real. The code cells are sized with the bit
+* drivers' input load (bits 9, 8 and 7 take eight, four and two times that of
+* the lower bits), so every bit's edge reaches its driver at the same time and
+* a mixed step starts as one step.
+xcodep9 codep9 code9 VDDD VSS sg13g2_buf_8
+xcodep8 codep8 code8 VDDD VSS sg13g2_buf_4
+xcodep7 codep7 code7 VDDD VSS sg13g2_buf_2
 xcodep6 codep6 code6 VDDD VSS sg13g2_buf_1
 xcodep5 codep5 code5 VDDD VSS sg13g2_buf_1
 xcodep4 codep4 code4 VDDD VSS sg13g2_buf_1
@@ -84,9 +87,9 @@ xcodep3 codep3 code3 VDDD VSS sg13g2_buf_1
 xcodep2 codep2 code2 VDDD VSS sg13g2_buf_1
 xcodep1 codep1 code1 VDDD VSS sg13g2_buf_1
 xcodep0 codep0 code0 VDDD VSS sg13g2_buf_1
-xcoden9 coden9 code9 VDDD VSS sg13g2_inv_1
-xcoden8 coden8 code8 VDDD VSS sg13g2_inv_1
-xcoden7 coden7 code7 VDDD VSS sg13g2_inv_1
+xcoden9 coden9 code9 VDDD VSS sg13g2_inv_8
+xcoden8 coden8 code8 VDDD VSS sg13g2_inv_4
+xcoden7 coden7 code7 VDDD VSS sg13g2_inv_2
 xcoden6 coden6 code6 VDDD VSS sg13g2_inv_1
 xcoden5 coden5 code5 VDDD VSS sg13g2_inv_1
 xcoden4 coden4 code4 VDDD VSS sg13g2_inv_1

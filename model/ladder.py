@@ -1,6 +1,7 @@
 """Ladder bench: the blocks and the trim first, then five levels on transistors with the picked set and through the model."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -62,9 +63,25 @@ def residue_agreement(transistor, modelled, steps, last=RESIDUE_DECISIONS):
     return worst
 
 
+def written_set(text, process):
+    """The set that the tester wrote on a die of this process, from 'tt=binary,ss=A,ff=binary'."""
+    names = {spec.name for spec in SPECS}
+    written = {}
+    for item in text.split(","):
+        key, _, name = item.partition("=")
+        if not key.strip() or name.strip() not in names:
+            raise blocks.BlockError(f"--written: '{item}' is not PROCESS=SET with SET one of {sorted(names)}")
+        written[key.strip()] = name.strip()
+    if process not in written:
+        raise blocks.BlockError(f"--written names no set for process {process}")
+    return written[process]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.ladder", description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--written", help="convert with the set that the tester wrote on each process "
+                                          "(tt=binary,ss=A,ff=binary) in place of the model's trim at the corner")
+    arguments = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd, _ = blocks.environment()
         vref = measure.environment_number("SIGNOFF_VREF")
@@ -73,8 +90,17 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     sets = build_sets()
-    _, chosen, _ = trim_die(corner, sets)
-    picked = next(spec for spec in SPECS if spec.name == chosen.name)
+    if arguments.written:
+        try:
+            name = written_set(arguments.written, os.environ.get("SIGNOFF_PROCESS", ""))
+        except blocks.BlockError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"note: set {name}, written by the tester on this process")
+    else:
+        _, chosen, _ = trim_die(corner, sets)
+        name = chosen.name
+    picked = next(spec for spec in SPECS if spec.name == name)
     print(f"picked_steps = {picked.steps}")
 
     try:
@@ -88,7 +114,7 @@ def main(argv=None):
         results = measure.conversions(waves, vdd)
         if len(results) != CONVERSIONS:
             raise measure.MeasureError(f"{len(results)} conversions completed, not {CONVERSIONS}")
-        conversion, model_residues = model_conversion(corner, sets[chosen.name], [vin for _, vin, _ in results])
+        conversion, model_residues = model_conversion(corner, sets[name], [vin for _, vin, _ in results])
         modelled = conversion.codes
         residues = measure.decision_residues(measure.read_waveforms(run / "probe.txt"), results, vdd,
                                              corner["attenuation"], LSB_V)

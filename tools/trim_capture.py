@@ -26,6 +26,11 @@ BOARD = ROOT / "benches" / "adc_board.inc"
 CYCLE_NS = 5.0
 EDGE_NS = 0.1
 HIGH_NS = 2.5
+# CLK high in the captured cycle, as in the shortest capture (2.55 ns with CLK
+# low for 1.10 ns). The comparator's reset kick then lands before the code
+# reaches the plates in every capture, not in the middle of a fast die's
+# settling.
+CAPTURE_HIGH_NS = 1.45
 STRETCHED_NS = trim.REFERENCE_CYCLE_NS
 FIRST_FRAME_NS = 55.0       # third CLK edge after the reset release
 FRAME_CYCLES = 40
@@ -80,9 +85,10 @@ def clock_cycles(stop_ns=STOP_NS):
 
 def clock_source(stop_ns=STOP_NS):
     points = []
-    for start, _ in clock_cycles(stop_ns):
-        points += [(start, "0"), (start + EDGE_NS, "{vdd}"), (start + HIGH_NS, "{vdd}"),
-                   (start + HIGH_NS + EDGE_NS, "0")]
+    for start, length in clock_cycles(stop_ns):
+        high = CAPTURE_HIGH_NS if length == STRETCHED_NS else HIGH_NS
+        points += [(start, "0"), (start + EDGE_NS, "{vdd}"), (start + high, "{vdd}"),
+                   (start + high + EDGE_NS, "0")]
     words = [f"{round(moment, 6):g}n {level}" for moment, level in points]
     lines = ["vclk clk_src 0 pwl(" + " ".join(words[:8])]
     lines += ["+ " + " ".join(words[index:index + 8]) for index in range(8, len(words), 8)]

@@ -31,13 +31,17 @@ At the start of tracking TOPON rises first, DRVEN falls once the top switch is c
   - At turn-off the gate pull-down is four times the switch from the capacitor to the gate, so the gate falls away from the capacitor at once and the capacitor keeps its charge. The gate of that switch (x) is pulled low through a cascode at VDD. At turn-off the falling TRACK edge couples through the lower device and the cascode, which is still on, and pulls x below VSS while the top of the capacitor is at its highest, which put 3.36 V on xmon and xmkeep at the fast_wcs crossing. The cascode is therefore twice the lower device, so more of x is tied to VDD, and 4 fF from TRACKB to x lifts it back as TRACKB rises.
 - **sampler** (ip/sampler.spice). Eleven HV NMOS bottom switches (20 um for bit 9, scaled by weight down to bit 4, 0.5 um below) and the top switch, a transmission gate to VCMT whose 80 um PMOS carries it at slow. The top switch is sized against the tracking path, so that a full-scale input step at the start of tracking cannot lift the top plate above 1.32 V.
 - **cdac** (ip/cdac.spice). Binary groups of two (cdac_u1 to cdac_u512), so that every unit is its own 1.8 x 1.8 um cap_cmim instance with its own mismatch draw. PLUS goes to TOP.
-- **dac_driver** (ip/dac_driver.spice). Every driver is built from one unit: a 0.92 um PMOS finger from VREFP and a 0.39 um NMOS finger to VREFN, both at L = 0.13 um, and an rppd segment of 0.5 x 5.8 um from their drains to the bottom plate. Bit k from 4 up has 2^(k-4) units (32 fingers and 32 parallel segments on bit 9), one unit to 16 array units, so every bit has the same R per unit of capacitance, the same resistor share and the same P to N ratio. A NAND from VDD drives the PMOS gate and a NOR from VREFP the NMOS gate. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. The gate drive scales with the bit down to minimum width on bit 6.
-  - Both output devices see VREFP of gate drive: the PMOS from VREFP down to VSS, and the NMOS from VSS up to VREFP. With the NOR on VDD the NMOS had VDD of drive against the PMOS's VREFP, and the ratio of the two on-resistances moved with the supply and the temperature, which a step of every bit shows directly (see below). With both at VREFP the ratio of 2.4 balances such a step at tt and slow_hot alike.
-  - The resistor takes about half of each unit's R. It makes the swing close to exponential both ways, where the MOS alone slews in saturation.
+- **dac_driver** (ip/dac_driver.spice). Every driver is built from one unit: a 3.23 um PMOS finger from VREFP and a 1.17 um NMOS finger to VREFN, both at L = 0.13 um, and an rppd segment of 0.5 x 17 um from their drains to the bottom plate. Bit k from 4 up has 2^(k-4) units (32 fingers and 32 parallel segments on bit 9), one unit to 16 array units, so every bit has the same R per unit of capacitance. A NAND from VDD drives the PMOS gate and a NOR from VREFP the NMOS gate. The enable is part of the gate logic, so a disabled driver holds its PMOS gate at VDD and its NMOS gate at VSS, and stays off for any bottom-plate voltage from 0 to VREFP. The gate drive scales with the bit down to bit 6 and stays at that width on bits 5 and 4.
+  - The resistor takes about nine tenths of each unit's R (9.8 kohm of about 11 kohm at slow_hot), and the output pair stays in triode over the whole swing, so every plate settles as a linear R C in both directions. This matters in a mixed step, where the top plate pushes the plates that move against it past a rail. A pair in saturation there slews while the other bits settle, and the top plate passes its end by tens of LSB.
+  - Both output devices see VREFP of gate drive: the PMOS from VREFP down to VSS, and the NMOS from VSS up to VREFP, so their on-resistances follow each other over supply and temperature. The P to N ratio of 2.76 centres the residue of the mixed steps at 3 ns between slow and fast.
+  - The NOR's series pull-up from VREFP is 4.5 times wd, 2.25 times the NAND's pull-down, so the NMOS of a falling bit turns on together with the PMOS of a rising one.
   - In both gates the enable device sits next to the output, so no stack node floats at a rail while the driver is enabled. DRVENB's rising edge still lifts a high NMOS gate above its rail through the NOR's pull-down, and DRVEN's falling edge pulls pg below VSS. A small NMOS gated by DRVEN on the NMOS gate and a small PMOS gated by DRVENB on the PMOS gate couple the opposite edge in and cancel most of it.
-  - Bit 3, bits 2 to 0 and the termination unit use `dac_driver_lsb`, the same stage at minimum width (0.195 um NMOS, 0.46 um PMOS), which is half a unit, with two segments in series. That is twice a unit's R, the R C of the upper bits for bit 3's eight array units. Bits 2 to 0 and the termination unit get cdac units from their bottom plate to VSS up to eight units, which track the array over the corners.
-  - With equal R C on every bit the C-weighted mean of the bottom plates, and with it the top plate, settles as one first-order step, whichever bits move: its time constant is a unit's R C times (1 - a + beta), where a is the top-plate attenuation and beta the bottom plates' own capacitance to VSS over the array's, about 0.4. The difference between the plates that rise and those that fall settles with a unit's own R C, about 2.5 times slower, and reaches the top plate only through a difference between pull-up and pull-down. That is why the P to N balance matters so much more than in a single-bit step.
-  - The top-plate tau must stay long enough for the trim's capture: at slow the shortest capture cycle still leaves about 1 ns of settling before decision 2, and the trim needs a few LSB of residue there.
+  - Bit 3, bits 2 to 0 and the termination unit use `dac_driver_lsb`, the same stage at half a unit's width with two segments in series, which is twice a unit's R for bit 3's eight array units. Bits 2 to 0 and the termination unit get cdac units from their bottom plate to VSS up to eight units, which track the array over the corners.
+- **Ground capacitance.** Every plate carries a cap_cmim to VSS of a fifth of its array capacitance (527 fF on bit 9, 8.2 fF on each eight-unit plate), each solved from the kit's area and perimeter figures so that it follows the bit weight exactly.
+  - With equal R C on every plate the C-weighted mean of the bottom plates, and with it the top plate, settles as one first-order step whichever bits move, with a unit's R C times (1 - a + beta), where a is the top-plate attenuation and beta the plates' capacitance to VSS over the array's. The difference between the plates that rise and those that fall settles with a unit's R C times (1 + beta). With the wiring alone beta is about 0.04, so the plates settle nine times slower than the top plate, and an R C that differs by a percent between bits leaves a tail of about 1 LSB for several ns. With beta at 0.24 the ratio is 3.9.
+  - Each segment length sets the bit's R for its whole plate capacitance. Bit 4's plate carries more wiring and switch per unit (16.83 um), the half drivers' longer resistors add their own end capacitance (32.3 um for two segments, 5% short of twice a unit's), and bit 9 is 0.35% long (17.06 um). The last was set on the mixed steps at 3 ns, where it balances bit 9 against the rest at every corner.
+  - The top-plate tau stays long enough for the trim's capture: 0.20 ns at fast and 0.31 ns at slow_hot, because the rppd resistor sets it and moves little over the corners.
+- **Boundary cells** (ip/una_sarcode.spice). The code lines reach the drivers through kit buffers on the P side and kit inverters on the N side, sized with the drivers' input load: bits 9, 8 and 7 load their code line eight, four and two times as much as the lower bits and get sg13g2_buf_8, buf_4 and buf_2 (inv_8, inv_4, inv_2). With equal cells on every bit, bit 9's edge would reach its driver later than bit 8's, and a mixed step would start as two.
 
 Estimated wire loads are 130 fF on the top plate (the comparator input comes on top of that), 20 fF on the boosted gate, 30 fF on VIN and 2 to 30 fF on the bottom plates.
 

@@ -109,8 +109,8 @@ The trim is run at 1.08 V and 105 C, where the DAC is slowest for any process, s
 
 1. Hold RST_N low for 8 cycles with TRIM = 00 (set C), then release it.
 2. Ramp the differential input from -512 to +512 LSB in steps of 1/16 LSB or finer, one conversion a step, and read every decision on DEC (decision k in the cycle after its edge) and every code.
-3. Repeat the ramp with the cycle before decision 2 stretched to 20 ns (CLK held low). This is the reference capture.
-4. Repeat the ramp with that cycle at 5 ns, then shortened in 0.1 ns steps, with both CLK edges of the cycle moved so that CLK stays low for at least 1.10 ns. Stop when the residue below exceeds 64 LSB, or at 2.55 ns, the shortest cycle that the comparator handles at every corner (`make short-cycle`, doc/comparator.md). If fewer than three cycles leave a residue of 1 to 64 LSB, add cycles longer than 5 ns, up to 8 ns.
+3. Repeat the ramp with the cycle before decision 2 stretched to 20 ns, CLK high for its first 1.45 ns and low for the rest. This is the reference capture.
+4. Repeat the ramp with that cycle at 5 ns, then shortened in 0.1 ns steps, with CLK high for its first 1.45 ns and low for the rest, so that the comparator resets at the same point of every capture, no later than the code reaches the plates. Stop when the residue below exceeds 64 LSB, or at 2.55 ns, the shortest cycle that the comparator handles at every corner (`make short-cycle`, doc/comparator.md). If fewer than three cycles leave a residue of 1 to 64 LSB, add cycles longer than 5 ns, up to 8 ns.
 5. For each capture, take the conversions with decision 1 high and find the input where decision 2 turns, then the same for decision 1 low. Take each turn as the split of the ramp that misclassifies the fewest decisions. Half the difference between the reference capture's distance of the two turns and this capture's is the residue of decision 2 in LSB.
 6. Fit ln(residue / p(2)) against the cycle length T with a straight line over the residues of 1 to 64 LSB. tau is minus the inverse slope, and the update time t_u is the intercept times tau.
 7. Ringing check: if any residue is below -0.5 LSB (an overshoot), if the rms of the logs about the line exceeds 0.15, or if a longer cycle leaves a residue larger by 0.5 LSB, the die rings. Write no set, keep TRIM = 00, and reject the die or grade it by the plain conversion tests.

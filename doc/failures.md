@@ -97,6 +97,13 @@ Each entry names what failed, why, and what was changed. Entries are in the orde
 - **NMOS gate drive from VDD against the PMOS's VREFP.** The half-unit drivers missed the mixed row only at slow_hot, and the step of every bit (511 to 512) moved from +0.15 LSB at tt to -0.88 LSB at slow_hot, with the same drivers and the enable fix (the dac_mixed deck by hand). The NOR drove the NMOS gate to VDD, so the NMOS saw 1.08 to 1.32 V of drive while the PMOS saw VREFP, and their ratio moved with the supply and the temperature. With the NOR on VREFP and the same widths, the NMOS was too weak (-0.79 LSB at tt, -4.99 LSB at slow_hot). 1.3 times the NMOS width gave +0.056 and -0.092 LSB, and 1.6 times +0.32 and +1.31 LSB, so the NMOS is 1.3 times its earlier width (0.39 um a unit). That design gives a mixed error of 0.071, 0.165, 0.099 and 0.005 LSB at tt, slow, slow_hot and fast and a tau of 0.230, 0.299, 0.298 and 0.162 ns (signoff sim dac_mixed, commit 015ab99). One half draws 41.6 uA from VDD over the step sequence at tt, against 42.2 uA with the MOS-only drivers, because the NOR now charges the NMOS gates from VREFP.
 - **Floating NAND stack node on the termination driver.** sampler_ron at fast read 1.535 V on the termination driver's xmpg_n1 (commit 432c706). CT is low there, so that device was off, and the stack node between it and the enable device sat at VSS while the driver was enabled. At the start of tracking (181 ns in that bench) DRVEN's falling edge pulled the node to -0.214 V through the enable device's gate overlap, with pg at VDD. On the same edge DRVENB's rise lifted the NOR output, which is high with CT low, to 1.399 V through xmng_n2's overlap, and ngm to 1.365 V. The other drivers hold code 1 in that bench, so only the termination driver showed it. The enable device now sits next to the NAND output, as it already did in the NOR, and a 0.3 um NMOS gated by DRVEN on ng and a 0.3 um PMOS gated by DRVENB on pg take the kick back out. The NOR device is as wide as wd on the upper bits. The termination driver's largest pair fell to 1.358 V and the largest driver pair is 1.361 V, set by DRVEN's own overshoot (sampler_ron at fast, commit a8fd690). Narrower enable pull-downs alone did not help, and a wider NOR pull-down made the kick worse (1.434 V), both on a single-driver deck with the DRVEN and DRVENB edges taken from sampler_ron at fast.
 
+- **Set C's falling decision-2 step past its end at the tester's condition.** At 1.08 V and 105 C the step from 512 to 257 (bit 9 against bits 8 and 0) passed its end by 25.6, 35.0 and 14.9 LSB on tt, ss and ff dice, while 512 to 767 settled from one side, so the tester's capture read mean residues down to -7.8, -11.4 and -2.1 LSB and step 7 flagged every die (trim_capture at commit 17ee15e). Two DAC halves stepped from sources at slow_hot showed the cause. The plate of a bit that moves against the top plate is pushed past its rail (bit 8 of the N half to 1.23 V), and the driver's output pair, which took half of R and had VREFP of gate drive, ran into saturation there. Its unit NMOS gives 51 uA at 0.6 V and 62 uA at 1.2 V, where the resistor alone would double, so the falling bits slewed while the rising ones settled, and the smaller group of each half lagged the larger one. The single-bit steps hid it, because their plates all move with the top plate. The drivers were rebuilt with a resistor of nine tenths of R and an output pair three times wider (below), which passes all three dice with no flag.
+- **Faster NMOS turn-on alone.** A NOR pull-up of 5 wd in place of 2 wd, with the output pair unchanged, made the overshoot worse (56 in place of 46 LSB at slow_hot, two halves from sources), because the N half, whose larger group rises, still overshot by half its step.
+- **Resistor-dominated drivers without ground capacitance.** With the unit pair as before and a 40 um segment (27 kohm a unit) every driver was linear and the falling step lost its overshoot, but the tau rose to 0.35 ns and every step left a tail of about 1 LSB at 2 to 4 ns (two halves at slow_hot). With beta at 0.04 the plates settle nine times slower than the top plate, so a percent of R C between bits (the wiring, the switch junctions, the half drivers' resistor ends) reaches the top plate for several ns. Even ideal drivers with R set bit by bit from each plate's capacitance left 2 LSB at 3 ns on a bit-9 step. A fifth of the array capacitance on every plate to VSS brought the ratio to 3.9 and the tails under 0.1 LSB, with the pair three times wider so that it stays in triode at the shorter resistor.
+- **Bit 9 and the P to N ratio, set on the mixed steps.** With the plates' own time constants within 0.4% of each other up and down (top plate held at VCMT, every bit stepping), the mixed steps still left -0.28 LSB at 3 ns from 512 to 256 at slow, and a 5% wider PMOS, which moved that by +0.16 LSB, left -0.33 LSB from 511 to 512 at slow_hot (-0.25 LSB of it from the PMOS at slow). Bit 9's segment 1% longer moved both by +0.44 and +0.58 LSB at slow, but only +0.13 and +0.17 at fast. Solving for both gave a PMOS of 3.23 um and bit 9 at 17.06 um, which leaves 0.185 LSB at slow and 0.162 at fast (dac_mixed, this branch).
+- **Code lines of unequal load.** With the wider drivers the code lines of bits 9, 8 and 7 carry eight, four and two times the input load of the lower bits, and with sg13g2_buf_1 and inv_1 on every line the turn with decision 1 low reached the plates about 0.2 ns after the other (trim_capture on the tt die, 61.2 against 24.8 LSB at a 3 ns cycle). The boundary cells are now sized with the load, and the two turns agree within 0.1 ns.
+- **Comparator reset in the captured cycle.** The whole-ADC capture read every cycle from one 20 ns cycle with CLK high for 2.5 ns, so the comparator's reset kick came 2.55 to 3.05 ns after decision 1 and bent the residues of the ff die, whose code reaches the plates at 2.0 ns (log rms 0.155, and the rising step's tau 24% from the procedure's). A real capture of 2.55 to 3.6 ns has CLK high for T less 1.10 ns, which puts the kick before the code. The tester now holds CLK high for 1.45 ns in every captured cycle, as in the shortest one, and the bench does the same (tau within 2.5% on the ff die).
+
 ## Logic
 
 - **No set C at 1.4 ns.** Every set ends in unit steps, whose carried settling error is up to x/(1 - x) LSB with x = exp(-3 ns / tau). That stays within the 0.1 LSB allowed where the redundancy is zero only for tau of 1.251 ns or less, whatever the number of steps. Set C is therefore derived at 1.25 ns, the DAC budget at slow_hot.
