@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. The review of the built specification found R23 to R28, a reading of the plan revised for them found R29 to R37, and a fresh-clone CI run on a busy machine found R38; rows that say "not built yet" stand in signoff/pending. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
+The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. The review of the built specification found R23 to R28, a reading of the plan revised for them found R29 to R37, a fresh-clone CI run on a busy machine found R38, and the tester's procedure run on the built circuit found S7; rows that say "not built yet" stand in signoff/pending. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Slow corner, VIN = 1.0 V: a plain bootstrap leaves the HV switch with less gate drive than its threshold with 1 V of source-bulk bias.
      - serious
      - Bootstrap capacitor charged to about 2 VDD by a clocked doubler; HV devices on every node pair above 1.32 V.
-     - Rows switch_drive, switch_ron_c, lv_node_pairs and hv_node_pairs from benches/sampler_ron.sp. CI run: gate drive 1.70 V at slow and 1.60 V at slow_hot, MSB Ron times C 0.38 ns at slow, HV pairs 3.28 V at fast. Thin-oxide pairs reach 1.40 V at fast after three passes, which is open in signoff/pending.
+     - Rows switch_drive, switch_ron_c, lv_node_pairs and hv_node_pairs from benches/sampler_ron.sp. CI run: gate drive 1.70 V at slow and 1.60 V at slow_hot, MSB Ron times C 0.47 ns at slow with the plate's ground capacitance, HV pairs 3.20 V at fast. Thin-oxide pairs reach 1.40 V at fast after three passes, which is open in signoff/pending.
    * - R2
      - VCMT of 0.5 V with a full-scale or shifted input puts a top plate near -0.1 V.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The logic's current is invisible to ngspice, so the supply row passes while the macro draws too much.
      - serious
      - The flow reports the logic's power; the sum is held to 100 uA as our own goal.
-     - The flow bench prints logic_current_ua, and the goal supply_with_logic_ua adds it to the ladder's supply current: 129.5 uA and 81.6 uA at tt, 211.1 uA against 100 uA (CI run of commit 8fee7af), open in signoff/pending with R19.
+     - The flow bench prints logic_current_ua, and the goal supply_with_logic_ua adds it to the ladder's supply current: 129.5 uA and 87.8 uA at tt, 217.3 uA against 100 uA (CI run of commit 4331e59), open in signoff/pending with R19.
    * - R8
      - q(M-1) = 0 in every set, so a three-sigma margin at every step admits no set.
      - serious
@@ -141,7 +141,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The frame counter's six flip-flops on the 200 MHz clock and the RDY registers take 55 to 65 uA, so the logic and the transistors draw 125 to 155 uA against the 100 uA goal.
      - serious
      - A ripple frame counter (about 1.9 flip-flops a CLK edge), phase registers on one gated clock that passes only their six edges, DEC_OUT from the RDY domain, and the synchroniser, TRIM copy and DOUT on a second gate.
-     - Flow bench: 129.5 uA for the logic at typical from the gate-level activity (python3 flow/run_flow.py), against about 158 uA that the review read for the logic before the rework. With the transistors' 81.6 uA (CI run of commit 8fee7af) the sum is 211.1 uA against 100 uA, open in signoff/pending. About 69 uA is the RDY side, where every RDY clocks 18 registers.
+     - Flow bench: 129.5 uA for the logic at typical from the gate-level activity (python3 flow/run_flow.py), against about 158 uA that the review read for the logic before the rework. With the transistors' 87.8 uA (CI run of commit 4331e59) the sum is 217.3 uA against 100 uA, open in signoff/pending. About 69 uA is the RDY side, where every RDY clocks 18 registers.
    * - R21
      - Tau capture on a fast die: the shortened cycle before decision 2 can leave CLK low too short for the comparator's reset, and decision 1 is read twice.
      - minor
@@ -155,8 +155,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
    * - R23
      - Mixed code steps at slow_hot: from 740 to 735 the low bits' minimum drivers lift the top plate at once while bit 5's NMOS slews, so the plate first moves 10 LSB the wrong way and is still 1.8 LSB off at 3 ns, where first order with the fitted 0.66 ns leaves 0.05 LSB. The model, which settles every step with one tau, misses the ladder by 1 LSB at slow and slow_hot.
      - serious
-     - Every bit's driver is built from one unit of output pair and rppd segment, so R C is the same on every bit, the low bits padded to the same load. Both output gates are driven to VREFP, so pull-up and pull-down follow each other over the corners, and the resistor takes about half of R, which keeps the swing exponential. The top-plate tau is 0.16 to 0.30 ns, long enough for the trim's capture, which now steps the cycle by 0.1 ns.
-     - Rows dac_mixed_error and dac_single_overshoot (benches/dac_mixed.sp, tools/dac_mixed.py): 0.071, 0.165, 0.099 and 0.005 LSB and at most 0.06% at tt, slow, slow_hot and fast (signoff sim dac_mixed at commit 015ab99), against 12.7 LSB at slow_hot with the old drivers. Row top_plate_residue from the ladder: 0.068, 0.093, 0.143 and 0.075 LSB, against 11.6 LSB at slow_hot before. model_agreement is 0 at tt, slow and slow_hot and 1 LSB at fast, where the comparator's threshold lies 5 uV from the ladder's level (signoff sim ladder at commit 3dd0730, open in signoff/pending). tau_error stays met: 2.1% at slow and 0.1% at fast (signoff sim model).
+     - Every bit's driver is built from one unit of output pair and rppd segment, so R C is the same on every bit, the low bits padded to the same load. Both output gates are driven to VREFP, the resistor takes nine tenths of R and the pair stays in triode, so every plate settles as a linear R C both ways, and a fifth of each bit's capacitance from its plate to VSS keeps the plates' own settling within four times the top plate's (S7). The top-plate tau is 0.20 to 0.31 ns, long enough for the trim's capture, which steps the cycle by 0.1 ns.
+     - Rows dac_mixed_error and dac_single_overshoot (benches/dac_mixed.sp, tools/dac_mixed.py): 0.044, 0.185, 0.045 and 0.162 LSB and at most 0.09% at tt, slow, slow_hot and fast, against 12.7 LSB at slow_hot with the first drivers. Row top_plate_residue from the ladder: 0.087, 0.069, 0.101 and 0.094 LSB, against 11.6 LSB at slow_hot with the first drivers. model_agreement is 0 at every corner, and tau_error at most 5.1% (CI run of commit 4331e59).
    * - R24
      - The decision cycle at slow: RDY 2.18 ns after CLK on the extracted comparator, CODE 0.55 ns later, and the code at the bottom plates 3.17 ns after the edge, which leaves the DAC 1.8 ns of the 3 ns that the sets assume. The trim passes set A over at slow for it.
      - serious
@@ -211,7 +211,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - The low bits' drivers cannot shrink with their weight below the minimum width, and a longer L settles about twice slower.
      - minor
      - Bit 3 and below use a half unit at minimum width (L = 0.13 um) in the upper bits' P to N ratio with two resistor segments, and bits 2 to 0 and the termination unit are padded with cdac units to VSS to bit 3's eight units, so their R C is the upper bits'. The sampler switches and wire loads are in the DAC half's netlist.
-     - The mixed-step bench, as R23: 740 to 735, which moves bits 5, 4, 3, 1 and 0, lands within 0.021 LSB of first order at every corner (signoff sim dac_mixed at commit 015ab99).
+     - The mixed-step bench, as R23: 740 to 735, which moves bits 5, 4, 3, 1 and 0, lands within 0.025 LSB of first order at every corner (CI run of commit 4331e59).
    * - R35
      - The tester's condition is not the slowest for every process: the fast process settles slower at 1.32 V and -40 C, and the slow process decides slower cold.
      - minor
@@ -232,3 +232,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - The threshold deck is a binary search, one transient a code, in about half the ramp deck's CPU. The sign-off runs one bench a core less one, every bench holds one simulation at a time but the sine bench, which runs two, and the flow runs on one core. Every time limit is at least twice the bench's wall time in a CI run. One conversion's CPU time is still open.
      - `.ci/run` on a fresh clone of commit 8fee7af with nothing else running: exit 0 in 35.6 minutes against the 30 aimed for, 230 minutes of CPU. On a fresh clone of commit 74a65f1 with three more whole-ADC ladders running beside it for its whole length: exit 0 in 43.4 minutes, the same verdicts, and every bench within half of its time limit but the sine bench (37.7 of 75 minutes), whose limit is now 90. Each bench's wall time in both runs is in the README. One conversion's CPU time (about 103 s against 60 s) and the 30 minutes stay open (conversion_cpu, ci_wall_time in signoff/pending).
+   * - S7
+     - Tester's capture, 1.08 V, 105 C: set C's falling decision-2 step overshot 15 to 35 LSB; every die flagged.
+     - serious
+     - Linear resistor-dominated drivers, plate ground capacitance, sized code cells.
+     - trim_capture rows: no flag, tau within 3.4% (CI).

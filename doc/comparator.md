@@ -34,7 +34,7 @@ Extracted comparator of commit 4f6aa61 (layout/comparator.py, extracted by signo
 | frame_current_ua (13 of 40 cycles clocked) | 44.9 | 38.3 | 41.3 | 49.3 | 28.9/23.8/26.6/32.1 | 20 tt |
 | wrong_decisions (7 alternating decisions) | 0 | 0 | 0 | 0 | 0/0/0/0 | 0 |
 | kickback_mv (one top plate, 5 pF from 50 ohm) | 1.7 | 1.5 | 1.5 | 1.7 | 1.7/1.5/1.5/1.7 | |
-| kick_diff_mv (DAC top plates, codes 960 and 64) | 1.64 | 1.20 | 1.21 | 1.62 | 1.10/0.74/0.93/1.23 | 0.5 |
+| kick_diff_mv (DAC top plates, codes 960 and 64; extracted with the drivers of commit 4331e59, CI run, schematic with the drivers before) | 0.71 | 0.60 | 0.61 | 0.80 | 1.10/0.74/0.93/1.23 | 0.5 |
 | kick_cm_mv (DAC top plates, codes 960 and 64) | 6.4 | 4.4 | 4.5 | 7.4 | 6.4/5.4/5.6/7.4 | |
 | preamp_gain (where the latch outputs leave reset) | 2.02 | 1.63 | 1.76 | 2.00 | 2.03/1.92/1.88/1.88 | 10 |
 | noise_uv (estimate from .noise) | 220 | 210 | 238 | 244 | 217/175/239/238 | 300, limit 400 at slow_hot |
@@ -110,7 +110,7 @@ The latch and preamplifier levels at the edge come from a copy of the bench at t
 ## Open points
 
 - The extracted comparator brings RDY 2.18 ns after the clock at slow and 2.17 ns at slow_hot, against 1.5 ns. Its decision takes 1.33 ns at slow, and the lead that the ready delay must keep at fast (0.25 ns) is 0.8 ns at slow. Scaling the extracted wiring shows that 1.5 ns needs about a third of it on the latch, clock and ready-delay nets (doc/failures.md). The ladder still converts within 1 LSB at every corner, with less settling time left than the plan's 3 ns at the slow corners.
-- The kick is 1.20 to 1.64 mV against the 0.5 mV goal.
+- The kick is 0.60 to 0.80 mV against the 0.5 mV goal (CI run of commit 4331e59).
 - The decision time, the frame current (44.9 uA at tt extracted, 28.9 uA on the schematic), the preamplifier gain (1.6 to 2.0), the offset (1.33 mV sigma) and recovery at slow and slow_hot miss their goals. The locked noise row (400 uV at slow_hot) is met with 238 uV.
 - A larger reservoir buys gain and noise with decision time. On the schematic with 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow against 1.48 ns with 8 x 8 um.
 - The preamplifier gain where the latch outputs leave reset is near 2. The gain of an integrator is its gm/ID times the fall of its outputs, which is 13 to 20 per volt here, and the NMOS latch inputs stop working once DP and DN fall below about 0.6 V, so more gain needs a later latch and the decision time is already above its goal. A PMOS-input latch, which would grow stronger as DP and DN fall, never turned on at slow, where the integration ends with DP and DN at 0.62 V.

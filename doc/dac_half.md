@@ -79,33 +79,33 @@ The supply figure is the whole VDD current of one half, so it holds the drivers'
 
 ## Results
 
-Schematic with estimated wire loads, 20 ps time step. Every figure is from `signoff sim signoff/una_sarcode.toml BENCH --corner CORNER` of the named bench at that corner. The dac_tau and dac_mixed rows are from the present drivers (commit 015ab99), the sampler_ron, dac_topplate and sampler_hd3 at slow rows from the present drivers and bootstrap together (commit be8529a), and the refcap row from commit 432c706, whose reference block is unchanged since. sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor and the refill-gate capacitors were added, and the supply current is from the dac_supply deck run by hand at tt before the drivers changed (it is not a configured bench). clkgen_bbm does not contain the bootstrap.
+Schematic with estimated wire loads, 20 ps time step. The dac_tau, dac_mixed, sampler_ron, sampler_hd3 at slow, dac_topplate, clkgen_bbm and refcap_q rows are from the CI run of commit 4331e59. sampler_hd3 at tt, slow_hot and fast was run before the 0.4 pF VDD2 capacitor, the refill-gate capacitors and the present drivers, and the supply current is from the dac_supply deck run by hand at tt before the present drivers (it is not a configured bench). clkgen_bbm does not contain the bootstrap, and loads DRVEN and DRVENB with 440 and 730 fF, three and five times the input capacitance that the present drivers of both halves show to an AC source at tt.
 
 | figure | bench | tt | slow | slow_hot | fast | budget |
 |---|---|---|---|---|---|---|
-| DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.230 | 0.299 | 0.298 | 0.162 | 1.25 or less |
-| mixed-step error, largest over the steps (LSB) | dac_mixed | 0.071 | 0.165 | 0.099 | 0.005 | 0.25 or less |
-| overshoot of the single-bit step (%) | dac_mixed | 0.005 | 0.002 | 0.002 | 0.059 | 1 or less |
-| driver delay fitted in dac_mixed (ns) | dac_mixed | 0.044 | 0.116 | 0.078 | 0.047 | |
-| residue 3 ns after 740 to 735 (LSB) | dac_mixed | -0.005 | 0.021 | 0.017 | -0.002 | |
-| residue 3 ns after 511 to 512 (LSB) | dac_mixed | 0.056 | 0.031 | -0.092 | 0.005 | |
-| residue 3 ns after 512 to 256 (LSB) | dac_mixed | -0.071 | -0.149 | -0.085 | -0.005 | |
-| largest wrong-way excursion (LSB) | dac_mixed | 111.6 | 82.0 | 61.8 | 138.3 | |
+| DAC tau, 512 to 768, fitted (ns) | dac_tau | 0.254 | 0.301 | 0.309 | 0.203 | 1.25 or less |
+| mixed-step error, largest over the steps (LSB) | dac_mixed | 0.044 | 0.185 | 0.045 | 0.162 | 0.25 or less |
+| overshoot of the single-bit step (%) | dac_mixed | 0.013 | 0.008 | 0.012 | 0.085 | 1 or less |
+| driver delay fitted in dac_mixed (ns) | dac_mixed | 0.138 | 0.186 | 0.189 | 0.120 | |
+| residue 3 ns after 740 to 735 (LSB) | dac_mixed | 0.010 | 0.025 | 0.025 | 0.015 | |
+| residue 3 ns after 511 to 512 (LSB) | dac_mixed | 0.044 | 0.185 | 0.031 | -0.162 | |
+| residue 3 ns after 512 to 256 (LSB) | dac_mixed | -0.005 | -0.035 | 0.074 | 0.096 | |
+| largest wrong-way excursion (LSB) | dac_mixed | 15.7 | 3.6 | 1.4 | 37.5 | |
 | reference decoupling and its Q | refcap_q | 213 pF, 0.49 | 208 pF, 0.55 | 202 pF, 0.37 | 223 pF, 0.65 | 200 pF or more, Q of 1 or less |
 | smallest switch VGS, first frame (V) | sampler_ron | | 1.701 | 1.602 | 2.135 | 1.6 or more |
-| bit 9 Ron C, largest over the input range (ns) | sampler_ron | | 0.38 | 0.79 | 0.18 | 0.5 or less at slow |
+| bit 9 Ron C with the plate's ground capacitance, largest over the input range (ns) | sampler_ron | | 0.47 | 1.00 | 0.22 | 0.5 or less at slow |
 | highest boosted gate (V) | sampler_ron | | 2.84 | 2.81 | 3.14 | 3.3 or less |
 | largest HV node pair (V) | sampler_ron | | 2.87 | 2.85 | 3.20 | 3.3 or less |
 | largest LV node pair after reset (V) | sampler_ron | | 1.26 | 1.18 | 1.40 | 1.32 or less at fast |
-| largest driver node pair after reset (V) | sampler_ron | | | | 1.37 | |
-| highest top plate (V) | dac_topplate | | | | 1.29 | 1.32 or less at fast |
-| top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.75 | 1.14 | 1.19 | 0.50 | |
-| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -101.2 | -97.0 | -122.8 | -70 or less at slow |
+| largest driver node pair after reset (V) | sampler_ron | | | | 1.39 | |
+| highest top plate (V) | dac_topplate | | | | 1.28 | 1.32 or less at fast |
+| top switch closed ahead of DRVEN falling (ns) | clkgen_bbm | 0.83 | 1.26 | 1.33 | 0.55 | |
+| HD3 of the held differential value (dBc) | sampler_hd3 | -113.8 | -99.0 | -97.0 | -122.8 | -70 or less at slow |
 | VDD current of one half, frames 3 and 4 (uA) | dac_supply | 17.8 | | | | 7.5 (15 for both halves) |
 
-The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 0.02 LSB with the fitted tau, so the error of a step is close to its residue. The wrong-way excursion comes in the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times, and it is gone well before the decision.
+The residues are signed, positive while the top plate still lags its final value, and the first-order prediction of every step is below 0.03 LSB with the fitted tau, so the error of a step is close to its residue. The wrong-way excursion comes in the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times, and it is gone well before the decision.
 
-The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Over the dac_mixed step sequence at tt (110 to 205 ns, the deck run by hand) one half of the present drivers draws 41.6 uA from VDD, against 42.2 uA with the MOS-only drivers. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner. dac_mixed simulates one half for 205 ns and takes about 75 s of CPU at one corner.
+The supply current was 47.7 uA per half with the first doubler and the gated clock, 15.9 uA before the transfer gates and the VDD2 capacitor of the present doubler, and 16.1 uA before the refill-gate capacitors and the wider delay line and enable devices. Before the present transfer gates, one 200 ns transient of a DAC half at tt (gear, reltol 1e-3, 20 ps step) took 24 s of CPU against 27 s for the first design on the same run. The 20 ps step sets 10500 time points, and loading the PSP devices (147 a half then) takes over 80% of the time, so the 1024 units cost little. sampler_ron simulates two halves and clkgen for 250 ns and takes about 90 s of CPU at one corner. dac_mixed simulates one half for 205 ns and takes about 75 s of CPU at one corner.
 
 ## Open points
 
@@ -114,13 +114,13 @@ The supply current was 47.7 uA per half with the first doubler and the gated clo
   - The pump NAND outputs rise 75 mV above VDD as the other phase rises. Both PMOS of the NAND are then off or turning off (the delay-line input has risen and the other phase is rising), and the lift of the other pump node reaches the own pump node through the 20 fF transfer-gate capacitors and the transfer-switch gates, so the pump node and the NAND output float up together on the pump capacitor (1.39 V).
   - CLKD overshoots by 68 mV and undershoots by 48 mV, because the NAND output in clkgen swings in about 40 ps into the gate-drain capacitance of the final inverter (1.39 V on the clock inverter and the enable NOR). clkb, d1, d2 and d3 overshoot by 20 to 50 mV, from their own input edges and from the refill gates through the 2 fF capacitors (1.37 V). The refill PMOS is at 1.38 V, its gate 58 mV below VSS.
   - TOPON overshoots by 20 mV and TOPONB undershoots by 5 mV, which puts the top switch's NMOS at 1.34 V and its PMOS at 1.325 V.
-  - DRVEN and DRVENB overshoot by 34 mV, which puts the drivers' gate logic at up to 1.37 V (the termination driver's NOR PMOS, sampler_ron at fast, commit 015ab99). Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers far too slow.
+  - DRVEN and DRVENB overshoot by 34 mV, which puts the drivers at up to 1.39 V (the termination driver's output PMOS, sampler_ron at fast, CI run of commit 4331e59). Thick-oxide enable devices conduct ten times less at 1.08 V and made the drivers far too slow.
 
   These overshoots are the gate-drain coupling of 20 to 40 ps edges at fast. A slower edge makes them smaller but not zero, and the smaller final inverter for CLKD made it worse (Design failures, DAC half). The row can be met only with thick-oxide devices for the doubler's logic and the top switch's NMOS, which need their timing and the first-frame drive at slow_hot checked again.
 - The largest HV pair is 3.20 V at fast (sampler_ron at fast, commit 2ed96c2), on xmon and xmkeep between the top of the bootstrap capacitor and x at turn-off of the second frame. It was 3.28 V before the wider cascode and the TRACKB capacitor on x.
 - The first-frame gate drive at slow_hot is 1.602 V, 2 mV above its 1.6 V row (sampler_ron at slow_hot, commit 2ed96c2). The VDD2 capacitor took about 25 mV of it and the refill-gate capacitors with the wider delay line another 14 mV.
 - The supply current is more than twice its budget (17.8 uA a half against 7.5 uA). Smaller pump devices brought it to 12 uA per half, but then the first-frame VGS at slow fell to 1.55 V. Every pump node and logic node switches each hold cycle, so the cost scales with the 15.5 pump cycles of a frame rather than with the gate charge.
 - One DAC half takes about 24 s of CPU for 200 ns, against the 12 s that the whole-ADC budget leaves it.
-- Bit 9 Ron C is 0.79 ns at slow_hot, above the 0.5 ns that holds at slow. The held-value HD3 there is still -97.0 dBc.
+- Bit 9 Ron C with its plate's ground capacitance is 1.00 ns at slow_hot, above the 0.5 ns that holds at slow (0.47 ns). The held-value HD3 there was -97.0 dBc before the ground capacitance and was not run again.
 - A full-scale input step at the start of tracking moves VCMT by about 0.16 V with 20 pF of decoupling, more than the top switch does, and VCMT then recovers with 2 kohm times 20 pF. The top plates of both sides share VCMT, so the two kicks largely cancel at the top level.
-- A mixed step first moves the top plate the wrong way, by up to 62 to 138 LSB over the corners, within the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times (dac_mixed, commit 015ab99). It is back within 0.17 LSB of first order at 3 ns, and the model does not hold this excursion.
+- A mixed step first moves the top plate the wrong way, by up to 1.4 to 37.5 LSB over the corners, within the first 0.2 ns, while the drivers of the bits that move turn over at slightly different times (dac_mixed, CI run of commit 4331e59). It is back within 0.19 LSB of first order at 3 ns, and the model does not hold this excursion.

@@ -36,34 +36,36 @@ The input is fed from 50 ohm a side, the clock from 50 ohm with 100 ps edges, an
 
 ## Electrical characteristics
 
-Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives), slow_hot (ss, 1.08 V, 105 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives). Run A is the CI run of commit 8fee7af (`.ci/run`, which runs `signoff run signoff/comparator.toml` and `signoff run signoff/una_sarcode.toml` whole), and run C is `python3 flow/run_flow.py` on the same logic, whose figures the flow bench of run A repeats.
+Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives), slow_hot (ss, 1.08 V, 105 C, worst-case passives) and fast (ff, 1.32 V, -40 C, best-case passives). Run A is the CI run of commit 4331e59 (`.ci/run`, which runs `signoff run signoff/comparator.toml` and `signoff run signoff/una_sarcode.toml` whole), and run C is `python3 flow/run_flow.py` on the same logic, whose figures the flow bench of run A repeats.
 
 | characteristic | limit | figure | corner of the figure | source | run |
 |---|---|---|---|---|---|
 | ladder code error, 5 code centres, picked set, first conversion after reset | 1 LSB or less | 1 LSB | fast (0 at tt, slow and slow_hot) | extracted comparator | A, ladder |
-| model against the transistor ladder | 0.5 LSB or less | 1 LSB, not met | fast (0 at tt, slow and slow_hot) | model and extracted comparator | A, ladder |
+| model against the transistor ladder | 0.5 LSB or less | 0 LSB | every corner | model and extracted comparator | A, ladder |
 | input-referred thermal noise | 0.30 LSB rms or less | 0.139 LSB | fast | model | A, model |
 | SNDR at -0.5 dBFS near Nyquist, picked set | 57 dB or more | 60.5 dB | fast | model | A, model |
 | SNDR at the slow corners, stretch | 59 dB or more | 60.6 dB | slow_hot | model | A, model |
-| trim's tau against the transistor DAC's | 20% or less | 6.4% | tt | model and extracted comparator | A, model |
+| trim's tau against the transistor DAC's | 20% or less | 5.1% | slow | model and extracted comparator | A, model |
+| tester's procedure at 1.08 V and 105 C on the whole ADC: ringing flags, our goal | 0 | 0 | tt, ss and ff dice | extracted comparator | A, trim_capture |
+| same: procedure's tau against the rising whole-ADC step's, our goal | 20% or less | 3.4% | ss die | extracted comparator | A, trim_capture |
 | DNL, 30 fixed mismatch seeds, unit sigma from the kit's cap_cmim statistics | 0.5 LSB or less | 0.29 LSB | tt, sample 24 | schematic cdac | A, mismatch |
 | comparator input noise, estimate from .noise | 400 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
 | comparator input noise, stretch | 250 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
-| supply current, picked set, reference excluded | 100 uA or less at tt | 81.6 uA | tt | extracted comparator | A, ladder |
-| SNDR of 16 conversions, -0.5 dBFS at 7/16 fs, picked set | 57 dB or more at tt | 62.0 dB | tt | extracted comparator | A, sine |
-| binary set at the slow corners, recorded | 57 dB, stretch | 60.5 dB | slow_hot (60.7 dB at slow) | model | A, model |
+| supply current, picked set, reference excluded | 100 uA or less at tt | 87.8 uA | tt | extracted comparator | A, ladder |
+| SNDR of 16 conversions, -0.5 dBFS at 7/16 fs, picked set | 57 dB or more at tt | 61.8 dB | tt | extracted comparator | A, sine |
+| binary set at the slow corners, recorded | 57 dB, stretch | 60.4 dB | slow_hot (60.7 dB at slow) | model | A, model |
 | logic setup and hold slack, 5% derate | 0 ns or more | 0.009 ns setup at slow | slow | flow layout | C |
 | logic routing and antenna violations | 0 | 0 | | flow layout | C |
 | logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL | A, logic |
 | logic current from the gate-level activity, our goal | 40 uA or less | 129.5 uA, not met | typical Liberty | flow layout | C |
-| supply and logic current together, our goal | 100 uA or less | 211.1 uA, not met | tt | | A and C |
-| reference current into VREFP | | 64.1 uA | slow_hot | extracted comparator | A, ladder |
+| supply and logic current together, our goal | 100 uA or less | 217.3 uA, not met | tt | | A and C |
+| reference current into VREFP | | 80.2 uA | slow_hot | extracted comparator | A, ladder |
 | comparator offset sigma, 30 seeds | 0.9 mV or less, our goal | 1.33 mV, not met | tt | extracted | A |
 | comparator clock to ready | 1.5 ns or less at slow, our goal | 2.18 ns, not met | slow | extracted | A |
-| differential kick on the top plates at full scale | 0.5 mV or less, our goal | 1.20 mV, not met | fast | extracted | A |
-| DAC half time constant | 1.25 ns or less | 0.30 ns | slow | extracted comparator | A |
-| mixed code step against first-order settling, 3 ns after the edge, our goal | 0.25 LSB or less | 0.165 LSB | slow | schematic | A, dac_mixed |
-| sampler HD3 on the bottom plates at 7/16 fs | -70 dBc or less at slow | -101.2 dBc | slow | schematic | A |
+| differential kick on the top plates at full scale | 0.5 mV or less, our goal | 0.80 mV, not met | fast | extracted | A |
+| DAC half time constant | 1.25 ns or less | 0.31 ns | slow_hot | extracted comparator | A |
+| mixed code step against first-order settling, 3 ns after the edge, our goal | 0.25 LSB or less | 0.185 LSB | slow | schematic | A, dac_mixed |
+| sampler HD3 on the bottom plates at 7/16 fs | -70 dBc or less at slow | -99.0 dBc | slow | schematic | A |
 | largest thin-oxide node pair in the DAC half | 1.32 V or less | 1.40 V, not met | fast | schematic | A |
 | largest thick-oxide node pair in the DAC half | 3.3 V or less | 3.20 V | fast | schematic | A |
 
@@ -97,8 +99,8 @@ While RST_N is low the macro holds the conversion state: tracking off, the top s
 
 | current | tt | slow | slow_hot | fast | run |
 |---|---|---|---|---|---|
-| VDDA plus VDDD over whole frames, picked set (uA) | 81.6 | 78.1 | 79.7 | 91.6 | A, ladder |
-| VREFP over whole frames (uA) | 55.8 | 63.3 | 64.1 | 55.3 | A, ladder |
+| VDDA plus VDDD over whole frames, picked set (uA) | 87.8 | 84.5 | 86.2 | 98.4 | A, ladder |
+| VREFP over whole frames (uA) | 68.6 | 78.8 | 80.2 | 66.9 | A, ladder |
 | logic, from the flow (uA) | 129.5 | | | | C |
 
 The supply current counts the transistors. The logic runs in d_cosim, which draws no current, so its current comes from the flow's layout with the gate-level activity of a few frames at 200 MHz (doc/sar_logic.md). The logic's input pins load the ADC's own stages with about 10 uA more at typical, which neither figure counts.
@@ -117,7 +119,17 @@ The trim is run at 1.08 V and 105 C, where the DAC is slowest for any process, s
 8. From the fewest steps up (binary, A, B), take the first set that meets its derivation rule at the fitted settling and whose ramp codes match set C's. The rule is checked at tau' = 3 ns tau / (5 ns - t_u): where the carried settling error e(k) exceeds 0.5 LSB, the redundancy q(k) must exceed it by three comparator noise sigmas of that set, and a step without redundancy may carry 0.25 LSB. The binary set has no redundancy, so all of its steps must carry 0.25 LSB or less. Codes match when every code transition of the set's ramp lies within 0.5 LSB of set C's. If no faster set passes, set C is kept.
 9. Write the set to the TRIM pins, or to the register that drives them.
 
-Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included. In run A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 6.4% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone. The procedure at 1.08 V and 105 C was run on the model of the slow_hot corner only; a die of typical or fast process tested at that condition was not simulated. The DAC settles with 0.16 to 0.30 ns over the corners, so a die whose code reaches the plates early may leave fewer than three residues of 1 to 64 LSB above the 2.55 ns floor of step 4; such a die keeps set C, which is safe but takes more steps than it needs.
+Pass criteria: a fitted tau (no ringing flag), and a set that meets both conditions of step 8, set C included.
+
+Steps 4 to 7 and the rule of step 8 were run on the whole ADC on transistors at 1.08 V and 105 C for tt, ss and ff dice (bench trim_capture, run A). Each die converts the centres of codes 700 and 300 with set C, the cycle before decision 2 stretched to 20 ns, and each capture's residue is read from the top plates at its cycle length. No die is flagged, and the procedure's tau lies within 2.3, 3.4 and 2.5% of the tau fitted to the rising whole-ADC step:
+
+| die at 1.08 V, 105 C | procedure's tau | update time t_u | rising step's tau | set written by the rule of step 8 |
+|---|---|---|---|---|
+| tt | 0.257 ns | 2.30 ns | 0.263 ns | binary |
+| ss (slow_hot) | 0.303 ns | 2.75 ns | 0.314 ns | binary |
+| ff | 0.215 ns | 1.96 ns | 0.220 ns | binary |
+
+The ramp comparison with set C in step 8 was not run on transistors, because a ramp takes thousands of conversions, so the written set meets the derivation rule alone. With the binary set on every process, the ladder reads every level within 0 LSB at tt, slow and slow_hot and within 1 LSB at fast, where the model reads the same codes, and the supply current at tt is 87.8 uA (`make written-ladder`, commit 4331e59, doc/crossings.md). In run A the procedure on the model, with noise and a mismatch sample drawn from fixed seed 2026, fitted tau within 5.1% of the transistor DAC's at every corner (model rows above). The model's own captures stop at a more cautious shortest cycle, RDY plus its fall plus 0.2 ns (2.67 ns at tt, 4.19 ns at slow), because it takes the comparator timing bench's figures alone.
 
 ## Curves
 

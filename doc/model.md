@@ -38,21 +38,21 @@ model/trim.py runs the tester procedure of the datasheet (una-sarcode datasheet,
 
 ## Results
 
-From `signoff sim signoff/una_sarcode.toml model --corner CORNER` and `... ladder --corner CORNER` on commit 5cd8e08, one corner at a time:
+From the CI run of commit 4331e59, model and ladder benches:
 
 | figure | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| DAC tau, transistors (ns) | 0.443 | 0.664 | 0.657 | 0.274 |
-| update time, CLK to the code at the bottom plates (ns) | 2.00 | 3.17 | 3.12 | 1.40 |
-| trim's tau, trim's update time (ns) | 0.447, 1.99 | 0.667, 3.16 | 0.663, 3.11 | 0.278, 1.38 |
-| tau error (%) | 1.1 | 0.5 | 0.9 | 1.6 |
+| DAC tau, transistors (ns) | 0.254 | 0.301 | 0.309 | 0.203 |
+| update time, CLK to the code at the bottom plates (ns) | 1.98 | 3.21 | 3.20 | 1.30 |
+| trim's tau, trim's update time (ns) | 0.265, 1.94 | 0.316, 3.15 | 0.321, 3.16 | 0.205, 1.30 |
+| tau error (%) | 4.1 | 5.1 | 3.8 | 0.6 |
 | shortest capture cycle of the model (ns) | 2.67 | 4.19 | 4.27 | 1.77 |
-| picked set | A | B | B | binary |
+| picked set | binary | A | A | binary |
 | thermal noise, of which kT/C (LSB rms) | 0.125, 0.021 | 0.118, 0.018 | 0.135, 0.023 | 0.139, 0.020 |
-| SNDR, picked set, binary set (dB) | 60.6, 60.6 | 60.2, 45.2 | 60.2, 46.3 | 60.5, 60.5 |
-| ladder codes, transistors, for 64 288 512 736 960 | 65 289 512 736 960 | 64 288 512 735 960 | 65 288 512 735 960 | 65 289 512 736 960 |
-| ladder codes, model | 65 289 512 736 960 | 64 288 512 736 960 | 64 288 512 736 960 | 65 289 512 736 960 |
+| SNDR, picked set, binary set (dB) | 60.7, 60.6 | 60.7, 60.7 | 60.6, 60.4 | 60.5, 60.5 |
+| ladder codes, transistors, for 64 288 512 736 960 | 64 288 512 736 960 | 64 288 512 736 960 | 64 288 512 736 960 | 64 288 512 736 961 |
+| ladder codes, model | 64 288 512 736 960 | 64 288 512 736 960 | 64 288 512 736 960 | 64 288 512 736 961 |
 
-The binary set passes the rule only where the residue after a full cycle is below about 0.25 LSB, so it is taken at fast and passed over at tt, where the update time of 2.0 ns leaves a residue of 0.31 LSB at decision 2. At the slow corners set A misses its rule at step 6 by the carried error of about 1.1 LSB, and set B is taken.
+The binary set passes the rule only where the residue after a full cycle is below about 0.25 LSB, so it is taken at tt and fast. At the slow corners the update time of 3.2 ns leaves 1.8 ns of settling, the binary set misses its rule at decision 2, and set A is taken.
 
-The model misses the transistors by one code at slow and slow_hot. There the DAC settles steps that switch many bits both ways far slower than the tau of its single-bit step: the floating top plate couples the switching bottom plates past their rails, and the drivers slew back (doc/failures.md). The model settles every step with the one tau.
+The model reads the transistors' code at every level and corner. At fast the comparator's threshold in the DAC's load puts the level at the centre of 960 within a few hundredths of an LSB of its transition, and both read 961.
