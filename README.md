@@ -70,7 +70,7 @@ The one ladder error is at fast, where four of the five levels fall on a decisio
 
 ## Run time
 
-The CI run of commit 4331e59 took 37.5 minutes, against the 30 minutes aimed for, with 1.8 minutes of pytest. It spent 246 minutes of CPU, so the 8 cores were busy for most of it. The sign-off runs one bench a core less one (`make check` sets `-j`), every bench holds one simulation at a time except the sine bench, which runs two, and the flow runs on one core, so no more simulations run at once than there are cores. The last run with three more whole-ADC ladders beside it was of commit 74a65f1, before the present drivers (43.4 minutes, same verdicts, every bench within half its limit but the sine bench, whose limit then went from 75 to 90 minutes). The longest wall time of a single run of each bench in the run of commit 4331e59, against its time limit:
+The CI run of commit 4331e59 took 37.5 minutes, against the 30 minutes aimed for, with 1.8 minutes of pytest, and the run of commit 982c50e, whose figures are the same to the last digit, 33.9 minutes. The first spent 246 minutes of CPU, so the 8 cores were busy for most of it. The sign-off runs one bench a core less one (`make check` sets `-j`), every bench holds one simulation at a time except the sine bench, which runs two, and the flow runs on one core, so no more simulations run at once than there are cores. The last run with three more whole-ADC ladders beside it was of commit 74a65f1, before the present drivers (43.4 minutes, same verdicts, every bench within half its limit but the sine bench, whose limit then went from 75 to 90 minutes). The longest wall time of a single run of each bench in the run of commit 4331e59, against its time limit:
 
 | bench | runs | wall time (min) | limit (min) |
 |---|---|---|---|
