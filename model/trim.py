@@ -281,6 +281,25 @@ class Pick:
     reasons: dict  # set name: why it was passed over
 
 
+def fewest_steps(sets, tau_ns, update_ns, check=None):
+    """(set, {set passed over: why}) for the fewest steps whose rule holds at the fitted settling.
+
+    check(spec) may pass over a set that meets its rule by returning the
+    reason. Set C ends the search, as on an unprogrammed part.
+    """
+    reasons = {}
+    for spec in sorted(SPECS, key=lambda s: s.steps):
+        if spec.name == "C":
+            return spec, reasons
+        faults = set_rule(spec, sets[spec.name], tau_ns, update_ns)
+        problem = faults[0] if faults else (check(spec) if check else None)
+        if problem:
+            reasons[spec.name] = problem
+            continue
+        return spec, reasons
+    raise TrimError("set C is missing from the sets")
+
+
 def pick(die, sets, rng, shortest_ns):
     """The fewest steps whose rule holds at the fitted settling and whose ramp codes match set C's.
 
@@ -291,21 +310,15 @@ def pick(die, sets, rng, shortest_ns):
     if fit.tau_ns is None:
         return Pick("C", fit, {"fit": fit.reason})
     base = transitions(capture(die, reference, rng))
-    reasons = {}
-    for spec in sorted(SPECS, key=lambda s: s.steps):
-        p = sets[spec.name]
-        if spec.name == "C":
-            return Pick("C", fit, reasons)
-        faults = set_rule(spec, p, fit.tau_ns, fit.update_ns)
-        if faults:
-            reasons[spec.name] = faults[0]
-            continue
-        shift = np.max(np.abs(transitions(capture(die, p, rng)) - base))
+
+    def codes_match(spec):
+        shift = np.max(np.abs(transitions(capture(die, sets[spec.name], rng)) - base))
         if shift > TRANSITION_LIMIT_LSB:
-            reasons[spec.name] = f"transitions move by {shift:.2f} LSB against set C"
-            continue
-        return Pick(spec.name, fit, reasons)
-    return Pick(None, fit, reasons)
+            return f"transitions move by {shift:.2f} LSB against set C"
+        return None
+
+    spec, reasons = fewest_steps(sets, fit.tau_ns, fit.update_ns, codes_match)
+    return Pick(spec.name, fit, reasons)
 
 
 def shortest_cycle_ns(ready_ns, reset_ns):

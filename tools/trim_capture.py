@@ -252,19 +252,6 @@ def analyse(waves, vdd, lsb_v, step_lsb):
     return Result(turns, captures, flags, line, fit, rising_step(high))
 
 
-def written_set(sets, tau_ns, update_ns):
-    """The fewest steps whose derivation rule holds at the fitted settling, and why each faster set was passed over."""
-    passed = {}
-    for spec in sorted(SPECS, key=lambda s: s.steps):
-        if spec.name == "C":
-            return spec, passed
-        faults = trim.set_rule(spec, sets[spec.name], tau_ns, update_ns)
-        if not faults:
-            return spec, passed
-        passed[spec.name] = faults[0]
-    raise measure.MeasureError("set C is missing from the sets")
-
-
 def report(result, sets):
     for each in result.turns:
         print(f"note: frame {each.frame}: decision 1 {'high' if each.high else 'low'} at "
@@ -293,7 +280,7 @@ def report(result, sets):
     if result.fit.tau_ns is None:
         print(f"note: no set written, TRIM stays 00 ({result.fit.reason})")
         return
-    spec, passed = written_set(sets, result.fit.tau_ns, result.fit.update_ns)
+    spec, passed = trim.fewest_steps(sets, result.fit.tau_ns, result.fit.update_ns)
     for name, reason in passed.items():
         print(f"note: set {name} passed over: {reason}")
     print(f"written_steps = {spec.steps}")
