@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. The review of the built specification found R23 to R28, a reading of the plan revised for them found R29 to R37, a fresh-clone CI run on a busy machine found R38, and the tester's procedure run on the built circuit found S7; rows that say "not built yet" stand in signoff/pending. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
+The plan was reviewed twice before design work, by reading and hand calculation only. The first review found R1 to R11, and the plan already carried their fixes when the circuits were started. The second review found S1 to S4, and S5 and S6 were found while the circuits and sets were built. The review of the first circuit and of the revised plan found R12 to R22. The review of the built specification found R23 to R28, a reading of the plan revised for them found R29 to R37, a fresh-clone CI run on a busy machine found R38, the tester's procedure run on the built circuit found S7, and a reading of the documents found S8; rows that say "not built yet" stand in signoff/pending. Each row below gives the failing case, its severity, the fix, and the test or run that covers it with its result. A run named as a signoff row is part of every CI run; the others were run once outside CI with the deck named.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - Cold slow corner: the comparator's .noise estimate of 568 uV, referred through a = 0.80, fails the model's thermal-noise row there while the locked row at slow_hot passes.
      - serious
      - Comparator noise of 300 uV or less at every corner, as row comparator_noise_every_corner.
-     - Met at the CI corners on the extracted comparator: 220, 210, 238 and 244 uV at tt, slow, slow_hot and fast (signoff sim comparator_noise at commit 4f6aa61), and 238.1 uV at slow_hot in `signoff run signoff/comparator.toml`. The schematic gave 217, 175, 239 and 238 uV. At the crossings it reaches 332 uV (ff, 1.32 V, 105 C), listed in signoff/pending with doc/crossings.md.
+     - Met at the CI corners by the extracted comparator's .noise estimate, which leaves out the reset noise of the precharged nodes (S8): 220, 210, 238 and 244 uV at tt, slow, slow_hot and fast (signoff sim comparator_noise at commit 4f6aa61), and 238.1 uV at slow_hot in `signoff run signoff/comparator.toml`. The schematic gave 217, 175, 239 and 238 uV. At the crossings it reaches 332 uV (ff, 1.32 V, 105 C), listed in signoff/pending with doc/crossings.md.
    * - R14
      - Offset sigma of 4.7 mV over 30 seeds, about 3 LSB at the input.
      - serious
@@ -237,3 +237,8 @@ The plan was reviewed twice before design work, by reading and hand calculation 
      - serious
      - Linear resistor-dominated drivers, plate ground capacitance, sized code cells.
      - trim_capture rows: no flag, tau within 3.4% (CI).
+   * - S8
+     - Comparator noise estimate omits precharge kT/C, yet the 250 uV stretch read as met; reference current lacked its input condition.
+     - minor
+     - Documents name both.
+     - Reading only; no bench counts reset noise (comparator_reset_noise in signoff/pending).

@@ -25,7 +25,7 @@ Every figure below comes from the CI run of commit 4331e59 (`.ci/run` on a fresh
 | supply current, VDDA plus VDDD, reference excluded, picked set (uA) | 100 or less at tt | 87.8 | 84.5 | 86.2 | 98.4 | extracted comparator |
 | logic current from the flow's gate-level activity (uA) | 40 or less, our goal | 129.5, unmet | | | | flow layout, typical Liberty |
 | supply and logic current together (uA) | 100 or less, our goal | 217.3, unmet | | | | |
-| reference current into VREFP over whole frames (uA) | | 68.6 | 78.8 | 80.2 | 66.9 | extracted comparator |
+| reference current into VREFP over whole frames, ladder's code centres 288 to 960, picked set (uA) | | 68.6 | 78.8 | 80.2 | 66.9 | extracted comparator |
 | VCMT against 0.8 VREFP at the first sampling instant (mV) | 2 or less | 0.14 | 0.23 | 0.23 | 0.10 | extracted comparator |
 | SNDR, 16 conversions, -0.5 dBFS at 7/16 fs, sine fit, picked set (dB) | 57 or more at tt | 61.8 | | | | extracted comparator |
 | input-referred thermal noise (LSB rms) | 0.30 or less | 0.125 | 0.118 | 0.135 | 0.139 | model |
@@ -36,8 +36,8 @@ Every figure below comes from the CI run of commit 4331e59 (`.ci/run` on a fresh
 | same: procedure's tau against the rising whole-ADC step's (%) | 20 or less, our own | 2.3 | | 3.4 | 2.5 | extracted comparator |
 | same: set written (steps) | | binary (10) | | binary (10) | binary (10) | extracted comparator |
 | DNL over 30 mismatch samples, worst set (LSB) | 0.5 or less | 0.29 worst sample | | | | schematic cdac |
-| comparator input noise, estimate from .noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 238.1 | | extracted, `signoff run signoff/comparator.toml` |
-| comparator input noise, estimate from .noise (uV rms) | 300 or less | 220 | 210 | 238 | 244 | extracted comparator |
+| comparator input noise, estimate from .noise without reset noise (uV rms) | 400 or less at slow_hot (stretch 250) | | | 238.1, stretch not shown met | | extracted, `signoff run signoff/comparator.toml` |
+| comparator input noise, estimate from .noise without reset noise (uV rms) | 300 or less | 220 | 210 | 238 | 244 | extracted comparator |
 | comparator offset sigma, 30 seeds (mV) | 0.9 or less | 1.33, unmet | | | | extracted comparator |
 | comparator preamplifier gain when the latch fires | 10 or more | 2.02, unmet | 1.63, unmet | 1.76, unmet | 2.00, unmet | extracted comparator |
 | comparator decision for 1 mV (ns) | 0.6 or less at slow | | 1.33, unmet | 1.25, unmet | | extracted comparator |

@@ -37,7 +37,7 @@ Extracted comparator of commit 4f6aa61 (layout/comparator.py, extracted by signo
 | kick_diff_mv (DAC top plates, codes 960 and 64; extracted with the drivers of commit 4331e59, CI run, schematic with the drivers before) | 0.71 | 0.60 | 0.61 | 0.80 | 1.10/0.74/0.93/1.23 | 0.5 |
 | kick_cm_mv (DAC top plates, codes 960 and 64) | 6.4 | 4.4 | 4.5 | 7.4 | 6.4/5.4/5.6/7.4 | |
 | preamp_gain (where the latch outputs leave reset) | 2.02 | 1.63 | 1.76 | 2.00 | 2.03/1.92/1.88/1.88 | 10 |
-| noise_uv (estimate from .noise) | 220 | 210 | 238 | 244 | 217/175/239/238 | 300, limit 400 at slow_hot |
+| noise_uv (estimate from .noise, without reset noise) | 220 | 210 | 238 | 244 | 217/175/239/238 | 300, limit 400 at slow_hot |
 | recovery_errors | 0 | 2 | 1 | 0 | 0/0/0/0 | 0 |
 
 `signoff sim comparator_offset --corner tt` (30 samples, seeds 1 to 30 of the kit's mismatch library) gives offsets from -3.8 to +2.8 mV with a sigma of 1.33 mV, against the 0.9 mV goal (1.24 mV on the schematic). The half-width of the bracket was 0.02 to 0.18 mV, except sample 19, whose search stopped at -3.8 +- 1.25 mV because DEC did not change along its second ramp.
@@ -48,7 +48,7 @@ The recovery errors are late decisions: after four decisions at 0.4 V the first 
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate from .noise. The testbench holds three copies of the comparator:
+ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate from .noise. It counts the preamplifier pair over the integration window and the latch over the regeneration window, and leaves out the reset noise of the precharged nodes: the kT/C frozen on DP, DN, LA, LB, OUTP and OUTN when their precharge releases, which the integrator carries to the latch as a fixed difference. No bench counts that term yet, and every noise figure in these notes leaves it out. The testbench holds three copies of the comparator:
 
 - A transient copy with 1 mV at its input gives the instant when the latch outputs leave reset (their common mode 10% below VDD). The integration window Tint runs from CLKC to that instant, the regeneration window Tregen from there to a latch output difference of half the supply, and the preamplifier gain is the difference of DP and DN at that instant over the input.
 - A preamplifier copy with CLKC high, TAIL held at its level half way through the window and DP and DN held through inductors half way between VDD and their level at the end of the window gives the input-referred density. It is integrated over 1/(2 Tint), the noise bandwidth of an integrator of window Tint. The dynamic-bias current falls during the window, so one bias point is an approximation.
@@ -111,7 +111,7 @@ The latch and preamplifier levels at the edge come from a copy of the bench at t
 
 - The extracted comparator brings RDY 2.18 ns after the clock at slow and 2.17 ns at slow_hot, against 1.5 ns. Its decision takes 1.33 ns at slow, and the lead that the ready delay must keep at fast (0.25 ns) is 0.8 ns at slow. Scaling the extracted wiring shows that 1.5 ns needs about a third of it on the latch, clock and ready-delay nets (doc/failures.md). The ladder still converts within 1 LSB at every corner, with less settling time left than the plan's 3 ns at the slow corners.
 - The kick is 0.60 to 0.80 mV against the 0.5 mV goal (CI run of commit 4331e59).
-- The decision time, the frame current (44.9 uA at tt extracted, 28.9 uA on the schematic), the preamplifier gain (1.6 to 2.0), the offset (1.33 mV sigma) and recovery at slow and slow_hot miss their goals. The locked noise row (400 uV at slow_hot) is met with 238 uV.
+- The decision time, the frame current (44.9 uA at tt extracted, 28.9 uA on the schematic), the preamplifier gain (1.6 to 2.0), the offset (1.33 mV sigma) and recovery at slow and slow_hot miss their goals. The locked noise row (400 uV at slow_hot) passes on the estimate of 238 uV, which leaves out the reset noise of the precharged nodes (section Noise estimate).
 - A larger reservoir buys gain and noise with decision time. On the schematic with 9 x 9 um capacitors the gain rose to 2.4 to 2.5 and the noise fell to 225 uV at tt, 229 uV at slow_hot and 300 uV at fast, but RDY came 1.63 ns after the clock at slow against 1.48 ns with 8 x 8 um.
 - The preamplifier gain where the latch outputs leave reset is near 2. The gain of an integrator is its gm/ID times the fall of its outputs, which is 13 to 20 per volt here, and the NMOS latch inputs stop working once DP and DN fall below about 0.6 V, so more gain needs a later latch and the decision time is already above its goal. A PMOS-input latch, which would grow stronger as DP and DN fall, never turned on at slow, where the integration ends with DP and DN at 0.62 V.
 - At 1.08 V both cross-coupled pairs of the latch are near threshold around mid-rail at -40 C, and extracted, with 30 fF on each latch output, regeneration there takes about 0.45 ns at slow.

@@ -38,7 +38,7 @@ From `signoff run signoff/comparator.toml` at commit 4f6aa61 (55 devices):
 | LVS, Magic and netgen | match |
 | extraction | 429.3 fF of wiring capacitance |
 | area | 94.0 x 42.0 um, 3944 um2 |
-| noise estimate at slow_hot, extracted | 238.1 uV (limit 400) |
+| noise estimate at slow_hot, extracted | 238.1 uV without reset noise (limit 400) |
 
 The wiring of each signal net, in fF, on the same extraction:
 

@@ -31,7 +31,7 @@ The comparator (extracted, comparator_timing and comparator_noise):
 
 | figure | limit | fast_hot_low | fast_hot_high | slow_hot_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| noise (uV, estimate from .noise) | 400 at slow_hot, 300 every corner | 260.5 | 302.5 | 326.6 | 181.1 |
+| noise (uV, estimate from .noise, without reset noise) | 400 at slow_hot, 300 every corner | 260.5 | 302.5 | 326.6 | 181.1 |
 | preamplifier gain | 10 | 1.73 | 1.64 | 1.32 | 2.54 |
 | decision (ns) | 0.6 at slow | 0.74 | 0.51 | 1.23 | 0.46 |
 | clock to ready (ns) | 1.5 or less at slow | 1.32 | 0.93 | 2.16 | 0.82 |
@@ -42,7 +42,7 @@ What the crossings show:
 
 - The thick-oxide pairs now hold at every crossing. The largest is 3.27 V at fast_wcs, on the bootstrap's gate switch (xmon) and its release (xmkeep), between the top of the bootstrap capacitor and the switch's gate x at the turn-off of the second frame. It was 3.36 V before the wider cascode and the TRACKB capacitor on x (commit cb9cd96), because the falling TRACK edge pulled x 0.14 V below VSS while the capacitor was at its highest. The boosted gate itself reaches 3.22 V there.
 - The thin-oxide pairs at fast_hot_high and fast_wcs (1.37 and 1.39 V) miss as they do at the fast corner, for the same overshoots of the doubler's logic, and stay with that row in signoff/pending.
-- The comparator's noise grows hot, where its preamplifier gain falls to 1.3 to 1.6: 302.5 uV at fast_hot_high and 326.6 uV at slow_hot_bcs. Both lie under the 400 uV of the specification but above the 300 uV that every CI corner meets, so the case stands in signoff/pending (crossing_comparator_noise) with the gain that causes it.
+- The comparator's noise grows hot, where its preamplifier gain falls to 1.3 to 1.6: 302.5 uV at fast_hot_high and 326.6 uV at slow_hot_bcs. Both lie under the 400 uV of the specification but above the 300 uV that every CI corner's estimate meets, so the case stands in signoff/pending (crossing_comparator_noise) with the gain that causes it.
 - With the extracted comparator, clock to ready is 2.16 ns at slow_hot_bcs, as at the CI corners slow and slow_hot, where it stands in signoff/pending (ready_time_slow). The DEC lead holds its 0.25 ns at every crossing, and its 0.45 ns for slow corners at slow_hot_bcs.
 - Ron times C of the MSB switch, with the plate's ground capacitance, is 0.76 ns at slow_hot_bcs and 0.53 ns at fast_hot_low. The sampler is budgeted at the slow corner only, and the CI corner slow_hot already gives 1.00 ns, so this is no new case. At slow_hot_bcs the bench reads a negative on-resistance at VIN = 0 (-152 ohm), which the largest value over the input range does not take.
 - The gate drive keeps 27 mV of margin at slow_hot_bcs, more than the 3 mV of the CI corner slow_hot.

@@ -42,15 +42,15 @@ Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 2
 |---|---|---|---|---|---|
 | ladder code error, 5 code centres, picked set, first conversion after reset | 1 LSB or less | 1 LSB | fast (0 at tt, slow and slow_hot) | extracted comparator | A, ladder |
 | model against the transistor ladder | 0.5 LSB or less | 0 LSB | every corner | model and extracted comparator | A, ladder |
-| input-referred thermal noise | 0.30 LSB rms or less | 0.139 LSB | fast | model | A, model |
+| input-referred thermal noise, kT/C and the comparator estimate without its reset noise | 0.30 LSB rms or less | 0.139 LSB | fast | model | A, model |
 | SNDR at -0.5 dBFS near Nyquist, picked set | 57 dB or more | 60.5 dB | fast | model | A, model |
 | SNDR at the slow corners, stretch | 59 dB or more | 60.6 dB | slow_hot | model | A, model |
 | trim's tau against the transistor DAC's | 20% or less | 5.1% | slow | model and extracted comparator | A, model |
 | tester's procedure at 1.08 V and 105 C on the whole ADC: ringing flags, our goal | 0 | 0 | tt, ss and ff dice | extracted comparator | A, trim_capture |
 | same: procedure's tau against the rising whole-ADC step's, our goal | 20% or less | 3.4% | ss die | extracted comparator | A, trim_capture |
 | DNL, 30 fixed mismatch seeds, unit sigma from the kit's cap_cmim statistics | 0.5 LSB or less | 0.29 LSB | tt, sample 24 | schematic cdac | A, mismatch |
-| comparator input noise, estimate from .noise | 400 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
-| comparator input noise, stretch | 250 uV rms or less at slow_hot | 238.1 uV | slow_hot | extracted | A, comparator |
+| comparator input noise, estimate from .noise | 400 uV rms or less at slow_hot | 238.1 uV without reset noise | slow_hot | extracted | A, comparator |
+| comparator input noise, stretch | 250 uV rms or less at slow_hot | 238.1 uV without reset noise, not shown met | slow_hot | extracted | A, comparator |
 | supply current, picked set, reference excluded | 100 uA or less at tt | 87.8 uA | tt | extracted comparator | A, ladder |
 | SNDR of 16 conversions, -0.5 dBFS at 7/16 fs, picked set | 57 dB or more at tt | 61.8 dB | tt | extracted comparator | A, sine |
 | binary set at the slow corners, recorded | 57 dB, stretch | 60.4 dB | slow_hot (60.7 dB at slow) | model | A, model |
@@ -59,7 +59,7 @@ Each row gives its limit and the worst figure over the corners tt (tt, 1.20 V, 2
 | logic testbench failures and unknown outputs after reset | 0 | 0 and 0 | | RTL | A, logic |
 | logic current from the gate-level activity, our goal | 40 uA or less | 129.5 uA, not met | typical Liberty | flow layout | C |
 | supply and logic current together, our goal | 100 uA or less | 217.3 uA, not met | tt | | A and C |
-| reference current into VREFP | | 80.2 uA | slow_hot | extracted comparator | A, ladder |
+| reference current into VREFP, ladder's code centres 288 to 960, picked set | | 80.2 uA | slow_hot | extracted comparator | A, ladder |
 | comparator offset sigma, 30 seeds | 0.9 mV or less, our goal | 1.33 mV, not met | tt | extracted | A |
 | comparator clock to ready | 1.5 ns or less at slow, our goal | 2.18 ns, not met | slow | extracted | A |
 | differential kick on the top plates at full scale | 0.5 mV or less, our goal | 0.80 mV, not met | fast | extracted | A |
@@ -100,10 +100,10 @@ While RST_N is low the macro holds the conversion state: tracking off, the top s
 | current | tt | slow | slow_hot | fast | run |
 |---|---|---|---|---|---|
 | VDDA plus VDDD over whole frames, picked set (uA) | 87.8 | 84.5 | 86.2 | 98.4 | A, ladder |
-| VREFP over whole frames (uA) | 68.6 | 78.8 | 80.2 | 66.9 | A, ladder |
+| VREFP over whole frames, ladder's code centres 288 to 960, picked set (uA) | 68.6 | 78.8 | 80.2 | 66.9 | A, ladder |
 | logic, from the flow (uA) | 129.5 | | | | C |
 
-The supply current counts the transistors. The logic runs in d_cosim, which draws no current, so its current comes from the flow's layout with the gate-level activity of a few frames at 200 MHz (doc/sar_logic.md). The logic's input pins load the ADC's own stages with about 10 uA more at typical, which neither figure counts.
+Both transistor currents are the ladder's: the mean over the four whole frames from its first DONE to its last, which convert the centres of codes 288, 512, 736 and 960 in that order with the set that the trim picks at the corner (binary at tt and fast, A at slow and slow_hot). Each decision draws reference charge into the bottom plates that rise and into the NMOS gates of the drivers whose bits fall, whose NOR runs from VREFP, so the reference current follows the codes converted and the set: set C takes 13 decisions a frame against the binary set's 10. The reference figure includes the VCMT divider's standing current. No other input sequence or set was run on transistors, so the figures are not a bound. The supply current counts the transistors. The logic runs in d_cosim, which draws no current, so its current comes from the flow's layout with the gate-level activity of a few frames at 200 MHz (doc/sar_logic.md). The logic's input pins load the ADC's own stages with about 10 uA more at typical, which neither figure counts.
 
 ## Tester procedure
 

@@ -21,7 +21,7 @@ Inputs, levels and errors are in LSB of the differential input, with 0 at the th
 | tau, driver delay | first-order fit to the top plate after a 256 LSB code step, the delay where the fitted exponential leaves the old level | benches/dac_tau.sp, model/blocks.py |
 | top-plate attenuation a | the same step's size against 250 mV | benches/dac_tau.sp |
 | update time | CLK to CLKC, CLKC to RDY, RDY to CODE and the driver delay | benches/clkgen_bbm.sp, benches/comparator_timing.sp, ip/una_sarcode.spice, benches/dac_tau.sp |
-| comparator noise | .noise estimate over the integration and regeneration windows, divided by a | benches/comparator_noise.sp, tools/noise_integrate.py |
+| comparator noise | .noise estimate over the integration and regeneration windows, divided by a; it leaves out the reset noise of the comparator's precharged nodes (comparator notes, section Noise estimate), so the model's thermal noise and SNDR leave it out too | benches/comparator_noise.sp, tools/noise_integrate.py |
 | comparator threshold at codes 64, 288, 512, 736 and 960 | a binary search of the differential input on the top plates, with both DAC halves holding the code, each decision from freshly reset top plates and only decisions that follow a low one counted, until the bracket is within 30 uV | benches/comparator_threshold.sp |
 | array capacitances | each bit group of both arrays by an AC analysis | model/mismatch.py |
 | unit capacitor errors | 1% over the square root of the unit's area in um2, the kit's cap_cmim statistics, drawn unit by unit | model/adc.py |
